@@ -1,0 +1,65 @@
+Karvo compression, PAE and swing at 170 GHz from one ramped-drive transient
+* ------------------------------------------------------------------------------
+* compress.sp
+* Ramped 170 GHz drive for OP1dB, Psat and PAE
+* ------------------------------------------------------------------------------
+
+.include ../cells/karvo_pa.sp
+.include supply.sp
+.param vdd=2.5
+
+* ==============================================================================
+* Drive
+* ==============================================================================
+* available power ramps linearly in dB from pstart to pstop over tramp, after
+* a quiet tquiet in which the bias figures are read; the post script reads
+* tquiet and the run's end, so both must match its --start and --stop
+.param f0=170e9 pstart=-30 pstop=8 tquiet=0.3n tramp=4n
+Bsrc src 0 V = {u(time-tquiet) * sqrt(0.4*exp(0.2302585*(pstart + (pstop-pstart)*(time-tquiet)/tramp)))
++ * sin(6.28318531*f0*time)}
+Rs   src rfin 50
+
+* enable through 1 kohm
+Ven  endrv 0 {vdd}
+Ren  endrv en 1k
+
+* 100 ohm differential load
+Rl   outp outn 100
+
+Xpa  rfin outp outn iref en vcc 0 karvo_pa
+
+* ==============================================================================
+* Analysis
+* ==============================================================================
+* 32 steps a period at most
+.tran 0.18p 4.3n 0 0.18p
+.save v(src) v(outp) v(outn) v(supply) i(Vdd) v(xpa.vcb) v(xpa.cep) v(xpa.cop)
++ v(xpa.xcore.nbasep) v(xpa.xcore.xq1.t)
+
+.control
+run
+
+* bias before the drive
+meas tran isup_a   avg i(Vdd)      from=0.1n to=0.3n
+meas tran vcb_v    avg v(xpa.vcb)  from=0.1n to=0.3n
+meas tran vce_ce_v avg v(xpa.cep)  from=0.1n to=0.3n
+meas tran dtj_k    avg v(xpa.xcore.xq1.t) from=0.1n to=0.3n
+let isup_ma = -1000*isup_a
+print isup_ma
+
+* swing over the whole ramp
+let vcb_cb = v(xpa.cop) - v(xpa.xcore.nbasep)
+meas tran vce_ce_min min v(xpa.cep) from=0.3n to=4.3n
+meas tran vce_ce_max max v(xpa.cep) from=0.3n to=4.3n
+meas tran vcb_cb_max max vcb_cb     from=0.3n to=4.3n
+
+* waveforms for the post script
+let vs   = v(src)
+let vout = v(outp) - v(outn)
+let psup = -v(supply)*i(Vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata compress.txt vs vout psup
+.endc
+
+.end

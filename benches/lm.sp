@@ -1,0 +1,82 @@
+Karvo middle-node inductance: output stage with L_m against the same stage tied
+* ------------------------------------------------------------------------------
+* lm.sp
+* Output stage gain step from L_m, and its sizing
+* ------------------------------------------------------------------------------
+
+.include ../cells/karvo_pa.sp
+.include supply.sp
+.param vdd=2.5
+
+* wire load on each side of the middle node: the core's own (4 fF) and the
+* end of the L_m coil (4 fF), until the extraction gives them; the sources
+* only carry the numbers into the control block
+.param cwire_eb=8f cwire_ce=8f
+Vcwire_eb ncwire_eb 0 {cwire_eb*1e15}
+Vcwire_ce ncwire_ce 0 {cwire_ce*1e15}
+Vlm_used  nlm_used  0 {karvo_lm*1e12}
+
+* enable through 1 kohm
+Ven  endrv 0 {vdd}
+Ren  endrv en 1k
+
+* shared CB base bias and decoupling
+Xcbdiv en enba vcb vcc 0 karvo_cbdiv
+Xdecap vcc 0 karvo_decap
+
+* ==============================================================================
+* Stage with L_m (ports 1 and 2)
+* ==============================================================================
+Irefa irefa 0 100u
+Xrefa irefa en ibda iboa enba vcc 0 karvo_ref
+Xdba  ibda enba dtapa vcc 0 karvo_drive_bias
+Xisa  p1a p2a vcc cinpa cinna ctapa 0 karvo_interstage
+Xcorea cinpa cinna ctapa cepa cena ebpa ebna copa cona iboa enba vcbpa vcbna cbgpa cbgna
++ vcc 0 karvo_core
+XLma1 cepa ebpa karvo_coil l={karvo_lm}
+XLma2 cena ebna karvo_coil l={karvo_lm}
+XLa1  vcbpa vcb  karvo_coil l=10p
+XLa2  vcbna vcb  karvo_coil l=10p
+XLa3  cbgpa cbga karvo_coil l=10p
+XLa4  cbgna cbga karvo_coil l=10p
+XLa5  cbga  0    karvo_coil l=15p
+Xouta copa cona vcc outpa outna 0 karvo_outmatch
+
+* ==============================================================================
+* Same stage, middle nodes tied (ports 3 and 4)
+* ==============================================================================
+Irefb irefb 0 100u
+Xrefb irefb en ibdb ibob enbb vcc 0 karvo_ref
+Xdbb  ibdb enbb dtapb vcc 0 karvo_drive_bias
+Xisb  p1b p2b vcc cinpb cinnb ctapb 0 karvo_interstage
+Xcoreb cinpb cinnb ctapb midpb midnb midpb midnb copb conb ibob enbb vcbpb vcbnb cbgpb cbgnb
++ vcc 0 karvo_core
+XLb1  vcbpb vcb  karvo_coil l=10p
+XLb2  vcbnb vcb  karvo_coil l=10p
+XLb3  cbgpb cbgb karvo_coil l=10p
+XLb4  cbgnb cbgb karvo_coil l=10p
+XLb5  cbgb  0    karvo_coil l=15p
+Xoutb copb conb vcc outpb outnb 0 karvo_outmatch
+
+* ports: the driver's 250 ohm load line at the interstage, 100 ohm at the output
+V1 p1a   p2a   dc 0 ac 1 portnum 1 z0 250
+V2 outpa outna dc 0 ac 1 portnum 2 z0 100
+V3 p1b   p2b   dc 0 ac 1 portnum 3 z0 250
+V4 outpb outnb dc 0 ac 1 portnum 4 z0 100
+
+.control
+* middle-node capacitances at the operating point
+op
+let isup_ma = -1000*i(Vdd)
+let cm1_ff = 1e15*(@q.xcorea.xq3.qnpn13g2[cbe] + @q.xcorea.xq3.qnpn13g2[cbex]) + v(ncwire_eb)
+let cm2_ff = 1e15*(@q.xcorea.xq1.qnpn13g2[cbc] + @q.xcorea.xq1.qnpn13g2[cbcx] + @q.xcorea.xq1.qnpn13g2[cbcp] + @c.xcorea.xc4.c1[capacitance]) + v(ncwire_ce)
+let lm_used_ph = v(nlm_used)
+print isup_ma cm1_ff cm2_ff lm_used_ph
+
+sp lin 61 140e9 200e9
+set wr_singlescale
+set wr_vecnames
+wrdata lm.txt S_1_1 S_2_1 S_1_2 S_2_2 S_3_3 S_4_3 S_3_4 S_4_4
+.endc
+
+.end

@@ -1,0 +1,95 @@
+* ------------------------------------------------------------------------------
+* karvo_core.sp
+* Output cascode with its mirror and CB decoupling
+* ------------------------------------------------------------------------------
+*
+* The middle nodes leave the cell as cep/cen (CE collectors) and ebp/ebn
+* (CB emitters), so that L_m stays a lumped coil outside the drawn core. Each
+* CB base has its own pin (vcbp, vcbn) and each decap its own return
+* (cbgndp, cbgndn), so that the path between the mirrored halves is a
+* lumped coil at the level above and shows in differential simulations.
+
+.subckt karvo_core inp inn ctap cep cen ebp ebn outp outn ib enb vcbp vcbn
++ cbgndp cbgndn vcc gnd
+
+* ==============================================================================
+* Common-emitter pair
+* ==============================================================================
+* 10 units a side at 2 mA each, near the peak of fmax (3.5 mA maximum);
+* emitters straight to gnd, because 1 ohm there costs about 3 dB at 170 GHz
+XQ1 cep inp gnd gnd npn13G2 Nx=1 m=10
+XQ2 cen inn gnd gnd npn13G2 Nx=1 m=10
+
+* middle-node capacitors
+* 40 fF of MIM on each CE collector, so that with the CB emitter side the
+* formula's L_m comes to about 20 pH instead of 43 pH; the shorter coil swings
+* the CE collector less (I_e w L_m) and costs less gain
+XC4 cep gnd cap_cmim w=5.1e-6 l=5.1e-6
+XC5 cen gnd cap_cmim w=5.1e-6 l=5.1e-6
+
+* ==============================================================================
+* Common-base pair
+* ==============================================================================
+XQ3 outp nbasep ebp gnd npn13G2 Nx=1 m=10
+XQ4 outn nbasen ebn gnd npn13G2 Nx=1 m=10
+
+* CB base decoupling
+* 91 fF placed against each base, so that with the 10 pH of the return path
+* to the other half it is series-resonant at 170 GHz; a 1 pF decap left that
+* path inductive there, which lowered the gain by 1 dB and made the tied
+* stage unstable
+XC1 nbasep cbgndp cap_cmim w=7.7e-6 l=7.7e-6
+XC2 nbasen cbgndn cap_cmim w=7.7e-6 l=7.7e-6
+
+* CB base feed
+* 30 ohm of rsil between the decap and the vcb line, so the decap and the
+* inductance of the line back to the other half form no high-Q tank (it
+* rang near 40 GHz with K below 1); the DC drop is under 1 mV at rest
+XR9  vcbp nbasep gnd rsil w=2e-6 l=7.3e-6 b=0 m=1
+XR10 vcbn nbasen gnd rsil w=2e-6 l=7.3e-6 b=0 m=1
+
+* ==============================================================================
+* Bias mirror
+* ==============================================================================
+* reference unit at ibo = 2 mA, the CE units' own current density; the rppd
+* in its collector drops about 0.8 V, so it also sits at the CE's VCE of 0.9 V
+* and self-heats as they do, which keeps the 20:1 ratio over temperature
+XQ5 ncol nref gnd   gnd npn13G2 Nx=1 m=1
+XR5 ib   ncol gnd   rppd w=1e-6 l=1.2e-6 b=0 m=1
+XQ6 vcc  ib   nhelp gnd npn13G2 Nx=1 m=1
+XR2 nhelp nref gnd  rsil w=2e-6 l=2e-6 b=0 m=1
+
+* helper pull-down
+* 0.2 mA keeps the follower fast when the CE base current is small
+XR3 nhelp gnd gnd rppd w=1e-6 l=16e-6 b=0 m=1
+
+* base ballast into the interstage centre tap
+XR4 nhelp ctap gnd rsil w=4e-6 l=2.5e-6 b=0 m=1
+
+* common-mode decoupling of the centre tap
+XC3 ctap gnd cap_cmim w=20e-6 l=20e-6
+
+* off clamps
+* ctap pulls the CE bases to gnd with en low, so no device floats near BVCEO;
+* ib is clamped too, because with no path but the helper's base it held its
+* power-up charge and kept the helper on against the ctap clamp
+XM1 ctap enb gnd gnd sg13_hv_nmos w=10e-6 l=0.45e-6 ng=2 as=3.4e-12 ad=1.9e-12
++ ps=14.6e-6 pd=7.6e-6
+XM2 ib   enb gnd gnd sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12
++ ps=4.68e-6 pd=4.68e-6
+
+* ==============================================================================
+* Wire loads
+* ==============================================================================
+XW1 inp  gnd cparasitic c=6f
+XW2 inn  gnd cparasitic c=6f
+XW3 cep  gnd cparasitic c=4f
+XW4 cen  gnd cparasitic c=4f
+XW5 ebp  gnd cparasitic c=4f
+XW6 ebn  gnd cparasitic c=4f
+XW7 outp gnd cparasitic c=6f
+XW8 outn gnd cparasitic c=6f
+XW9 inp  inn cparasitic c=2f
+XW10 outp outn cparasitic c=2f
+
+.ends karvo_core

@@ -1,0 +1,48 @@
+* ------------------------------------------------------------------------------
+* karvo_driver.sp
+* Driver cascode with base resistors
+* ------------------------------------------------------------------------------
+
+.subckt karvo_driver inp inn outp outn vcbp vcbn cbgndp cbgndn gnd
+
+* ==============================================================================
+* Base resistors
+* ==============================================================================
+* series rsil at each CE base for stability; its value is the least that keeps
+* Rollet K above 1 with the CB base paths of the level above
+XR1 inp nbp gnd rsil w=4e-6 l=2e-6 b=0 m=1
+XR2 inn nbn gnd rsil w=4e-6 l=2e-6 b=0 m=1
+
+* ==============================================================================
+* Cascode pair
+* ==============================================================================
+* 4 units a side at 2 mA each; the middle node is tied
+XQ1 midp nbp gnd gnd npn13G2 Nx=1 m=4
+XQ2 midn nbn gnd gnd npn13G2 Nx=1 m=4
+XQ3 outp nbasep midp gnd npn13G2 Nx=1 m=4
+XQ4 outn nbasen midn gnd npn13G2 Nx=1 m=4
+
+* CB base decoupling
+XC1 nbasep cbgndp cap_cmim w=20e-6 l=20e-6
+XC2 nbasen cbgndn cap_cmim w=20e-6 l=20e-6
+
+* CB base feed
+* 30 ohm of rsil between the decap and the vcb line, so the decap and the
+* inductance of the line back to the other half form no high-Q tank (it
+* rang near 40 GHz with K below 1); the DC drop is under 1 mV at rest
+XR9  vcbp nbasep gnd rsil w=2e-6 l=7.3e-6 b=0 m=1
+XR10 vcbn nbasen gnd rsil w=2e-6 l=7.3e-6 b=0 m=1
+
+* ==============================================================================
+* Wire loads
+* ==============================================================================
+XW1 nbp  gnd cparasitic c=3f
+XW2 nbn  gnd cparasitic c=3f
+XW3 midp gnd cparasitic c=3f
+XW4 midn gnd cparasitic c=3f
+XW5 outp gnd cparasitic c=4f
+XW6 outn gnd cparasitic c=4f
+XW7 inp  gnd cparasitic c=3f
+XW8 inn  gnd cparasitic c=3f
+
+.ends karvo_driver

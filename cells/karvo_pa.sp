@@ -1,0 +1,61 @@
+* ------------------------------------------------------------------------------
+* karvo_pa.sp
+* Karvo top level: blocks, passives and joins
+* ------------------------------------------------------------------------------
+
+.include ../passives/karvo_coil.sp
+.include ../passives/karvo_xfmr.sp
+.include ../passives/karvo_balun.sp
+.include ../passives/karvo_interstage.sp
+.include ../passives/karvo_outmatch.sp
+
+* middle-node inductance, sized by the lm bench from the operating point
+.param karvo_lm=20.2p
+
+.subckt karvo_pa rfin outp outn iref en vcc gnd params: lm={karvo_lm} lhalf=10p lstrap=15p
+
+* ==============================================================================
+* Bias and enable
+* ==============================================================================
+Xref   iref en ibd ibo enb vcc gnd karvo_ref
+Xdbias ibd enb dctap vcc gnd       karvo_drive_bias
+Xcbdiv en enb vcb vcc gnd          karvo_cbdiv
+Xdecap vcc gnd                     karvo_decap
+
+* ==============================================================================
+* Input balun and driver
+* ==============================================================================
+Xbalun rfin dinp dinn dctap gnd karvo_balun
+Xdrv   dinp dinn dop don dvcbp dvcbn dcbgp dcbgn gnd karvo_driver
+
+* CB base and decap joins to the centre line
+XLd1 dvcbp vcb   karvo_coil l={lhalf}
+XLd2 dvcbn vcb   karvo_coil l={lhalf}
+XLd3 dcbgp dcbg  karvo_coil l={lhalf}
+XLd4 dcbgn dcbg  karvo_coil l={lhalf}
+XLd5 dcbg  gnd   karvo_coil l={lstrap}
+
+* ==============================================================================
+* Interstage and output stage
+* ==============================================================================
+Xis   dop don vcc cinp cinn cctap gnd karvo_interstage
+Xcore cinp cinn cctap cep cen ebp ebn cop con ibo enb cvcbp cvcbn ccbgp ccbgn vcc gnd
++ karvo_core
+
+* middle-node inductance
+XLm1 cep ebp karvo_coil l={lm}
+XLm2 cen ebn karvo_coil l={lm}
+
+* CB base and decap joins to the centre line
+XLc1 cvcbp vcb  karvo_coil l={lhalf}
+XLc2 cvcbn vcb  karvo_coil l={lhalf}
+XLc3 ccbgp ccbg karvo_coil l={lhalf}
+XLc4 ccbgn ccbg karvo_coil l={lhalf}
+XLc5 ccbg  gnd  karvo_coil l={lstrap}
+
+* ==============================================================================
+* Output match
+* ==============================================================================
+Xout cop con vcc outp outn gnd karvo_outmatch
+
+.ends karvo_pa

@@ -1,0 +1,97 @@
+# ------------------------------------------------------------------------------
+# post.py
+# Bench figures from ngspice wrdata output
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+from karvo.measure import (MeasureError, compression, lm_figures, lm_from_caps, read_figures,
+                           read_wrdata, smatrix, sp_figures, vector)
+
+
+def sp(args):
+    path = args.dir / "sp.txt"
+    data = read_wrdata(path)
+    freq = vector(data, "frequency", path).real
+    return sp_figures(freq, smatrix(data, (1, 2), path))
+
+
+def lm(args):
+    path = args.dir / "lm.txt"
+    data = read_wrdata(path)
+    freq = vector(data, "frequency", path).real
+    figures = lm_figures(freq, smatrix(data, (1, 2), path), smatrix(data, (3, 4), path),
+                         f0=args.f0)
+
+    # sizing from the operating point that the deck logged
+    caps = read_figures(args.dir / "run.log", ("cm1_ff", "cm2_ff", "lm_used_ph"))
+    formula = lm_from_caps(caps["cm1_ff"] * 1e-15, caps["cm2_ff"] * 1e-15, f=args.f0) * 1e12
+    figures["lm_formula_ph"] = formula
+    figures["lm_error_pct"] = 100 * abs(caps["lm_used_ph"] - formula) / formula
+    return figures
+
+
+def compress(args):
+    path = args.dir / "compress.txt"
+    data = read_wrdata(path)
+    time = vector(data, "time", path)
+    result = compression(time, vector(data, "vs", path), vector(data, "vout", path),
+                         vector(data, "psup", path), stop=args.stop, start=args.start,
+                         f0=args.f0, rs=args.rs, rl=args.rl, periods=args.periods,
+                         small=args.small)
+    return result.figures()
+
+
+def number(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a finite number")
+    return value
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python -m karvo.post",
+                                  description="Print bench figures as 'name = number'.")
+    benches = top.add_subparsers(dest="bench", required=True, metavar="BENCH")
+
+    bench = benches.add_parser("sp", help="band, K and delta from DIR/sp.txt")
+    bench.add_argument("dir", type=Path, metavar="DIR")
+    bench.set_defaults(measure=sp)
+
+    bench = benches.add_parser("lm", help="middle-node gain step from DIR/lm.txt")
+    bench.add_argument("dir", type=Path, metavar="DIR")
+    bench.add_argument("--f0", type=number, default=170e9, help="frequency, Hz")
+    bench.set_defaults(measure=lm)
+
+    bench = benches.add_parser("compress", help="OP1dB, Psat and PAE from DIR/compress.txt")
+    bench.add_argument("dir", type=Path, metavar="DIR")
+    bench.add_argument("--stop", type=number, required=True, help="end of the ramp, s")
+    bench.add_argument("--start", type=number, help="first window, s (default: drive onset)")
+    bench.add_argument("--f0", type=number, default=170e9, help="drive frequency, Hz")
+    bench.add_argument("--rs", type=number, default=50.0, help="source resistance, ohm")
+    bench.add_argument("--rl", type=number, default=100.0, help="load resistance, ohm")
+    bench.add_argument("--periods", type=int, default=4, help="periods a window")
+    bench.add_argument("--small", type=int, default=3, help="windows for the small-signal gain")
+    bench.set_defaults(measure=compress)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        figures = args.measure(args)
+    except MeasureError as error:
+        print(f"karvo.post {args.bench}: error: {error}", file=sys.stderr)
+        return 1
+
+    # print only once every figure is known, so a failure leaves stdout empty
+    lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

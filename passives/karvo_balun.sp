@@ -1,0 +1,17 @@
+* ------------------------------------------------------------------------------
+* karvo_balun.sp
+* Input balun, 50 ohm single-ended to the driver
+* ------------------------------------------------------------------------------
+
+.subckt karvo_balun rfin inp inn ctap gnd params: lp=20.2p ls=29.1p c1=19.8f
+
+* transformer
+* primary from rfin to gnd with its centre tap left open; the secondary
+* centre tap carries the driver base bias
+XT1 rfin gnd nopen inp inn ctap gnd karvo_xfmr lp={lp} ls={ls} k=0.7 kh=0.4 q=12
+
+* input tuning
+* with the primary it matches 50 ohm to the driver input from 162 to 178 GHz
+XC1 rfin gnd cap_cmim w={sqrt(c1/1.5e-3)} l={sqrt(c1/1.5e-3)}
+
+.ends karvo_balun
