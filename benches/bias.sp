@@ -13,6 +13,7 @@ karvo bias testbench
 .include ../cells/karvo_ref.sp
 .include ../cells/karvo_drive_bias.sp
 .include ../cells/karvo_cbdiv.sp
+.include ../cells/karvo_core.sp
 
 .param vdd=2.5
 .option reltol=1e-4 method=gear
@@ -42,9 +43,6 @@ Xref  iref en ibd ibo enb vcc 0 karvo_ref
 Xdrv  ibd  enb ctap vcc 0 karvo_drive_bias
 Xcb   en   enb vcb  vcc 0 karvo_cbdiv
 
-* copy of the output-stage mirror input
-Xcore ibo  enb otap vcc 0 karvo_drive_bias
-
 * ------------------------------------------------------------------------------
 * Driver stage, 2 x 4 units
 * ------------------------------------------------------------------------------
@@ -62,24 +60,21 @@ Rdop  vcc   dop   1
 Rdon  vcc   don   1
 
 * ------------------------------------------------------------------------------
-* Output stage stand-in, 2 x 10 units
+* Output stage, 2 x 10 units, with its own mirror
 * ------------------------------------------------------------------------------
 
-* interstage secondary halves
+* interstage secondary halves, L_m and output match as their DC resistance
 Rop   otap  obp   1
 Ron   otap  obn   1
-XQop  ocp   obp   0    0 npn13G2 Nx=1 m=10
-XQon  ocn   obn   0    0 npn13G2 Nx=1 m=10
-Vomp  ocpm  ocp   0
-XQocp oop   vcb   ocpm 0 npn13G2 Nx=1 m=10
-XQocn oon   vcb   ocn  0 npn13G2 Nx=1 m=10
-* output match
-Roop  vcc   oop   1
+Rlmp  ocp   oep   0.5
+Rlmn  ocn   oen   0.5
+Vomp  vcc   oopm  0
+Roop  oopm  oop   1
 Roon  vcc   oon   1
+Xcore obp obn otap ocp ocn oep oen oop oon ibo enb vcb vcb 0 0 vcc 0 karvo_core
 
 * CB base decoupling as placed in the cascode cells
 XCbd  vcb   0     cap_cmim w=20e-6 l=20e-6 m=2
-XCbo  vcb   0     cap_cmim w=7.7e-6 l=7.7e-6 m=2
 
 * ------------------------------------------------------------------------------
 * Transient and figures
@@ -87,7 +82,7 @@ XCbo  vcb   0     cap_cmim w=7.7e-6 l=7.7e-6 m=2
 
 .control
 set num_threads=1
-save v(en) v(vcb) v(dcp) v(ctap) v(otap) v(iref) v(ibd) v(ibo) v(vcc) v(dop) v(don) v(oop) v(oon)
+save v(en) v(vcb) v(dcp) v(ctap) v(otap) v(iref) v(ibd) v(ibo) v(vcc) v(dop) v(don) v(oon)
 save i(Vdd) i(Vdmp) i(Vomp)
 tran 20p 400n 0 0.1n
 
@@ -95,7 +90,7 @@ tran 20p 400n 0 0.1n
 let isup     = -i(Vdd)
 let idrv     = i(Vdmp)
 let icore    = i(Vomp)
-let istage   = (4*v(vcc) - v(dop) - v(don) - v(oop) - v(oon))/1
+let istage   = (2*v(vcc) - v(dop) - v(don))/1 + i(Vomp) + (v(vcc) - v(oon))/1
 meas tran ioff_avg avg isup from=30n to=48n
 meas tran ion_avg  avg isup from=370n to=400n
 meas tran idrv_avg avg idrv from=370n to=400n

@@ -5,9 +5,9 @@
 *
 * The middle nodes leave the cell as cep/cen (CE collectors) and ebp/ebn
 * (CB emitters), so that L_m stays a lumped coil outside the drawn core. Each
-* CB base has its own pin (vcbp, vcbn) and each decap its own return
-* (cbgndp, cbgndn), so that the path between the mirrored halves is a
-* lumped coil at the level above and shows in differential simulations.
+* half has its own CB base feed (vcbp, vcbn) and decap return (cbgndp,
+* cbgndn), so that the path between the mirrored halves is a lumped coil at
+* the level above and shows in differential simulations.
 
 .subckt karvo_core inp inn ctap cep cen ebp ebn outp outn ib enb vcbp vcbn
 + cbgndp cbgndn vcc gnd
@@ -16,7 +16,7 @@
 * Common-emitter pair
 * ==============================================================================
 * 10 units a side at 2 mA each, near the peak of fmax (3.5 mA maximum);
-* emitters straight to gnd, because 1 ohm there costs about 3 dB at 170 GHz
+* emitters straight to gnd, because emitter resistance costs gain at 170 GHz
 XQ1 cep inp gnd gnd npn13G2 Nx=1 m=10
 XQ2 cen inn gnd gnd npn13G2 Nx=1 m=10
 

@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------
+# Makefile
+# Karvo: tests, sign-off, typical benches and records
+# ------------------------------------------------------------------------------
+
+PYTHON  := build/venv/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := sp compress lm dcpower startup
+
+.PHONY: all venv test pytest signoff pending sim lm-sweep clean
+
+all: test
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+venv: build/venv/.installed
+
+build/venv/.installed: requirements.txt
+	python3 -m venv build/venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+# pytest exits 5 when it collected nothing, which must not pass
+pytest: venv
+	$(PYTHON) -m pytest -q tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "pytest ran no test"; exit 1; fi; exit $$status
+
+# every configuration runs, and the target fails if any of them failed
+signoff: venv
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+pending:
+	@echo "== signoff/pending: open items"
+	@cat signoff/pending
+
+test: pytest
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+# ------------------------------------------------------------------------------
+# Design work
+# ------------------------------------------------------------------------------
+
+sim: venv
+	@for bench in $(BENCHES); do signoff sim signoff/karvo.toml $$bench --corner tt || exit 1; done
+	@echo; echo "== results at tt (schematic)"
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/karvo.sim.$$bench/spec/table.md; done
+
+lm-sweep: venv
+	$(PYTHON) -m karvo.lm_sweep
+
+clean:
+	rm -rf build
