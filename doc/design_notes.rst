@@ -69,6 +69,12 @@ sweep. Attempts so far:
      - 20.2 pH
      - -6.64 dB
 
+S21 of the stage with L_m can never exceed its Gmax, 4.1 dB at 20.2 pH. A
+step of 1.5 dB would then need the tied stage, whose Gmax is 10.2 dB, to lose
+at least 7.6 dB to mismatch in the same networks, which the broadband
+transformers do not cause (it loses 3.4 dB now). The row is therefore not
+expected to be met with L_m at the formula's value in this kit's model.
+
 5. Off current at power-up
 ==========================
 
@@ -76,8 +82,11 @@ The startup deck read 2.07 mA with en low. The core mirror's input had no
 path to gnd but the beta helper's base, so it kept the charge that the supply
 step coupled onto it, and the helper fought the ctap clamp. An HV nMOS now
 clamps ib with en low, as in the driver mirror, and the figure fell to 37 uA
-at tt. The remaining current (14 to 71 uA over the corners) is still above
-the 20 uA budget and is listed.
+at tt. The rest was the power-up transient itself: with every node starting
+at 0 V the supply current takes about 100 ns to settle, and the figure was
+read 40 to 50 ns after power-up. The deck now holds en low for 150 ns and
+reads the off state in the last 30 ns before the edge. The off current is
+then 2.4 uA at tt, of which 2.3 uA flows in the host source's own 1 Mohm.
 
 6. Gain collapses at the slow corners
 =====================================

@@ -45,7 +45,7 @@ with their reasons.
 | Gain step from L_m, typical | 1.5 dB min | -6.64 dB | tt | missed |
 | DC power, typical | 200 mW max | 150.3 mW | tt | met |
 | DC power over 10 mismatch samples | 200 mW max | 169.1 mW | tt | met |
-| Start-up settling | 1000 ns max | 126 ns | slow_cold | met |
+| Start-up settling | 1000 ns max | 136 ns | slow_cold | met |
 | Model agreement on OP1dB | 1 dB max | not built | | pending |
 | Stretch: OP1dB, typical | 9 dBm | 7.59 dBm | tt | missed (gates nothing) |
 | Stretch: Psat, typical | 11 dBm | 9.81 dBm | tt | missed (gates nothing) |
