@@ -96,10 +96,12 @@ covers it. The last column says whether that test exists in the tree now.
    * - R9
      - The CPU budget left out the planted faults.
      - minor
-     - The budget counts faults, and the mirror fault is aimed at rows at tt
-       only.
+     - The budget counts faults. The mirror fault is aimed at the bias
+       bench, whose four corner runs take about 6 s, because a scratch run
+       showed that op1db_typical does not catch it.
      - One timed CI run on a clean clone, recorded in doc/records/ci_run.txt.
-       Exists for this first cut, which has no fault yet.
+       Exists for this first cut, which has one fault (the mirror ratio,
+       aimed at the bias bench at every corner).
    * - S1
      - Both halves share vcb and cbgnd, so under differential drive the
        strap carries no current and no bench sees the inductance between
