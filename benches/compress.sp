@@ -12,8 +12,9 @@ Karvo compression, PAE and swing at 170 GHz from one ramped-drive transient
 * Drive
 * ==============================================================================
 * available power ramps linearly in dB from pstart to pstop over tramp, after
-* a quiet tquiet in which the bias figures are read; the post script reads
-* tquiet and the run's end, so both must match its --start and --stop
+* a quiet tquiet in which the bias figures are read. The post script's
+* --start is 0.2 ns after tquiet, past the turn-on ringing of the networks,
+* and its --stop is the run's end; both are set in signoff/karvo.toml
 .param f0=170e9 pstart=-30 pstop=8 tquiet=0.3n tramp=4n
 Bsrc src 0 V = {u(time-tquiet) * sqrt(0.4*exp(0.2302585*(pstart + (pstop-pstart)*(time-tquiet)/tramp)))
 + * sin(6.28318531*f0*time)}

@@ -8,6 +8,8 @@ process specification, and reported only faults they could show. A second
 review of the plan added case S1. The table below keeps each finding, its
 severity, the fix taken in the plan or the design, and the test or run that
 covers it. The last column says whether that test exists in the tree now.
+Figures in the table come from ``signoff run signoff/karvo.toml`` on the
+schematic.
 
 .. list-table::
    :header-rows: 1
