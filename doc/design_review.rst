@@ -115,5 +115,9 @@ schematic.
        the top level, with the common strap kept. The CB decap is sized to
        be series-resonant with that path at 170 GHz, and 30 ohm of rsil in
        each base feed damps the loop through vcb.
-     - sp, compress and lm include the coils at every corner. Exists. The
-       coil value is an estimate until the core is drawn.
+     - A scratch run of the output stage with the coils and a 1 pF decap
+       showed K of -0.8 with its middle node tied. sp, compress and lm now
+       include the coils at every corner, and row output_stage_k holds
+       Rollet K of the output stage with L_m in its networks above 1 at
+       every corner (9.1 at worst, fast_cold). Exists. The coil value is an estimate
+       until the core is drawn.

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from karvo.measure import (MeasureError, compression, lm_figures, lm_from_caps, read_figures,
-                           read_wrdata, smatrix, sp_figures, vector)
+                           read_wrdata, rollet, smatrix, sp_figures, vector)
 
 
 def sp(args):
@@ -23,8 +23,9 @@ def lm(args):
     path = args.dir / "lm.txt"
     data = read_wrdata(path)
     freq = vector(data, "frequency", path).real
-    figures = lm_figures(freq, smatrix(data, (1, 2), path), smatrix(data, (3, 4), path),
-                         f0=args.f0)
+    s_lm = smatrix(data, (1, 2), path)
+    figures = lm_figures(freq, s_lm, smatrix(data, (3, 4), path), f0=args.f0)
+    figures["k_lm_min"] = float(rollet(s_lm)[0].min())
 
     # sizing from the operating point that the deck logged
     caps = read_figures(args.dir / "run.log", ("cm1_ff", "cm2_ff", "lm_used_ph"))

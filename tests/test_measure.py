@@ -415,6 +415,7 @@ def test_cli_lm(tmp_path):
     run = post("lm", tmp_path)
     assert run.returncode == 0, run.stderr
     figures = parse(run.stdout)
+    assert figures["k_lm_min"] == pytest.approx(1.9, abs=1e-6)
     assert figures["lm_formula_ph"] == pytest.approx(32.73, abs=0.01)
     assert figures["lm_error_pct"] == pytest.approx(8.34, abs=0.02)
     assert figures["s21_lm_db"] == pytest.approx(6.0206, abs=1e-4)
