@@ -52,10 +52,17 @@ test: pytest
 # Design work
 # ------------------------------------------------------------------------------
 
+# a missed row makes signoff sim exit 1, so every bench runs before the
+# status is returned
 sim: venv
-	@for bench in $(BENCHES); do signoff sim signoff/karvo.toml $$bench --corner tt || exit 1; done
-	@echo; echo "== results at tt (schematic)"
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/karvo.sim.$$bench/spec/table.md; done
+	@status=0; \
+	for bench in $(BENCHES) bias; do \
+		signoff sim signoff/karvo.toml $$bench --corner tt || status=1; \
+	done; \
+	echo; echo "== results at tt (schematic)"; \
+	head -n 2 build/signoff/karvo.sim.sp/spec/table.md; \
+	for bench in $(BENCHES) bias; do tail -n +3 build/signoff/karvo.sim.$$bench/spec/table.md; done; \
+	exit $$status
 
 lm-sweep: venv
 	$(PYTHON) -m karvo.lm_sweep

@@ -63,7 +63,7 @@ Python code needs numpy, scipy, scikit-rf, matplotlib and pytest, which
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the typical benches (`signoff sim ... --corner tt`) and prints the results table |
+| `make sim` | runs the typical benches (`signoff sim ... --corner tt`) and prints the results table; it exits 1 while a row is missed at tt |
 | `make test` | pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make lm-sweep` | records the L_m sweep of the output stage in `doc/records/` |
 
