@@ -26,8 +26,8 @@ transformer drives a 100 ohm differential load.
 
 ## Results
 
-The table below is the specification's part of `signoff run signoff/karvo.toml`,
-run on this machine on the committed tree. Every figure is from the
+The table below is the specification's part of `signoff run signoff/karvo.toml`
+in the CI run recorded in `doc/records/ci_run.txt`. Every figure is from the
 schematic (no block is extracted yet) and is the worst over the four corners
 unless the row names one corner. Rows not met are listed in `signoff/pending`
 with their reasons.
