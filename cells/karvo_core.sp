@@ -15,8 +15,10 @@
 * ==============================================================================
 * Common-emitter pair
 * ==============================================================================
-* 10 units a side at 2 mA each, near the peak of fmax (3.5 mA maximum);
-* emitters straight to gnd, because emitter resistance costs gain at 170 GHz
+* 10 units a side at 1.5 mA each. 2 mA, nearer the peak of fmax, gave 0.3 dB
+* more gain but peak PAE 4.5 %, because the stage draws more current under
+* drive anyway; emitters straight to gnd, because emitter resistance costs
+* gain at 170 GHz
 XQ1 cep inp gnd gnd npn13G2 Nx=1 m=10
 XQ2 cen inn gnd gnd npn13G2 Nx=1 m=10
 
@@ -51,11 +53,12 @@ XR10 vcbn nbasen gnd rsil w=2e-6 l=7.3e-6 b=0 m=1
 * ==============================================================================
 * Bias mirror
 * ==============================================================================
-* reference unit at ibo = 2 mA, the CE units' own current density; the rppd
-* in its collector drops about 0.8 V, so it also sits at the CE's VCE of 0.9 V
-* and self-heats as they do, which keeps the 20:1 ratio over temperature
+* reference unit at ibo = 1.5 mA, the CE units' own current density; the
+* rppd in its collector drops about 0.8 V, so it also sits at the CE's VCE
+* of 0.9 V and self-heats as they do, which keeps the 20:1 ratio over
+* temperature
 XQ5 ncol nref gnd   gnd npn13G2 Nx=1 m=1
-XR5 ib   ncol gnd   rppd w=1e-6 l=1.2e-6 b=0 m=1
+XR5 ib   ncol gnd   rppd w=1e-6 l=2.0e-6 b=0 m=1
 XQ6 vcc  ib   nhelp gnd npn13G2 Nx=1 m=1
 XR2 nhelp nref gnd  rsil w=2e-6 l=2e-6 b=0 m=1
 

@@ -3,10 +3,10 @@
 * Interstage transformer, driver to output stage
 * ------------------------------------------------------------------------------
 
-.subckt karvo_interstage p1 p2 pct s1 s2 sct gnd params: lp=66.1p ls=11.9p
+.subckt karvo_interstage p1 p2 pct s1 s2 sct gnd params: lp=66p ls=9p
 
 * transformer
-* about 5.6:1 in inductance, so the driver sees near 250 ohm differential
+* about 7.3:1 in inductance, so the driver sees near 250 ohm differential
 * (its load line at 8 mA a side) while the output stage input is near 13 ohm;
 * the device capacitances on both sides tune it without extra capacitors
 XT1 p1 p2 pct s1 s2 sct gnd karvo_xfmr lp={lp} ls={ls} k=0.7 kh=0.4 q=12

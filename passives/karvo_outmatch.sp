@@ -3,7 +3,7 @@
 * Output transformer match to 100 ohm differential
 * ------------------------------------------------------------------------------
 
-.subckt karvo_outmatch p1 p2 pct outp outn gnd params: lp=28.6p ls=39.2p c2=9f
+.subckt karvo_outmatch p1 p2 pct outp outn gnd params: lp=36p ls=30p c2=6f
 
 * transformer
 * presents the output stage with about 100 ohm differential, its load line
