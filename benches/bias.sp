@@ -73,7 +73,7 @@ Roop  oopm  oop   1
 Roon  vcc   oon   1
 Xcore obp obn otap ocp ocn oep oen oop oon ibo enb vcb vcb 0 0 vcc 0 karvo_core
 
-* CB base decoupling as placed in the cascode cells
+* driver CB base decoupling
 XCbd  vcb   0     cap_cmim w=20e-6 l=20e-6 m=2
 
 * ------------------------------------------------------------------------------

@@ -13,9 +13,10 @@ The first core mirror had its reference unit at 1 mA with an 18 ohm rsil
 emitter resistor (VT ln 2), and gave 12.7 mA a side instead of 20 mA. The
 reference sat at a VCE of 1.7 V behind its beta helper, so it ran hotter than
 the CE units at 0.9 V and needed less VBE for its current. The reference unit
-now runs at 2 mA, the CE units' own density, with an rppd in its collector
-that drops it to the CE's VCE. The ratio then holds from 0 to 85 C (40.9 to
-42.2 mA for both sides). karvo_ref sources 2 mA into ibo to match.
+now runs at the CE units' own density, with an rppd in its collector that
+drops it to the CE's VCE. At 2 mA the ratio then held from 0 to 85 C (40.9 to
+42.2 mA for both sides). karvo_ref sources the reference current into ibo,
+now 1.5 mA (note 7).
 
 2. CB base tank near 40 GHz
 ===========================
@@ -39,22 +40,26 @@ estimate, so the decap must be resized from the drawn path.
 4. L_m lowers the gain
 ======================
 
-The formula on the operating-point capacitances of the bare middle node gives
-Cm1 = 134.8 fF (the CB's diffusion and junction capacitance plus wiring) and
-Cm2 = 24.1 fF, so L_m = 43 pH. The amplifier's S21 at 170 GHz then fell to
-10.4 dB against 15.2 dB with 20 pH. The CB emitter is a low impedance
-(1/gm of about 1.3 ohm a side), so Cm1 shunts little current and the coil
-mostly adds an inductive load to the CE collector, which raises its Miller
-feedback. A 40 fF MIM on each CE collector raises Cm2 to 63.9 fF, so the
-formula gives 20.2 pH, and the amplifier's S21 at 170 GHz came back to
-12.7 dB. The CE collector also swings less.
+The formula on the operating-point capacitances of the bare middle node, with
+the output stage at 2 mA a unit, gives Cm1 = 134.8 fF (the CB's diffusion and
+junction capacitance plus wiring) and Cm2 = 24.1 fF, so L_m = 43 pH. The
+amplifier's S21 at 170 GHz then fell to 10.4 dB against 15.2 dB with 20 pH.
+The CB emitter is a low impedance (1/gm of about 1.3 ohm a side), so Cm1
+shunts little current, and the coil mostly adds an inductive load to the CE
+collector, which raises its Miller feedback. A 40 fF MIM on each CE collector
+raises Cm2, so the formula gives about 20 pH and the CE collector swings
+less. With the output stage at 1.5 mA a unit (note 7), Cm1 is 117.1 fF and
+Cm2 63.7 fF, and L_m is 21.2 pH.
 
-The L_m sweep at tt (doc/records/lm_sweep.csv, from the lm bench on the
-schematic) shows S21 of the stage in its networks peaking at 5 pH, 0.3 dB
-above the tied stage, and falling by about 0.45 dB a pH beyond 10 pH. Gmax of
-the embedded stage falls from 10.2 dB tied to 4.1 dB at 20 pH. The
-specification's gain step of at least 1.5 dB is not met at any L_m in the
-sweep. Attempts so far:
+The L_m sweep at tt (doc/records/lm_sweep.csv, made by ``make lm-sweep`` from
+the lm bench on the schematic) shows S21 of the stage in its networks never
+above the tied stage: 0.06 dB below it at 5 pH, then falling by about 0.4 dB
+a pH. Gmax of the embedded stage falls from 9.1 dB tied to 3.1 dB at 21.2 pH.
+S21 of the stage with L_m can never exceed that Gmax. A step of 1.5 dB would
+then need the tied stage, whose Gmax is 9.1 dB, to lose at least 7.5 dB to
+mismatch in the same networks, which the broadband transformers do not cause
+(it loses 3.1 dB now). The row is therefore not expected to be met with L_m
+at the formula's value in this kit's model. Attempts:
 
 .. list-table::
    :header-rows: 1
@@ -65,15 +70,12 @@ sweep. Attempts so far:
    * - 1: formula on the bare middle node, networks tuned for 33 pH
      - 33 pH (plan's estimate)
      - -7.27 dB
-   * - 2: 40 fF MIM on each CE collector, formula value
+   * - 2: 40 fF MIM on each CE collector, formula value, 2 mA a unit
      - 20.2 pH
      - -6.64 dB
-
-S21 of the stage with L_m can never exceed its Gmax, 4.1 dB at 20.2 pH. A
-step of 1.5 dB would then need the tied stage, whose Gmax is 10.2 dB, to lose
-at least 7.6 dB to mismatch in the same networks, which the broadband
-transformers do not cause (it loses 3.4 dB now). The row is therefore not
-expected to be met with L_m at the formula's value in this kit's model.
+   * - 2a: the same at 1.5 mA a unit
+     - 21.2 pH
+     - -6.63 dB
 
 5. Off current at power-up
 ==========================
@@ -91,9 +93,42 @@ then 2.4 uA at tt, of which 2.3 uA flows in the host source's own 1 Mohm.
 6. Gain collapses at the slow corners
 =====================================
 
-S21 at 170 GHz is 12.7 dB at tt, 7.2 dB at slow_cold, 2.1 dB at slow_hot and
-19.0 dB at fast_cold (signoff run, schematic). The hbt wcs corner lowers fT
+S21 at 170 GHz is 13.5 dB at tt, 7.0 dB at slow_cold, 1.9 dB at slow_hot and
+20.5 dB at fast_cold (signoff run, schematic). The hbt wcs corner lowers fT
 and fmax, the cap wcs corner moves the tanks down, and the output stage
-carries the 6.5 dB cost of L_m, so the chain has no margin left. The plan's
+carries the 6 dB cost of L_m, so the chain has no margin left. The plan's
 budget of 19 dB at tt assumed an output stage gain of 11 dB. Not fixed in the
 first cut.
+
+7. Peak PAE below 5 %
+=====================
+
+Peak PAE at tt was 3.91 % with the output stage at 2 mA a unit and the
+output match sized for a 100 ohm differential load line. Under drive the
+stages draw 25 mW more than at rest, and the driver and bias take about 50 mW
+of the 150 mW, so little of the DC power reaches the load. Three attempts were
+run on the compress and sp benches at tt (scratch copies, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Peak PAE
+     - Other figures
+   * - 1: grid over the output match (lp 22 to 56 pH, ls 18 to 50 pH, c2 4
+       to 15 fF) at 2 mA a unit
+     - 4.50 %
+     - lp 36 pH, ls 30 pH
+   * - 2: output stage at 1.2 to 2 mA a unit and driver at 6 to 8 mA a side,
+       then the interstage (lp 50 to 80 pH, ls 9 to 15 pH)
+     - 5.17 % at 1.5 mA a unit with L_m left at 20.2 pH
+     - the formula moved to 21.2 pH with the lower current, which gives
+       4.75 %; this design is kept (S21 12.3 dB, OP1dB 8.24 dBm)
+   * - 3: at the formula's L_m, the CE collector MIM (40 to 75 fF), a grid
+       over both networks and vcb raised by up to 0.25 V
+     - 5.00 % with vcb at 1.95 V
+     - the CE then sits at 1.04 V and peaks at 1.61 V, against the 0.9 V
+       and 1.5 V of the plan's headroom budget, so it was not taken
+
+PAE is tied to L_m. At the same bias, 1 pH less gave 0.4 points more, because
+the coil's swing saturates the CE collector (0.35 V at the top of the ramp).

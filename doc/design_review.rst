@@ -26,9 +26,9 @@ schematic.
        saturates in its trough.
      - serious
      - vcb is regulated to about 2 VBE (karvo_cbdiv), so the CE sits near
-       0.9 V at every corner (0.83 to 0.97 V in the sp deck). A 40 fF MIM on
-       each CE collector brings the formula's L_m from 43 pH down to 20 pH,
-       which shrinks the swing.
+       0.9 V at every corner (0.85 to 0.99 V in the sp deck). A 40 fF MIM on
+       each CE collector brings the formula's L_m from 43 pH down to about
+       21 pH, which shrinks the swing.
      - compress prints vce_ce_min, vce_ce_max and vcb_cb_max; project rows
        ce_vce_least, ce_vce_greatest and cb_vcb_greatest hold them at every
        corner. Exists. The first two are missed at fast_cold and listed.
@@ -84,8 +84,9 @@ schematic.
        and the transformers were budgeted below their loss floor.
      - serious
      - Typical S21 was budgeted at 19 dB with 2 mA per unit. The first cut
-       reaches 11.8 dB at tt only, because the formula's L_m costs the
-       output stage about 6.5 dB.
+       runs the output stage at 1.5 mA a unit for PAE and reaches 12.3 dB
+       at tt only, because the formula's L_m costs the output stage about
+       6 dB.
      - sp prints S21 at 165, 170 and 175 GHz at every corner. Exists. Row
        s21 is missed at slow_cold and slow_hot and listed; the crossing runs
        are not built yet.
@@ -93,8 +94,8 @@ schematic.
      - The balun's port list named the same node twice, joining rfin to inn.
      - minor
      - Ports are rfin inp inn ctap gnd.
-     - The sp and bias decks show both driver halves biased (8.18 mA a
-       side). Exists.
+     - The sp and bias decks show both driver halves biased (8.2 mA a side
+       at tt). Exists.
    * - R9
      - The CPU budget left out the planted faults.
      - minor
@@ -119,5 +120,5 @@ schematic.
        showed K of -0.8 with its middle node tied. sp, compress and lm now
        include the coils at every corner, and row output_stage_k holds
        Rollet K of the output stage with L_m in its networks above 1 at
-       every corner (9.1 at worst, fast_cold). Exists. The coil value is an estimate
+       every corner (8.7 at worst, fast_cold). Exists. The coil value is an estimate
        until the core is drawn.

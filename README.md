@@ -34,21 +34,21 @@ with their reasons.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| S21, 165 to 175 GHz | 11 dB min | 0.52 dB (11.76 dB at tt) | slow_hot | missed |
-| S11, 165 to 175 GHz | -7 dB max | -15.8 dB | slow_hot | met |
-| Rollet K, 1 to 300 GHz | 1 min | 145 | fast_cold | met |
-| \|delta\|, 1 to 300 GHz | 1 max | 0.986 | tt | met |
-| S21 over 10 mismatch samples | 11 dB min | 11.24 dB | tt | met |
-| OP1dB at 170 GHz | 5 dBm min | 1.32 dBm | slow_hot | missed |
-| OP1dB at 170 GHz, typical | 5 dBm min | 7.59 dBm | tt | met |
-| Peak PAE, typical | 5 % min | 3.91 % | tt | missed |
-| Gain step from L_m, typical | 1.5 dB min | -6.64 dB | tt | missed |
-| DC power, typical | 200 mW max | 150.3 mW | tt | met |
-| DC power over 10 mismatch samples | 200 mW max | 169.1 mW | tt | met |
-| Start-up settling | 1000 ns max | 136 ns | slow_cold | met |
+| S21, 165 to 175 GHz | 11 dB min | -0.08 dB (12.30 dB at tt) | slow_hot | missed |
+| S11, 165 to 175 GHz | -7 dB max | -15.9 dB | slow_hot | met |
+| Rollet K, 1 to 300 GHz | 1 min | 124 | fast_cold | met |
+| \|delta\|, 1 to 300 GHz | 1 max | 0.988 | tt | met |
+| S21 over 10 mismatch samples | 11 dB min | 11.42 dB | tt | met |
+| OP1dB at 170 GHz | 5 dBm min | 0.94 dBm (8.24 dBm at tt) | slow_hot | missed |
+| OP1dB at 170 GHz, typical | 5 dBm min | 8.24 dBm | tt | met |
+| Peak PAE, typical | 5 % min | 4.75 % | tt | missed |
+| Gain step from L_m, typical | 1.5 dB min | -6.63 dB | tt | missed |
+| DC power, typical | 200 mW max | 127.0 mW | tt | met |
+| DC power over 10 mismatch samples | 200 mW max | 142.2 mW | tt | met |
+| Start-up settling | 1000 ns max | 135 ns | slow_cold | met |
 | Model agreement on OP1dB | 1 dB max | not built | | pending |
-| Stretch: OP1dB, typical | 9 dBm | 7.59 dBm | tt | missed (gates nothing) |
-| Stretch: Psat, typical | 11 dBm | 9.81 dBm | tt | missed (gates nothing) |
+| Stretch: OP1dB, typical | 9 dBm | 8.24 dBm | tt | missed (gates nothing) |
+| Stretch: Psat, typical | 11 dBm | 10.15 dBm | tt | missed (gates nothing) |
 
 ## Tools
 
