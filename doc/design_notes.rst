@@ -76,6 +76,12 @@ at the formula's value in this kit's model. Attempts:
    * - 2a: the same at 1.5 mA a unit
      - 21.2 pH
      - -6.63 dB
+   * - 3: both networks chosen by a search (Nelder-Mead, 120 runs of the lm
+       bench) for the largest step, with every coil between 5 and 200 pH and
+       S21 of the stage with L_m no worse than -3 dB
+     - 21.2 pH
+     - -3.24 dB (interstage 162/6.3 pH, output 52/17 pH; S21 -2.99 dB with
+       L_m against 0.25 dB tied)
 
 5. Off current at power-up
 ==========================

@@ -52,7 +52,7 @@ schematic.
        so the row is handled by the out-of-reach rule once three attempts
        are recorded.
      - lm at tt; ``make lm-sweep`` writes doc/records/lm_sweep.csv and its
-       plot. Exists (two attempts recorded so far).
+       plot. Exists, with three attempts recorded.
    * - R4
      - No netlist holds the decap's plate and strap inductance, Rollet K sees
        only the differential mode, and vcc had no decoupling.
