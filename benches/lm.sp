@@ -8,12 +8,7 @@ Karvo middle-node inductance: output stage with L_m against the same stage tied
 .include supply.sp
 .param vdd=2.5
 
-* wire load on each side of the middle node: the core's own (4 fF) and the
-* end of the L_m coil (4 fF), until the extraction gives them; the sources
-* only carry the numbers into the control block
-.param cwire_eb=8f cwire_ce=8f
-Vcwire_eb ncwire_eb 0 {cwire_eb*1e15}
-Vcwire_ce ncwire_ce 0 {cwire_ce*1e15}
+* the source only carries the L_m in use into the control block
 Vlm_used  nlm_used  0 {karvo_lm*1e12}
 
 * enable through 1 kohm
@@ -68,8 +63,9 @@ V4 outpb outnb dc 0 ac 1 portnum 4 z0 100
 * middle-node capacitances at the operating point
 op
 let isup_ma = -1000*i(Vdd)
-let cm1_ff = 1e15*(@q.xcorea.xq3.qnpn13g2[cbe] + @q.xcorea.xq3.qnpn13g2[cbex]) + v(ncwire_eb)
-let cm2_ff = 1e15*(@q.xcorea.xq1.qnpn13g2[cbc] + @q.xcorea.xq1.qnpn13g2[cbcx] + @q.xcorea.xq1.qnpn13g2[cbcp] + @c.xcorea.xc4.c1[capacitance]) + v(ncwire_ce)
+* each side: device capacitances, the core's wire load and the coil's end
+let cm1_ff = 1e15*(@q.xcorea.xq3.qnpn13g2[cbe] + @q.xcorea.xq3.qnpn13g2[cbex] + @c.xcorea.xw5.c1[capacitance] + @c.xlma1.xc2.c1[capacitance])
+let cm2_ff = 1e15*(@q.xcorea.xq1.qnpn13g2[cbc] + @q.xcorea.xq1.qnpn13g2[cbcx] + @q.xcorea.xq1.qnpn13g2[cbcp] + @c.xcorea.xc4.c1[capacitance] + @c.xcorea.xw3.c1[capacitance] + @c.xlma1.xc1.c1[capacitance])
 let lm_used_ph = v(nlm_used)
 print isup_ma cm1_ff cm2_ff lm_used_ph
 
