@@ -7,7 +7,7 @@ PYTHON  := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp compress lm dcpower startup
 
-.PHONY: all venv test pytest signoff pending sim lm-sweep clean
+.PHONY: all venv test pytest signoff pending sim lm-sweep gmax-bound clean
 
 all: test
 
@@ -66,6 +66,9 @@ sim: venv
 
 lm-sweep: venv
 	$(PYTHON) -m karvo.lm_sweep
+
+gmax-bound: venv
+	$(PYTHON) -m karvo.gmax_bound
 
 clean:
 	rm -rf build

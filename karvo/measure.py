@@ -186,6 +186,24 @@ def gmax(s):
     return 10 * np.log10(gain)
 
 
+def mason_u(s):
+    """Mason's unilateral gain in dB.
+
+    U = |S21/S12 - 1|^2 / (2 K |S21/S12| - 2 Re(S21/S12)). It is invariant
+    under lossless reciprocal embedding, so it bounds what any passive
+    feedback or matching can make of the device.
+    """
+    s = _as_two_port(s)
+    k, _ = rollet(s)
+    if (s[:, 0, 1] == 0).any():
+        raise MeasureError("Mason's U is undefined where S12 is 0")
+    ratio = s[:, 1, 0] / s[:, 0, 1]
+    denominator = 2 * k * np.abs(ratio) - 2 * ratio.real
+    if (denominator <= 0).any():
+        raise MeasureError("Mason's U is undefined where the device is active for any load")
+    return 10 * np.log10(np.abs(ratio - 1) ** 2 / denominator)
+
+
 def db(x):
     """20 log10 |x|, refusing zeros and non-finite values."""
     magnitude = np.abs(np.asarray(x))

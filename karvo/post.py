@@ -8,8 +8,9 @@ import math
 import sys
 from pathlib import Path
 
-from karvo.measure import (MeasureError, compression, lm_figures, lm_from_caps, read_figures,
-                           read_wrdata, rollet, smatrix, sp_figures, vector)
+from karvo.measure import (MeasureError, compression, gmax, lm_figures, lm_from_caps, mason_u,
+                           read_figures, read_wrdata, rollet, smatrix, sp_figures, value_at,
+                           vector)
 
 
 def sp(args):
@@ -32,6 +33,22 @@ def lm(args):
     formula = lm_from_caps(caps["cm1_ff"] * 1e-15, caps["cm2_ff"] * 1e-15, f=args.f0) * 1e12
     figures["lm_formula_ph"] = formula
     figures["lm_error_pct"] = 100 * abs(caps["lm_used_ph"] - formula) / formula
+    return figures
+
+
+def gain_bound(args):
+    path = args.dir / "gmax.txt"
+    data = read_wrdata(path)
+    freq = vector(data, "frequency", path).real
+    figures = {}
+    for ports, current in (((1, 2), "15"), ((3, 4), "20"), ((5, 6), "25")):
+        s = smatrix(data, ports, path)
+        figures[f"gmax_{current}_db"] = value_at(freq, gmax(s), args.f0)
+        figures[f"u_{current}_db"] = value_at(freq, mason_u(s), args.f0)
+        figures[f"k_{current}"] = value_at(freq, rollet(s)[0], args.f0)
+
+    # a passive two-port's Gmax is its least loss, taken here as positive
+    figures["balun_loss_db"] = -value_at(freq, gmax(smatrix(data, (7, 8), path)), args.f0)
     return figures
 
 
@@ -66,6 +83,11 @@ def parser():
     bench.add_argument("dir", type=Path, metavar="DIR")
     bench.add_argument("--f0", type=number, default=170e9, help="frequency, Hz")
     bench.set_defaults(measure=lm)
+
+    bench = benches.add_parser("gmax", help="bare cascode Gmax and U, balun loss, from DIR/gmax.txt")
+    bench.add_argument("dir", type=Path, metavar="DIR")
+    bench.add_argument("--f0", type=number, default=170e9, help="frequency, Hz")
+    bench.set_defaults(measure=gain_bound)
 
     bench = benches.add_parser("compress", help="OP1dB, Psat and PAE from DIR/compress.txt")
     bench.add_argument("dir", type=Path, metavar="DIR")
