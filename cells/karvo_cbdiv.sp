@@ -6,9 +6,10 @@
 .subckt karvo_cbdiv en enb vcb vcc gnd
 
 * VBE multiplier sense, 0.3 mA divider
-* The ratio sets vcb to 2.24 VBE of a unit at 0.25 mA, which centres the
-* CE collector voltage between 0.8 and 1.0 V from 0 to 85 C.
-XR1  vcb    sense  gnd rppd  w=1u l=12.8u b=0 m=1
+* The ratio sets vcb to 2.37 VBE of a unit at 0.25 mA, which holds the CE
+* collector between 0.92 and 1.08 V over the corners. Near 1 V the CE gains
+* gain and peak PAE, and its trough under drive stays out of saturation.
+XR1  vcb    sense  gnd rppd  w=1u l=14.1u b=0 m=1
 XR2  sense  gnd    gnd rppd  w=1u l=10.3u b=0 m=1
 XQ1  mirror sense  gnd gnd   npn13G2 Nx=1 m=1
 

@@ -23,17 +23,21 @@ XQ1 cep inp gnd gnd npn13G2 Nx=1 m=10
 XQ2 cen inn gnd gnd npn13G2 Nx=1 m=10
 
 * middle-node capacitors
-* 40 fF of MIM on each CE collector, so that with the CB emitter side the
-* formula's L_m comes to about 20 pH instead of 43 pH; the shorter coil swings
-* the CE collector less (I_e w L_m) and costs less gain
-XC4 cep gnd cap_cmim w=5.1e-6 l=5.1e-6
-XC5 cen gnd cap_cmim w=5.1e-6 l=5.1e-6
+* 19 fF of MIM on each CE collector brings the formula's L_m from 44 to 28 pH.
+* With the 8-unit CB pair this gave the most Gmax at the formula's L_m at tt
+* and slow_hot; 40 fF shortened the coil further but cost more gain than the
+* shorter swing saved
+XC4 cep gnd cap_cmim w=3.6e-6 l=3.6e-6
+XC5 cen gnd cap_cmim w=3.6e-6 l=3.6e-6
 
 * ==============================================================================
 * Common-base pair
 * ==============================================================================
-XQ3 outp nbasep ebp gnd npn13G2 Nx=1 m=10
-XQ4 outn nbasen ebn gnd npn13G2 Nx=1 m=10
+* 8 units a side, 1.9 mA each; fewer units than the CE pair leave less
+* collector capacitance on the output and raised the stage's Gmax by 0.3 dB
+* at tt and 0.4 dB at slow_hot over 10 units
+XQ3 outp nbasep ebp gnd npn13G2 Nx=1 m=8
+XQ4 outn nbasen ebn gnd npn13G2 Nx=1 m=8
 
 * CB base decoupling
 * 91 fF placed against each base, so that with the 10 pH of the return path

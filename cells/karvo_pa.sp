@@ -10,7 +10,7 @@
 .include ../passives/karvo_outmatch.sp
 
 * middle-node inductance, sized by the lm bench from the operating point
-.param karvo_lm=21.2p
+.param karvo_lm=28.1p
 
 .subckt karvo_pa rfin outp outn iref en vcc gnd params: lm={karvo_lm} lhalf=10p lstrap=15p
 

@@ -270,7 +270,7 @@ def value_at(freq, values, f):
 
 BAND = (165e9, 175e9)
 WIDE = (1e9, 300e9)
-SPOTS = (165e9, 170e9, 175e9)
+SPOTS = (160e9, 165e9, 170e9, 175e9, 180e9)
 
 
 def sp_figures(freq, s, band=BAND, wide=WIDE, spots=SPOTS):

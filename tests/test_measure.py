@@ -391,8 +391,8 @@ def test_cli_sp(tmp_path):
     assert run.returncode == 0, run.stderr
     assert run.stderr == ""
     figures = parse(run.stdout)
-    assert list(figures) == ["s21_min_db", "s11_max_db", "k_min", "delta_max",
-                             "s21_165_db", "s21_170_db", "s21_175_db"]
+    assert list(figures) == ["s21_min_db", "s11_max_db", "k_min", "delta_max", "s21_160_db",
+                             "s21_165_db", "s21_170_db", "s21_175_db", "s21_180_db"]
     assert figures["s21_min_db"] == pytest.approx(6.0206, abs=1e-4)
     assert figures["s11_max_db"] == pytest.approx(-20.0, abs=1e-4)
     assert figures["k_min"] == pytest.approx(1.368, abs=1e-5)
