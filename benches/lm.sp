@@ -69,7 +69,8 @@ let cm2_ff = 1e15*(@q.xcorea.xq1.qnpn13g2[cbc] + @q.xcorea.xq1.qnpn13g2[cbcx] + 
 let lm_used_ph = v(nlm_used)
 print isup_ma cm1_ff cm2_ff lm_used_ph
 
-sp lin 61 140e9 200e9
+* 1 GHz steps, for K over the whole range
+sp lin 300 1e9 300e9
 set wr_singlescale
 set wr_vecnames
 wrdata lm.txt S_1_1 S_2_1 S_1_2 S_2_2 S_3_3 S_4_3 S_3_4 S_4_4

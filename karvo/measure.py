@@ -275,6 +275,19 @@ def sp_figures(freq, s, band=BAND, wide=WIDE, spots=SPOTS):
     return figures
 
 
+def stability_figures(freq, s, wide=WIDE, f0=170e9):
+    """Least K and greatest |delta| over the wide band, and Gmax at f0, of one two-port."""
+    s = _as_two_port(s)
+    k, delta = rollet(s)
+    if np.isinf(k).any():
+        raise MeasureError("Rollet K is infinite where S12 S21 = 0")
+    return {
+        "k_min": band_min(freq, k, *wide),
+        "delta_max": band_max(freq, delta, *wide),
+        f"gmax_{f0 / 1e9:.0f}_db": value_at(freq, gmax(s), f0),
+    }
+
+
 def lm_figures(freq, s_lm, s_tied, f0=170e9):
     """Gain of the output stage with L_m against the same stage with its middle node tied."""
     figures = {
@@ -286,6 +299,55 @@ def lm_figures(freq, s_lm, s_tied, f0=170e9):
     figures["gmax_tied_db"] = value_at(freq, gmax(s_tied), f0)
     figures["gmax_step_db"] = figures["gmax_lm_db"] - figures["gmax_tied_db"]
     return figures
+
+
+# ------------------------------------------------------------------------------
+# Decay after a kick
+# ------------------------------------------------------------------------------
+
+# Below this the kick is taken as missing, not as well damped.
+KICK_FLOOR = 1e-6
+
+
+def kick_decay(time, values, kick, settle=1e-9, window=1.2e-9, lead=5e-12):
+    """Decay in dB of the response to a kick at time kick: its peak within settle
+    over its peak from settle to window after the kick.
+
+    The response is measured from the value lead before the kick.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or len(time) < 2 or values.shape != time.shape:
+        raise MeasureError("a transient needs at least two points and one value at each")
+    if not (np.isfinite(time).all() and np.isfinite(values).all()):
+        raise MeasureError("transient holds non-finite values")
+    if (np.diff(time) <= 0).any():
+        raise MeasureError("transient time does not increase")
+    if not lead > 0:
+        raise MeasureError(f"lead must be positive, not {lead:.6g} s")
+    if not 0 < settle < window:
+        raise MeasureError(f"settle {settle:.6g} s must lie between 0 and the window "
+                           f"{window:.6g} s")
+    if kick - lead < time[0]:
+        raise MeasureError(f"kick at {kick:.6g} s leaves no record before it")
+    if time[-1] < kick + window:
+        raise MeasureError(f"record ends at {time[-1]:.6g} s, before the window of the kick "
+                           f"at {kick:.6g} s closes (truncated run)")
+
+    response = np.abs(values - np.interp(kick - lead, time, values))
+    early = (time >= kick) & (time < kick + settle)
+    late = (time >= kick + settle) & (time < kick + window)
+    if not (early.any() and late.any()):
+        raise MeasureError(f"no time points around the kick at {kick:.6g} s")
+    first = response[early].max()
+    if first < KICK_FLOOR:
+        raise MeasureError(f"response to the kick at {kick:.6g} s peaks at {first:.3g}, "
+                           f"the kick is missing")
+    last = response[late].max()
+    if last == 0:
+        raise MeasureError(f"response to the kick at {kick:.6g} s is exactly zero after "
+                           f"{settle:.6g} s, the record is suspect")
+    return float(20 * np.log10(first / last))
 
 
 # ------------------------------------------------------------------------------

@@ -8,8 +8,9 @@ import math
 import sys
 from pathlib import Path
 
-from karvo.measure import (MeasureError, compression, lm_figures, lm_from_caps, read_figures,
-                           read_wrdata, rollet, smatrix, sp_figures, vector)
+from karvo.measure import (WIDE, MeasureError, band_min, compression, kick_decay, lm_figures,
+                           lm_from_caps, read_figures, read_wrdata, rollet, smatrix, sp_figures,
+                           stability_figures, vector)
 
 
 def sp(args):
@@ -19,13 +20,54 @@ def sp(args):
     return sp_figures(freq, smatrix(data, (1, 2), path))
 
 
+def driver(args):
+    path = args.dir / "driver.txt"
+    data = read_wrdata(path)
+    freq = vector(data, "frequency", path).real
+    return stability_figures(freq, smatrix(data, (1, 2), path), f0=args.f0)
+
+
+def cm(args):
+    path = args.dir / "cm.txt"
+    data = read_wrdata(path)
+    freq = vector(data, "frequency", path).real
+    figures = {}
+    for stage, ports in (("drv", (1, 2)), ("core", (3, 4))):
+        for name, value in stability_figures(freq, smatrix(data, ports, path),
+                                             f0=args.f0).items():
+            figures[f"{stage}_cm_{name}"] = value
+    return figures
+
+
+def kick(args):
+    path = args.dir / "kick.txt"
+    data = read_wrdata(path)
+    names = list(data)
+    if names[0] != "time":
+        raise MeasureError(f"{path}: the scale is '{names[0]}', not time")
+    if len(names) < 2:
+        raise MeasureError(f"{path}: no responses")
+    time = data["time"]
+
+    # responses in kick order, one spacing apart
+    figures = {}
+    for index, name in enumerate(names[1:]):
+        figures[f"kick_{name}_db"] = kick_decay(time, data[name],
+                                                args.first + index * args.spacing,
+                                                settle=args.settle, window=args.spacing)
+    figures["kick_db_min"] = min(figures.values())
+    return figures
+
+
 def lm(args):
     path = args.dir / "lm.txt"
     data = read_wrdata(path)
     freq = vector(data, "frequency", path).real
     s_lm = smatrix(data, (1, 2), path)
-    figures = lm_figures(freq, s_lm, smatrix(data, (3, 4), path), f0=args.f0)
-    figures["k_lm_min"] = float(rollet(s_lm)[0].min())
+    s_tied = smatrix(data, (3, 4), path)
+    figures = lm_figures(freq, s_lm, s_tied, f0=args.f0)
+    figures["k_lm_min"] = band_min(freq, rollet(s_lm)[0], *WIDE)
+    figures["k_tied_min"] = band_min(freq, rollet(s_tied)[0], *WIDE)
 
     # sizing from the operating point that the deck logged
     caps = read_figures(args.dir / "run.log", ("cm1_ff", "cm2_ff", "lm_used_ph"))
@@ -61,6 +103,25 @@ def parser():
     bench = benches.add_parser("sp", help="band, K and delta from DIR/sp.txt")
     bench.add_argument("dir", type=Path, metavar="DIR")
     bench.set_defaults(measure=sp)
+
+    bench = benches.add_parser("driver", help="driver K, delta and Gmax from DIR/driver.txt")
+    bench.add_argument("dir", type=Path, metavar="DIR")
+    bench.add_argument("--f0", type=number, default=170e9, help="frequency of Gmax, Hz")
+    bench.set_defaults(measure=driver)
+
+    bench = benches.add_parser("cm", help="common-mode K and delta of both stages from "
+                                          "DIR/cm.txt")
+    bench.add_argument("dir", type=Path, metavar="DIR")
+    bench.add_argument("--f0", type=number, default=170e9, help="frequency of Gmax, Hz")
+    bench.set_defaults(measure=cm)
+
+    bench = benches.add_parser("kick", help="decay after each kick from DIR/kick.txt")
+    bench.add_argument("dir", type=Path, metavar="DIR")
+    bench.add_argument("--first", type=number, required=True, help="first kick, s")
+    bench.add_argument("--spacing", type=number, required=True, help="time between kicks, s")
+    bench.add_argument("--settle", type=number, default=1e-9,
+                       help="time allowed for the tenfold decay, s")
+    bench.set_defaults(measure=kick)
 
     bench = benches.add_parser("lm", help="middle-node gain step from DIR/lm.txt")
     bench.add_argument("dir", type=Path, metavar="DIR")

@@ -13,9 +13,9 @@ import pytest
 import skrf
 from scipy.optimize import brentq
 
-from karvo.measure import (MeasureError, band_max, band_min, compression, gmax, lm_from_caps,
-                           rapp, rapp_p1db, read_figures, read_wrdata, rollet, sp_figures,
-                           value_at)
+from karvo.measure import (MeasureError, band_max, band_min, compression, gmax, kick_decay,
+                           lm_from_caps, rapp, rapp_p1db, read_figures, read_wrdata, rollet,
+                           sp_figures, stability_figures, value_at)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -402,7 +402,7 @@ def test_cli_sp(tmp_path):
 def test_cli_lm(tmp_path):
     # the tied stage has S21 = 1, the hand matrix S21 = 2, and
     # S = [[0.5, 0.1], [1, -0.2j]] has K = 3.65 and MAG = 10 (3.65 - sqrt(12.3225))
-    freq = np.arange(160e9, 181e9, 5e9)
+    freq = np.linspace(1e9, 300e9, 300)
     tied = STABLE.copy()
     tied[1, 0] = 1.0
     columns = sp_columns(freq, np.broadcast_to(STABLE, (len(freq), 2, 2)))
@@ -416,6 +416,7 @@ def test_cli_lm(tmp_path):
     assert run.returncode == 0, run.stderr
     figures = parse(run.stdout)
     assert figures["k_lm_min"] == pytest.approx(1.9, abs=1e-6)
+    assert figures["k_tied_min"] == pytest.approx(3.65, abs=1e-6)
     assert figures["lm_formula_ph"] == pytest.approx(32.73, abs=0.01)
     assert figures["lm_error_pct"] == pytest.approx(8.34, abs=0.02)
     assert figures["s21_lm_db"] == pytest.approx(6.0206, abs=1e-4)
@@ -476,7 +477,7 @@ def test_cli_missing_file_and_bad_usage(tmp_path):
 
 
 def test_cli_lm_without_sizing_log_fails(tmp_path):
-    freq = np.arange(160e9, 181e9, 5e9)
+    freq = np.linspace(1e9, 300e9, 300)
     columns = sp_columns(freq, np.broadcast_to(STABLE, (len(freq), 2, 2)))
     columns.update({name: values for name, values in
                     sp_columns(freq, np.broadcast_to(STABLE, (len(freq), 2, 2)), (3, 4)).items()
@@ -504,3 +505,149 @@ def test_read_figures_refuses_garbled_logs(tmp_path, text, says):
 def test_read_figures_takes_the_last_value(tmp_path):
     (tmp_path / "run.log").write_text("Cm1_ff = 1\nnoise\ncm1_ff = 2.5e+01\n")
     assert read_figures(tmp_path / "run.log", ("cm1_ff",)) == {"cm1_ff": 25.0}
+
+
+def test_cli_lm_refuses_the_narrow_sweep(tmp_path):
+    freq = np.arange(140e9, 201e9, 1e9)
+    columns = sp_columns(freq, np.broadcast_to(STABLE, (len(freq), 2, 2)))
+    columns.update({name: values for name, values in
+                    sp_columns(freq, np.broadcast_to(STABLE, (len(freq), 2, 2)), (3, 4)).items()
+                    if name != "frequency"})
+    write_wrdata(tmp_path / "lm.txt", columns)
+    (tmp_path / "run.log").write_text("cm1_ff = 114\ncm2_ff = 35\nlm_used_ph = 30\n")
+    run = post("lm", tmp_path)
+    assert run.returncode == 1 and run.stdout == ""
+    assert "not covered" in run.stderr
+
+
+# ------------------------------------------------------------------------------
+# Stage stability
+# ------------------------------------------------------------------------------
+
+TIED = STABLE.copy()
+TIED[1, 0] = 1.0
+
+
+def constant(s, freq):
+    return np.broadcast_to(s, (len(freq), 2, 2))
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_stability_figures_worst_at_either_end(rising):
+    freq = np.concatenate([[0.5e9], np.linspace(1e9, 300e9, 300), [310e9]])
+    s = kind_sweep(freq, rising)
+    s[0, 0, 1] = s[-1, 0, 1] = 0.5
+    figures = stability_figures(freq, s)
+    assert list(figures) == ["k_min", "delta_max", "gmax_170_db"]
+    assert figures["k_min"] == pytest.approx(1.368, abs=1e-9)
+    assert figures["delta_max"] == pytest.approx(0.38, abs=1e-9)
+
+
+def test_stability_figures_hand_matrix_in_both_port_orders():
+    freq = np.linspace(1e9, 300e9, 300)
+    for s in (STABLE, flip(STABLE)):
+        figures = stability_figures(freq, constant(s, freq))
+        assert figures["k_min"] == pytest.approx(1.9, rel=1e-12)
+        assert figures["delta_max"] == pytest.approx(math.sqrt(0.05), rel=1e-12)
+    assert stability_figures(freq, constant(STABLE, freq))["gmax_170_db"] == \
+        pytest.approx(7.55037, abs=1e-4)
+
+
+def test_cli_driver(tmp_path):
+    freq = np.linspace(1e9, 300e9, 300)
+    write_wrdata(tmp_path / "driver.txt", sp_columns(freq, constant(STABLE, freq)))
+    run = post("driver", tmp_path)
+    assert run.returncode == 0, run.stderr
+    figures = parse(run.stdout)
+    assert list(figures) == ["k_min", "delta_max", "gmax_170_db"]
+    assert figures["k_min"] == pytest.approx(1.9, abs=1e-5)
+    assert figures["gmax_170_db"] == pytest.approx(7.5504, abs=1e-4)
+
+
+def test_cli_driver_short_sweep(tmp_path):
+    freq = np.linspace(1e9, 250e9, 250)
+    write_wrdata(tmp_path / "driver.txt", sp_columns(freq, constant(STABLE, freq)))
+    run = post("driver", tmp_path)
+    assert run.returncode == 1 and run.stdout == ""
+    assert "not covered" in run.stderr
+
+
+def cm_file(path, freq, drop=None):
+    columns = sp_columns(freq, constant(STABLE, freq))
+    columns.update({name: values for name, values in
+                    sp_columns(freq, constant(TIED, freq), (3, 4)).items()
+                    if name != "frequency" and name != drop})
+    return write_wrdata(path, columns)
+
+
+def test_cli_cm(tmp_path):
+    cm_file(tmp_path / "cm.txt", np.linspace(1e9, 300e9, 300))
+    run = post("cm", tmp_path)
+    assert run.returncode == 0, run.stderr
+    figures = parse(run.stdout)
+    assert figures["drv_cm_k_min"] == pytest.approx(1.9, abs=1e-5)
+    assert figures["core_cm_k_min"] == pytest.approx(3.65, abs=1e-5)
+    assert figures["core_cm_gmax_170_db"] == pytest.approx(1.4507, abs=1e-4)
+
+
+def test_cli_cm_missing_port(tmp_path):
+    cm_file(tmp_path / "cm.txt", np.linspace(1e9, 300e9, 300), drop="S_4_4")
+    run = post("cm", tmp_path)
+    assert run.returncode == 1 and run.stdout == ""
+    assert "S_4_4" in run.stderr
+
+
+# ------------------------------------------------------------------------------
+# Kick decay
+# ------------------------------------------------------------------------------
+
+def kick_record(taus, first=0.3e-9, spacing=1.2e-9, step=0.5e-12, sign=1.0):
+    """Exponential responses from 1.0 V, kicked one spacing apart.
+
+    A response e^(-t/tau) has decayed by 8.686 (1 ns / tau) dB after 1 ns.
+    """
+    time = np.arange(0, first + len(taus) * spacing + step / 2, step)
+    columns = {"time": time}
+    for index, tau in enumerate(taus):
+        kick = first + index * spacing
+        after = np.clip(time - kick, 0, None)
+        columns[f"r{index}"] = 1.0 + sign * np.where(time >= kick, np.exp(-after / tau), 0)
+    return columns
+
+
+@pytest.mark.parametrize("sign", [+1.0, -1.0])
+def test_kick_decay_exponential(sign):
+    columns = kick_record([0.25e-9], sign=sign)
+    decay = kick_decay(columns["time"], columns["r0"], 0.3e-9)
+    assert decay == pytest.approx(8.6859 * 4, abs=0.02)
+
+
+@pytest.mark.parametrize("taus", [(0.1e-9, 0.5e-9), (0.5e-9, 0.1e-9)])
+def test_cli_kick_least_decay_in_either_order(tmp_path, taus):
+    write_wrdata(tmp_path / "kick.txt", kick_record(taus))
+    run = post("kick", tmp_path, "--first", 0.3e-9, "--spacing", 1.2e-9)
+    assert run.returncode == 0, run.stderr
+    figures = parse(run.stdout)
+    assert list(figures) == ["kick_r0_db", "kick_r1_db", "kick_db_min"]
+    assert figures["kick_db_min"] == pytest.approx(8.6859 * 2, abs=0.02)
+
+
+def test_kick_decay_refuses_truncated_record():
+    columns = kick_record([0.25e-9])
+    cut = columns["time"] < 1.0e-9
+    with pytest.raises(MeasureError, match="truncated"):
+        kick_decay(columns["time"][cut], columns["r0"][cut], 0.3e-9)
+
+
+def test_kick_decay_refuses_missing_kick():
+    columns = kick_record([0.25e-9])
+    with pytest.raises(MeasureError, match="missing"):
+        kick_decay(columns["time"], np.ones_like(columns["time"]), 0.3e-9)
+
+
+def test_cli_kick_garbled(tmp_path):
+    path = write_wrdata(tmp_path / "kick.txt", kick_record([0.25e-9, 0.25e-9]))
+    path.write_text(path.read_text().replace(" 1.00000000e+00", " 1.0000000xe+00", 1))
+    run = post("kick", tmp_path, "--first", 0.3e-9, "--spacing", 1.2e-9)
+    assert run.returncode == 1 and run.stdout == ""
+    assert "not a number" in run.stderr
