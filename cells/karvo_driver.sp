@@ -8,12 +8,13 @@
 * ==============================================================================
 * Base resistors
 * ==============================================================================
-* 5.8 ohm of rsil in series with each CE base, for stability near 200 GHz;
-* with the collector shunt and the CB base paths of the level above, the
-* driver alone had a least Rollet K of 0.82 at fast_cold without it and 1.42
-* with it (driver deck, schematic)
-XR1 inp nbp gnd rsil w=4e-6 l=2e-6 b=0 m=1
-XR2 inn nbn gnd rsil w=4e-6 l=2e-6 b=0 m=1
+* 3.2 ohm of rsil in series with each CE base, for stability near 200 GHz.
+* With the collector shunt and the CB base paths of the level above, the
+* driver alone had a least Rollet K of 0.82 at fast_cold without it and 1.23
+* with it (driver deck, schematic). 5.8 ohm gave K 1.42 but cost 0.7 dB of
+* amplifier S21 at tt.
+XR1 inp nbp gnd rsil w=6e-6 l=1.5e-6 b=0 m=1
+XR2 inn nbn gnd rsil w=6e-6 l=1.5e-6 b=0 m=1
 
 * ==============================================================================
 * Cascode pair
@@ -36,10 +37,11 @@ XR9  vcbp nbasep gnd rsil w=2e-6 l=7.3e-6 b=0 m=1
 XR10 vcbn nbasen gnd rsil w=2e-6 l=7.3e-6 b=0 m=1
 
 * collector shunt
-* 2 x 600 ohm of rppd across the collectors, their middle held by a MIM; the
-* cascode's output is nearly lossless below 30 GHz, so alone it had Rollet K
-* below 0 from 1 to 90 GHz. The MIM lets the same resistors damp the common
-* mode, where the strap makes the CB bases inductive. It carries no DC
+* 2 x 600 ohm of rppd across the collectors, with a MIM holding their middle.
+* The cascode's output is nearly lossless below 30 GHz, and without the shunt
+* the driver alone had Rollet K below 0 from 1 to 90 GHz at every corner.
+* Through the MIM the same resistors also load the common mode. The shunt
+* carries no DC.
 XR11 outp nsh  gnd rppd w=2e-6 l=4.5e-6 b=0 m=1
 XR12 outn nsh  gnd rppd w=2e-6 l=4.5e-6 b=0 m=1
 XC3  nsh  gnd  cap_cmim w=20e-6 l=20e-6

@@ -138,3 +138,93 @@ run on the compress and sp benches at tt (scratch copies, schematic):
 
 PAE is tied to L_m. At the same bias, 1 pH less gave 0.4 points more, because
 the coil's swing saturates the CE collector (0.35 V at the top of the ramp).
+
+8. Driver unstable at its own terminals
+=======================================
+
+The driver bench puts floating ports on the driver's own bases and collectors,
+with the CB base paths of the top level in place. The first cut had a least
+Rollet K of -0.96 to -0.67 over the corners, with K below 0 from 1 to about
+90 GHz and below 1 up to 170 GHz (driver bench, schematic). At 170 GHz its K
+was 1.07 at tt, near the figure that the base resistor's comment gave, and
+-0.34 at fast_cold. The cascode's output is nearly lossless at low
+frequencies, and its reverse transfer there has a positive real part that
+grows with frequency, so K sits near -1. It is not a bias effect, because the
+figure stayed near -0.9 with an ideal CB base ground, without self-heating,
+and with the CB base raised by 0.46 V. Neutralizing capacitors across the CE
+pair raised the gain but left K below 0. A shunt of kit resistors and
+capacitors can only add loss that grows with frequency, so the fix costs gain
+at 170 GHz.
+
+Two 600 ohm rppd resistors now load the collectors differentially, with a
+MIM on their middle node so that they also load the common mode. With the
+base resistors lowered from 5.8 to 3.2 ohm, the least K is 1.23 at fast_cold
+(13 GHz) and 2.07 or more at the other corners. The table below gives the
+amplifier's figures before and after (sp and compress benches, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First cut
+     - Shunt, 5.8 ohm base resistors
+     - Shunt, 3.2 ohm base resistors
+   * - Driver K, least over corners
+     - -0.96
+     - 1.42
+     - 1.23
+   * - S21, 165 to 175 GHz, tt
+     - 12.30 dB
+     - 10.66 dB
+     - 11.36 dB
+   * - S21, 165 to 175 GHz, slow_hot
+     - -0.08 dB
+     - -1.35 dB
+     - -0.64 dB
+   * - OP1dB, tt
+     - 8.24 dBm
+     - not run
+     - 7.67 dBm
+   * - Peak PAE, tt
+     - 4.75 %
+     - not run
+     - 4.38 %
+
+A sweep of the interstage (lp 50 to 86 pH, ls 7 to 10.5 pH) at tt gained no
+more than 0.1 dB back. Without the base resistors the driver's least K is
+0.82 at fast_cold near 200 GHz, so they stay.
+
+9. Common-mode K below 1 in both stages
+=======================================
+
+The common-mode bench joins each stage's bases and collectors into one port
+each, with the CB base and decap paths and the strap in place. Neither stage
+holds K above 1 (cm bench, schematic). The driver's least common-mode K is
+-0.05 at fast_cold and 0.79 at slow_hot, with K below 1 between 53 and 206
+GHz. The record of the decap strap sweep at fast_cold shows the strap as the
+cause, because with 0.1 pH the driver's K is 1.26 at fast_cold. These changes
+were tried in scratch copies with the 5.8 ohm base resistors, each at tt and
+fast_cold at least: 5.7 ohm of rsil in series with each decap, a 600 fF decap
+across the two CB bases with and without rsil in series with the grounded
+decaps, grounded decaps of 48 to 180 fF, a common-mode load of 2 x 500 ohm and
+a MIM on the bases, and more resistance between the shunt's middle node and
+its MIM. None brought the common-mode K above 0.88. The smaller decaps pulled
+the differential K below 1, and the decap across the bases cost 2 dB of the
+driver's differential Gmax.
+
+The output stage's least common-mode K is -0.96 to -0.89 between 4 and 8 GHz
+at every corner, with K below 1 up to about 100 GHz, and does not move with
+the strap. Its common-mode input or output reflects more than it receives with
+50 ohm at the other port at every corner (|S11| or |S22| up to 1.13 at
+fast_cold). The kick responses still decay by more than 54 dB within 1 ns in
+the whole amplifier, where the balun, the interstage and the output match
+terminate both stages. Not fixed in the first cut.
+
+10. Tied output stage unstable above the band
+=============================================
+
+With the lm bench swept from 1 to 300 GHz instead of 140 to 200 GHz, the
+output stage with its middle nodes tied has K of 0.58 at 217 GHz at
+fast_cold (lm bench, schematic). The stage with L_m holds K of 5.3 or more.
+The tied copy is the reference of the gain step, not the design, so the row
+is recorded and left open.
