@@ -5,7 +5,7 @@
 
 PYTHON  := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp compress lm dcpower startup
+BENCHES := sp compress lm dcpower startup driver cm kick
 
 .PHONY: all venv test pytest signoff pending sim lm-sweep clean
 

@@ -28,7 +28,7 @@ Ribo   ibo 0 1.15k
 
 * bias feeds
 * 1 uH chokes stand in for the balun secondary and the interstage primary at
-* DC only; they are 6 kohm at 1 GHz, so neither port sees them
+* DC only. They are 6 kohm at 1 GHz, so neither port sees them.
 Lbp  dctap  dinp  1u
 Lbn  dctap  dinn  1u
 Vcp  vcc    dcfp  0

@@ -25,9 +25,9 @@ Xpa  rfin outp outn iref en vcc 0 karvo_pa lstrap={lstrap}
 * Kicks
 * ==============================================================================
 * Each kick is a 1 mA doublet, 3 ps up and 3 ps down, so it carries no net
-* charge and leaves the slow bias loops alone. The kicks are tspace apart and
-* the post script reads them in the order of the wrdata line, so both must
-* follow this list.
+* charge and leaves the slow bias loops alone. The post script takes the
+* responses in the order of the wrdata line, one tspace apart from tfirst, so
+* that line, this list and the bench's --first and --spacing must agree.
 .param tfirst=0.3n tspace=1.2n
 .param tedge=3p ipk=1m
 .func kick(n) {tfirst + n*tspace}
@@ -43,8 +43,8 @@ Iout   0         outp       pwl(0 0 {kick(6)} 0 {kick(6)+tedge} {ipk} {kick(6)+3
 * ==============================================================================
 * Analysis
 * ==============================================================================
-* Trapezoidal integration with 0.5 ps steps at most: gear damps a 170 GHz
-* ring at this step by itself, and would hide the decay being measured.
+* Trapezoidal integration with steps of 0.5 ps at most, because gear adds
+* numerical damping to a ring that must be seen to decay on its own.
 .option method=trap
 .tran 0.5p 8.7n 0 0.5p
 .save v(xpa.vcb) v(xpa.cvcbp) v(xpa.cvcbn) v(xpa.dctap) v(xpa.dinp) v(xpa.dinn)
