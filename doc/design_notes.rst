@@ -190,9 +190,11 @@ amplifier's figures before and after (sp and compress benches, schematic).
      - not run
      - 4.38 %
 
-A sweep of the interstage (lp 50 to 86 pH, ls 7 to 10.5 pH) at tt gained no
-more than 0.1 dB back. Without the base resistors the driver's least K is
-0.82 at fast_cold near 200 GHz, so they stay.
+S21 over the 10 mismatch samples at tt falls to 10.48 dB, below the
+specification's 11 dB, where it was 11.42 dB. A sweep of the interstage (lp 50
+to 86 pH, ls 7 to 10.5 pH) at tt gained no more than 0.1 dB back. Without the
+base resistors the driver's least K is 0.82 at fast_cold near 200 GHz, so
+they stay. With 3.2 ohm its least K above 100 GHz is 1.31 at fast_cold.
 
 9. Common-mode K below 1 in both stages
 =======================================
