@@ -144,10 +144,10 @@ the coil's swing saturates the CE collector (0.35 V at the top of the ramp).
 
 The driver bench puts floating ports on the driver's own bases and collectors,
 with the CB base paths of the top level in place. The first cut had a least
-Rollet K of -0.96 to -0.67 over the corners, with K below 0 from 1 to about
-90 GHz and below 1 up to 170 GHz (driver bench, schematic). At 170 GHz its K
-was 1.07 at tt, near the figure that the base resistor's comment gave, and
--0.34 at fast_cold. The cascode's output is nearly lossless at low
+Rollet K of -0.96 to -0.67 over the corners, with K below 0 from 1 to about 90
+GHz and below 1 up to at least 165 GHz (driver bench, schematic). At 170 GHz
+its K was 1.07 at tt, near the figure that the base resistor's comment gave,
+and -0.34 at fast_cold. The cascode's output is nearly lossless at low
 frequencies, and its reverse transfer there has a positive real part that
 grows with frequency, so K sits near -1. It is not a bias effect, because the
 figure stayed near -0.9 with an ideal CB base ground, without self-heating,
@@ -160,7 +160,7 @@ Two 600 ohm rppd resistors now load the collectors differentially, with a
 MIM on their middle node so that they also load the common mode. With the
 base resistors lowered from 5.8 to 3.2 ohm, the least K is 1.23 at fast_cold
 (13 GHz) and 2.07 or more at the other corners. The table below gives the
-amplifier's figures before and after (sp and compress benches, schematic).
+figures before and after (driver, sp and compress benches, schematic).
 
 .. list-table::
    :header-rows: 1
