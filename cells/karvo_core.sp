@@ -36,12 +36,13 @@ XQ3 outp nbasep ebp gnd npn13G2 Nx=1 m=10
 XQ4 outn nbasen ebn gnd npn13G2 Nx=1 m=10
 
 * CB base decoupling
-* 91 fF placed against each base, so that with the 10 pH of the return path
-* to the other half it is series-resonant at 170 GHz; a 1 pF decap left that
-* path inductive there, which lowered the gain by 1 dB and made the tied
-* stage unstable
-XC1 nbasep cbgndp cap_cmim w=7.7e-6 l=7.7e-6
-XC2 nbasen cbgndn cap_cmim w=7.7e-6 l=7.7e-6
+* 85.6 fF placed against each base, so that with the 10.3 pH of the drawn
+* path to the centre line (base bus, via stack, top-plate strap and bottom
+* plate) it is series-resonant at 170 GHz; a 1 pF decap left that path
+* inductive there, which lowered the gain by 1 dB and made the tied stage
+* unstable
+XC1 nbasep cbgndp cap_cmim w=7.5e-6 l=7.5e-6
+XC2 nbasen cbgndn cap_cmim w=7.5e-6 l=7.5e-6
 
 * CB base feed
 * 30 ohm of rsil between the decap and the vcb line, so the decap and the
@@ -80,19 +81,5 @@ XM1 ctap enb gnd gnd sg13_hv_nmos w=10e-6 l=0.45e-6 ng=2 as=3.4e-12 ad=1.9e-12
 + ps=14.6e-6 pd=7.6e-6
 XM2 ib   enb gnd gnd sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12
 + ps=4.68e-6 pd=4.68e-6
-
-* ==============================================================================
-* Wire loads
-* ==============================================================================
-XW1 inp  gnd cparasitic c=6f
-XW2 inn  gnd cparasitic c=6f
-XW3 cep  gnd cparasitic c=4f
-XW4 cen  gnd cparasitic c=4f
-XW5 ebp  gnd cparasitic c=4f
-XW6 ebn  gnd cparasitic c=4f
-XW7 outp gnd cparasitic c=6f
-XW8 outn gnd cparasitic c=6f
-XW9 inp  inn cparasitic c=2f
-XW10 outp outn cparasitic c=2f
 
 .ends karvo_core
