@@ -7,7 +7,7 @@ PYTHON  := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp compress lm dcpower startup
 
-.PHONY: all venv test pytest signoff pending sim lm-sweep clean
+.PHONY: all venv test pytest layout extracted layout-png signoff pending sim lm-sweep clean
 
 all: test
 
@@ -21,6 +21,25 @@ build/venv/.installed: requirements.txt
 	python3 -m venv build/venv
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+# always rebuilt, so a patched copy of the generator never keeps an old GDS
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/karvo_core.py
+
+# the benches probe the core's arrays and MIMs by their schematic names
+extracted: venv layout
+	signoff extract signoff/karvo_core.toml
+	$(PYTHON) layout/regroup.py build/extracted/karvo_core.spice cells/karvo_core.sp build/layout/karvo_core.spice
+
+layout-png: layout
+	$(KLAYOUT) -r layout/karvo_core_png.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -44,7 +63,7 @@ pending:
 	@echo "== signoff/pending: open items"
 	@cat signoff/pending
 
-test: pytest
+test: pytest extracted
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
