@@ -10,9 +10,14 @@
 .include ../passives/karvo_outmatch.sp
 
 * middle-node inductance, sized by the lm bench from the operating point
-.param karvo_lm=21.2p
+.param karvo_lm=16.8p
+
+* the core's CB base paths to the centre line and its decap strap to gnd,
+* estimated from the drawn core (design notes, section 13)
+.param karvo_core_join=10.3p karvo_core_strap=4p
 
 .subckt karvo_pa rfin outp outn iref en vcc gnd params: lm={karvo_lm} lhalf=10p lstrap=15p
++ lcore={karvo_core_join} lcore_strap={karvo_core_strap}
 
 * ==============================================================================
 * Bias and enable
@@ -47,11 +52,11 @@ XLm1 cep ebp karvo_coil l={lm}
 XLm2 cen ebn karvo_coil l={lm}
 
 * CB base and decap joins to the centre line
-XLc1 cvcbp vcb  karvo_coil l={lhalf}
-XLc2 cvcbn vcb  karvo_coil l={lhalf}
-XLc3 ccbgp ccbg karvo_coil l={lhalf}
-XLc4 ccbgn ccbg karvo_coil l={lhalf}
-XLc5 ccbg  gnd  karvo_coil l={lstrap}
+XLc1 cvcbp vcb  karvo_coil l={lcore}
+XLc2 cvcbn vcb  karvo_coil l={lcore}
+XLc3 ccbgp ccbg karvo_coil l={lcore}
+XLc4 ccbgn ccbg karvo_coil l={lcore}
+XLc5 ccbg  gnd  karvo_coil l={lcore_strap}
 
 * ==============================================================================
 * Output match
