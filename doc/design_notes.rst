@@ -138,3 +138,212 @@ run on the compress and sp benches at tt (scratch copies, schematic):
 
 PAE is tied to L_m. At the same bias, 1 pH less gave 0.4 points more, because
 the coil's swing saturates the CE collector (0.35 V at the top of the ramp).
+
+8. Drawn core refused by the DRC deck
+=====================================
+
+The first GDS from layout/karvo_core.py failed the kit's KLayout deck in
+``signoff run signoff/karvo_core.toml --only drc``. Each failure and its fix
+are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Cause
+     - Fix
+   * - via2, via3 and via4 off grid (7,416 markers)
+     - via arrays were centred in their boxes without snapping
+     - the origin of every array is snapped to the 5 nm grid
+   * - TGO.e
+     - the thick-oxide boxes of the two clamps, widened over their gate
+       contacts, were 0.67 um apart against 0.86 um
+     - the ib clamp moved 0.5 um further out
+   * - M2.d
+     - the vcc track carried a single tap and was 0.12 um2 against 0.144 um2
+     - every track runs 0.5 um past its outer taps
+   * - M3.c1
+     - the gnd riser ended flush with its via at the gnd track
+     - the riser runs 0.25 um past the track
+   * - V2.a, V2.b, V3.a and V3.b
+     - two via arrays filled overlapping boxes (an emitter strip and its
+       extension, the MIM return stack and its tap)
+     - each box gets one array, and a tap inside a stack starts on Metal3
+
+The first LVS run refused the schematic's estimated wire loads (XW1 to XW10),
+which can't be drawn. They were removed, as planned once the core is drawn.
+
+9. CB emitter coupled to its collector
+======================================
+
+The first extraction gave 23.4 fF between ebp and outp and 31.8 fF between
+cep and gnd, against the 4 fF wire load that the schematic had estimated on
+each middle node. The base and collector buses ran beside the emitter strip
+along the whole row, 0.26 um away on Metal2 and Metal3. They now leave each
+unit through a stub and run 1 um off the strip, which brought the two figures
+to 10.3 and 18.8 fF in the same single-row layout.
+
+10. CB base path too long in one row
+====================================
+
+With ten units a side in one row, 67 um long, the base bus alone came to
+about 20 pH by the estimate of section 13, and the whole path to the centre
+line to about 23 pH. The decap would have had to shrink to about 38 fF to
+stay resonant at 170 GHz. Each device is now drawn as two rows of five,
+the lower one flipped, around a base bus that they share, with the decap at
+the inner end of that bus. The path is 10.3 pH (section 13) and the core's
+area fell from 10,721 to 8,210 um2.
+
+11. Extracted units lose their names
+====================================
+
+Magic extracts each npn13G2 unit as a device of its own, and signoff keeps a
+schematic name only for a transistor that is alone on its nets. XQ1 to XQ4,
+ten units each, and the MIMs came back as X0 to X54, so the probes of the
+sp, compress, dcpower and startup decks (xcore.xq1.t) and of the lm deck
+(xcore.xq3, xcore.xc4) failed. ``make extracted`` now runs ``signoff
+extract`` and layout/regroup.py, which gives each array of identical units
+its schematic name with m, and each MIM its schematic name. signoff/karvo.toml
+takes the core from that netlist (key ``extracted``), which signoff matches
+against the schematic and which holds all of Magic's capacitance. Note that
+an array is then one instance with m, so its units share one mismatch draw,
+as they do in the schematic.
+
+12. Middle-node wiring for the L_m formula
+==========================================
+
+The lm bench took the wiring of the middle nodes from the wire loads XW3 and
+XW5, which the extracted core no longer holds, and Magic numbers its wiring
+capacitors. A first attempt read each middle node as Im(Y)/w at 1 GHz on a
+biased copy of the core. It gave 644 fF at the CB emitter of the extracted
+core and -107 fF on the schematic, because the emitter admittance is
+inductive (base resistance over wT) far below 170 GHz, as in finding R2 of
+the design review. The bench now injects an AC current into ebp and cen of
+an unbiased copy of the core with every other pin at gnd, where the devices
+are pure capacitances, and subtracts as many bare unbiased units and the CE
+collector MIM. What is left is the extracted wiring. It was 25.15 fF on ebp
+and 24.00 fF on cen (``signoff sim signoff/karvo.toml lm --corner tt``,
+extracted core), against sums of 25.11 and 23.95 fF over Magic's wiring
+capacitors. The difference is the 0.05 fF across the coil, which the
+unbiased copy grounds. The device part is the operating point's junction and
+diffusion capacitance, as before.
+
+13. CB decap off resonance with the drawn path
+==============================================
+
+The CB decap was sized for an estimated 10 pH back to the centre line, and
+the decap strap was estimated at 15 pH. Magic extracts no inductance, so both
+are estimated by hand from the drawn core. Each piece is a straight bar of
+length l, width w and thickness t (in um), with the partial self-inductance
+
+.. math::
+
+   L = 0.2\,l\left[\ln\frac{2l}{w+t} + 0.5 + 0.2235\,\frac{w+t}{l}\right]\ \mathrm{pH}
+
+The base bus is tapped by five unit positions 6.7 um apart, from 2.45 to
+29.25 um from the decap's via stack. Its share is the bus's inductance per
+length, 0.638 pH/um, over the energy-equivalent length
+2.45 + 6.7 (0.8\ :sup:`2` + 0.6\ :sup:`2` + 0.4\ :sup:`2` + 0.2\ :sup:`2`) = 10.49 um.
+Thicknesses are those of the kit's stack (Metal2 to Metal5 0.49 um,
+TopMetal1 2.0 um). The pieces of one half are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Piece
+     - l (um)
+     - w (um)
+     - t (um)
+     - L (pH)
+   * - shared base bus, Metal2 (whole bus 29.25 um)
+     - 10.49
+     - 3.6
+     - 0.49
+     - 6.70
+   * - via stack, Metal2 to TopMetal1
+     - 3.94
+     - 3.6
+     - 1.7
+     - 0.94
+   * - top-plate strap, TopMetal1, stack to MIM centre
+     - 6.2
+     - 3.6
+     - 2.0
+     - 1.86
+   * - bottom plate, Metal5, MIM centre to its edge at the centre line
+     - 4.35
+     - 8.7
+     - 0.49
+     - 0.80
+   * - CB base path to the centre line (karvo_core_join)
+     -
+     -
+     -
+     - 10.3
+   * - strap, Metal5, plates' join to the upper CE gnd strip
+     - 7.33
+     - 2.0
+     - 0.49
+     - 3.44
+   * - plates to their join, both halves in parallel
+     -
+     -
+     -
+     - 0.40
+   * - via stack, Metal5 to the Metal4 gnd strip
+     - 1.0
+     - 2.0
+     - 2.0
+     - 0.14
+   * - decap strap (karvo_core_strap)
+     -
+     -
+     -
+     - 4.0
+
+The vcb feed of each half runs through the same base bus and a Metal2 strap
+of 6.75 by 0.5 um (4.2 pH) to the 30 ohm rsil, 10.9 pH in all. It uses the
+same 10.3 pH, because the rsil dominates that branch. The strap is not part
+of the core, whose cbgndp and cbgndn are pins, so its value assumes the
+shortest strap that the level above can draw. karvo_pa.sp and the lm bench
+take both values from the parameters karvo_core_join and karvo_core_strap.
+The driver's coils keep their estimates (lhalf, lstrap) until it is drawn.
+
+The decap was resized to 7.5 um a side (85.6 fF at cap typ), which is
+series-resonant with 10.3 pH at 169.6 GHz. The lm bench on the extracted
+core then gave Cm1 = 138.2 fF and Cm2 = 83.7 fF, so L_m was resized from
+21.2 to 16.8 pH (lm_error_pct 0.08 % at tt). The table below compares the
+schematic of the first cut with the extracted core (``signoff sim
+signoff/karvo.toml`` with the sp, lm and compress benches at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Schematic, L_m 21.2 pH
+     - Extracted core, L_m 16.8 pH
+   * - S21, least from 165 to 175 GHz
+     - 12.30 dB
+     - 11.71 dB
+   * - S21 at 170 GHz
+     - 13.50 dB
+     - 13.55 dB
+   * - Cm1 and Cm2
+     - 117.1 and 63.7 fF
+     - 138.2 and 83.7 fF
+   * - Gain step from L_m
+     - -6.63 dB
+     - -4.72 dB
+   * - Rollet K of the output stage, least
+     - 14.9
+     - 9.4
+   * - OP1dB (compress)
+     - 8.24 dBm
+     - 7.27 dBm
+   * - Peak PAE (compress)
+     - 4.75 %
+     - 4.03 %
+
+The extracted core keeps S21 at 170 GHz but loses about 1 dB of OP1dB and
+0.7 points of PAE. Its middle nodes carry about 25 fF of wiring each, where
+the schematic had estimated 4 fF.

@@ -58,7 +58,8 @@ schematic.
        only the differential mode, and vcc had no decoupling.
      - serious
      - The decap returns leave each cascode on their own pins and reach gnd
-       through a lumped 15 pH strap coil. karvo_decap is a damped MIM bank on
+       through a lumped strap coil, 15 pH estimated for the driver and 4 pH
+       from the drawn core. karvo_decap is a damped MIM bank on
        vcc, fed through a 0.6 nH bond-wire model in every bench.
      - kick bench at every corner and sp at fast_cold with the strap at 0,
        20 and 40 pH. Not built yet, listed in signoff/pending.
@@ -120,5 +121,6 @@ schematic.
        showed K of -0.8 with its middle node tied. sp, compress and lm now
        include the coils at every corner, and row output_stage_k holds
        Rollet K of the output stage with L_m in its networks above 1 at
-       every corner (8.7 at worst, fast_cold). Exists. The coil value is an estimate
-       until the core is drawn.
+       every corner (6.5 at worst, fast_cold, extracted core). Exists. The output stage's coils
+       take 10.3 pH, estimated from the drawn core (design notes 13); the
+       driver's stay an estimate until it is drawn.

@@ -64,7 +64,10 @@ Python code needs numpy, scipy, scikit-rf, matplotlib and pytest, which
 | Command | What it does |
 |---|---|
 | `make sim` | runs the typical benches (`signoff sim ... --corner tt`) and prints the results table; it exits 1 while a row is missed at tt |
-| `make test` | pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | pytest, then the core's layout and extraction, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | draws the core into `build/layout/karvo_core.gds` |
+| `make extracted` | extracts the core and names its arrays as the schematic does (`build/layout/karvo_core.spice`), which `signoff/karvo.toml` simulates |
+| `make layout-png` | redraws `doc/karvo_core_layout.png` from the GDS |
 | `make lm-sweep` | records the L_m sweep of the output stage in `doc/records/` |
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
@@ -77,6 +80,7 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`.
 | `passives/` | lumped coil and transformer models, balun, interstage and output match |
 | `benches/` | ngspice decks that the sign-off runs |
 | `karvo/` | measurement code (K, delta, compression, PAE, L_m sizing) and record scripts |
+| `layout/` | klayout.db generator of the core, the extraction's renaming and the layout picture |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest of the measurement code |
 | `doc/` | design review, design notes and records |
