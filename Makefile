@@ -34,9 +34,11 @@ layout:
 	$(KLAYOUT) -r layout/karvo_core.py
 
 # the benches probe the core's arrays and MIMs by their schematic names
-extracted: venv layout
+# regroup.py needs no package, so a planted fault's copy rebuilds this
+# without the venv
+extracted: layout
 	signoff extract signoff/karvo_core.toml
-	$(PYTHON) layout/regroup.py build/extracted/karvo_core.spice cells/karvo_core.sp build/layout/karvo_core.spice
+	python3 layout/regroup.py build/extracted/karvo_core.spice cells/karvo_core.sp build/layout/karvo_core.spice
 
 layout-png: layout
 	$(KLAYOUT) -r layout/karvo_core_png.py
