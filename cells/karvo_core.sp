@@ -24,8 +24,8 @@ XQ2 cen inn gnd gnd npn13G2 Nx=1 m=10
 
 * middle-node capacitors
 * 40 fF of MIM on each CE collector, so that with the CB emitter side the
-* formula's L_m comes to about 20 pH instead of 43 pH; the shorter coil swings
-* the CE collector less (I_e w L_m) and costs less gain
+* formula's L_m comes to 16.8 pH on the extracted core instead of 43 pH; the
+* shorter coil swings the CE collector less (I_e w L_m) and costs less gain
 XC4 cep gnd cap_cmim w=5.1e-6 l=5.1e-6
 XC5 cen gnd cap_cmim w=5.1e-6 l=5.1e-6
 
