@@ -347,3 +347,86 @@ signoff/karvo.toml`` with the sp, lm and compress benches at tt).
 The extracted core keeps S21 at 170 GHz but loses about 1 dB of OP1dB and
 0.7 points of PAE. Its middle nodes carry about 25 fF of wiring each, where
 the schematic had estimated 4 fF.
+
+14. Passband tilted by the extracted core
+=========================================
+
+On the extracted core S21 fell across the band at tt (14.67 dB at 165 GHz,
+11.71 dB at 175 GHz), and row s21_mismatch was missed, with 10.47 dB in the
+worst of its 10 samples. The extraction puts 21 fF of wiring on each output
+and 12.6 fF on each input of the core, where the schematic had estimated
+6 fF, so both tuned networks sat low. The output match primary was shortened
+from 36 to 31 pH and the interstage secondary from 9 to 7 pH, chosen from
+the sp bench at tt over the grid in the first table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output match lp, ls
+     - Interstage lp, ls
+     - Least S21, 165 to 175 GHz
+   * - 36, 30 pH
+     - 66, 9 pH
+     - 11.71 dB
+   * - 28, 30 pH
+     - 66, 9 pH
+     - 12.41 dB
+   * - 31, 30 pH
+     - 66, 9 pH
+     - 12.51 dB
+   * - 34, 30 pH
+     - 66, 9 pH
+     - 12.13 dB
+   * - 31, 26 pH
+     - 66, 9 pH
+     - 12.56 dB
+   * - 31, 30 pH
+     - 66, 8 pH
+     - 12.68 dB
+   * - 31, 30 pH
+     - 66, 7 pH
+     - 12.82 dB
+   * - 31, 30 pH
+     - 60, 8 pH
+     - 12.70 dB
+   * - 31, 30 pH
+     - 72, 8 pH
+     - 11.85 dB
+
+The second table gives the figures at tt before and after the retune
+(``signoff sim signoff/karvo.toml`` with the sp, compress and lm benches,
+extracted core, mismatch with 10 samples).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Before
+     - After
+   * - S21, least from 165 to 175 GHz
+     - 11.71 dB
+     - 12.82 dB
+   * - S21 at 170 GHz
+     - 13.55 dB
+     - 14.07 dB
+   * - S21, least over 10 mismatch samples
+     - 10.47 dB
+     - 11.67 dB
+   * - OP1dB
+     - 7.27 dBm
+     - 7.70 dBm
+   * - Peak PAE
+     - 4.03 %
+     - 4.57 %
+   * - Gain step from L_m
+     - -4.72 dB
+     - -7.82 dB
+   * - Rollet K of the output stage, least
+     - 9.4
+     - 11.3
+
+The gain step moved further from its limit, because the tied copy gained
+more than the copy with L_m in the same networks. That row is recorded as
+out of reach (section 4). Note that two ``signoff sim`` runs started at once
+in the same clone gave the compress deck a wrong rest point (vcb 2.00 V
+against 1.90 V at slow_cold), so its corners were run one at a time.
