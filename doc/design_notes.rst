@@ -309,6 +309,16 @@ shortest strap that the level above can draw. karvo_pa.sp and the lm bench
 take both values from the parameters karvo_core_join and karvo_core_strap.
 The driver's coils keep their estimates (lhalf, lstrap) until it is drawn.
 
+The same formula puts inductance on the middle nodes inside the core, where
+no netlist holds it. Each row's collector bus (Metal2 and Metal3, 1.65 um
+wide) runs 31.7 um from its farthest unit to the cep pin, and each row's
+emitter strip (Metal2 to Metal4, 1.55 um wide) 29.2 um to the ebp pin. With
+the two rows in parallel, their mutual inductance and the Metal5 and Metal4
+joins between them, this comes to about 7.7 pH on cep and 5.6 pH on ebp.
+These 13 pH lie in series with the lumped L_m, so a coil drawn between the
+pins would have to be that much shorter than the 16.8 pH that the formula
+gives. This is not yet in any bench.
+
 The decap was resized to 7.5 um a side (85.6 fF at cap typ), which is
 series-resonant with 10.3 pH at 169.6 GHz. The lm bench on the extracted
 core then gave Cm1 = 138.2 fF and Cm2 = 83.7 fF, so L_m was resized from
