@@ -53,11 +53,11 @@ Lbc  cctap  cci   1u
 Vfc  vcc    ccf   0
 Lcc  ccf    cco   1u
 
-XLc1 cvcbp vcb   karvo_coil l=10p
-XLc2 cvcbn vcb   karvo_coil l=10p
-XLc3 ccbgp ccbg  karvo_coil l=10p
-XLc4 ccbgn ccbg  karvo_coil l=10p
-XLc5 ccbg  0     karvo_coil l={lstrap}
+XLc1 cvcbp vcb   karvo_coil l={karvo_core_join}
+XLc2 cvcbn vcb   karvo_coil l={karvo_core_join}
+XLc3 ccbgp ccbg  karvo_coil l={karvo_core_join}
+XLc4 ccbgn ccbg  karvo_coil l={karvo_core_join}
+XLc5 ccbg  0     karvo_coil l={karvo_core_strap}
 
 * ==============================================================================
 * Ports

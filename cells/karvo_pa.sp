@@ -10,7 +10,7 @@
 .include ../passives/karvo_outmatch.sp
 
 * middle-node inductance, sized by the lm bench from the operating point
-.param karvo_lm=28.1p
+.param karvo_lm=20.9p
 
 * the core's CB base paths to the centre line and its decap strap to gnd,
 * estimated from the drawn core (design notes, section 16)
