@@ -7,7 +7,7 @@ PYTHON  := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp compress lm dcpower startup driver cm kick
 
-.PHONY: all venv test pytest layout extracted layout-png signoff pending sim lm-sweep gmax-bound clean
+.PHONY: all venv test pytest layout extracted layout-png signoff pending sim lm-sweep gmax-bound crossings clean
 
 all: test
 
@@ -88,8 +88,11 @@ sim: venv
 lm-sweep: venv
 	$(PYTHON) -m karvo.lm_sweep
 
-gmax-bound: venv
+gmax-bound: venv extracted
 	$(PYTHON) -m karvo.gmax_bound
+
+crossings: venv extracted
+	$(PYTHON) -m karvo.crossings
 
 clean:
 	rm -rf build
