@@ -36,6 +36,7 @@ Xpa  rfin outp outn iref en vcc 0 karvo_pa
 .tran 0.18p 4.3n 0 0.18p
 .save v(src) v(outp) v(outn) v(supply) i(Vdd) v(xpa.vcb) v(xpa.cep) v(xpa.cop)
 + v(xpa.xcore.nbasep) v(xpa.xcore.xq1.t)
++ i(l.xpa.xld1.l1) i(l.xpa.xld2.l1) i(l.xpa.xlc1.l1) i(l.xpa.xlc2.l1)
 
 .control
 run
@@ -53,6 +54,19 @@ let vcb_cb = v(xpa.cop) - v(xpa.xcore.nbasep)
 meas tran vce_ce_min min v(xpa.cep) from=0.3n to=4.3n
 meas tran vce_ce_max max v(xpa.cep) from=0.3n to=4.3n
 meas tran vcb_cb_max max vcb_cb     from=0.3n to=4.3n
+
+* CB base current of each array at the top of the ramp
+* Each is the mean current in the array's feed coil over the last 17 periods,
+* positive out of the CB bases into vcb (returned), negative when drawn.
+meas tran icb_ret_drv_p_a  avg i(l.xpa.xld1.l1) from=4.2n to=4.3n
+meas tran icb_ret_drv_n_a  avg i(l.xpa.xld2.l1) from=4.2n to=4.3n
+meas tran icb_ret_out_p_a  avg i(l.xpa.xlc1.l1) from=4.2n to=4.3n
+meas tran icb_ret_out_n_a  avg i(l.xpa.xlc2.l1) from=4.2n to=4.3n
+let icb_ret_drv_p_ma = 1000*icb_ret_drv_p_a
+let icb_ret_drv_n_ma = 1000*icb_ret_drv_n_a
+let icb_ret_out_p_ma = 1000*icb_ret_out_p_a
+let icb_ret_out_n_ma = 1000*icb_ret_out_n_a
+print icb_ret_drv_p_ma icb_ret_drv_n_ma icb_ret_out_p_ma icb_ret_out_n_ma
 
 * waveforms for the post script
 let vs   = v(src)
