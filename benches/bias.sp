@@ -41,7 +41,7 @@ Iref  iref   0     100u
 
 Xref  iref en ibd ibo enb vcc 0 karvo_ref
 Xdrv  ibd  enb ctap vcc 0 karvo_drive_bias
-Xcb   en   enb vcb  vcc 0 karvo_cbdiv
+Xcb   en   enb vcb  vcb vcc 0 karvo_cbdiv
 
 * ------------------------------------------------------------------------------
 * Driver stage, 2 x 4 units

@@ -16,7 +16,7 @@ Ven  endrv 0 {vdd}
 Ren  endrv en 1k
 
 * shared CB base bias and decoupling
-Xcbdiv en enba vcb vcc 0 karvo_cbdiv
+Xcbdiv en enba vcb vcb vcc 0 karvo_cbdiv
 Xdecap vcc 0 karvo_decap
 
 * ==============================================================================

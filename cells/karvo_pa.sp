@@ -19,7 +19,7 @@
 * ==============================================================================
 Xref   iref en ibd ibo enb vcc gnd karvo_ref
 Xdbias ibd enb dctap vcc gnd       karvo_drive_bias
-Xcbdiv en enb vcb vcc gnd          karvo_cbdiv
+Xcbdiv en enb vcb vcb vcc gnd      karvo_cbdiv
 Xdecap vcc gnd                     karvo_decap
 
 * ==============================================================================

@@ -138,3 +138,48 @@ run on the compress and sp benches at tt (scratch copies, schematic):
 
 PAE is tied to L_m. At the same bias, 1 pH less gave 0.4 points more, because
 the coil's swing saturates the CE collector (0.35 V at the top of the ramp).
+
+8. vcb lost under returned base current
+=======================================
+
+The cbdiv bench at tt (signoff sim, schematic) breaks the vcb loop at the
+sense pin and adds current into vcb. With the first regulator, 0.6 mA added
+(0.5 mA more than the normal CB base current of 0.1 mA) cut the pass device
+off, the loop gain fell from 50 dB to -82 dB, and only the 0.3 mA divider
+held vcb. Under drive the CB devices' avalanche current exceeds their base
+current, so the bases return current into vcb, and the pass device can only
+source. The regulator now has a sink inside its loop: a replica of the pass
+device at a quarter of its width is subtracted from a quarter of the sense
+current, and the excess is mirrored 8:1 onto vcb. At rest the replica wins
+and the sink is off, which adds 0.17 mA to the bias current at tt. With 1 mA
+added into vcb, vcb rises by 14 mV at tt.
+
+9. Phase margin of the loop with the sink
+=========================================
+
+The first sink mirrored an eighth of the sense current 16:1 onto vcb. Its
+path from the sense transistor to vcb bypasses the Miller-compensated drive
+node, so the loop crossed over near 90 MHz, and the diode node of the sink
+mirror, which carries little current where the sink takes over, added a pole
+close to that. The phase margin was 29 deg at tt with 0.1 mA returned
+(cbdiv bench, schematic). A second attempt low-passed the sense current at
+800 kHz, so that the sink followed the drive node alone, with a 32:1 sink.
+The margin fell to -47 deg, because the sink's gain from the drive node was
+8 times the pass device's, with two mirror poles inside the Miller loop. The
+sink mirror is now 8:1 from a quarter of the sense current, with short
+channels, which gave at least 48 deg (slow_cold, 0.07 mA returned). The
+Miller network then went from 2.4 pF with 780 ohm to 5.4 pF with 390 ohm,
+and the least margin over the corners and loads is 73 deg.
+
+10. Off current after power-up
+==============================
+
+With the larger Miller cap, the startup deck read 20.4 uA with en low at
+slow_cold, against 2.4 uA before (signoff sim, schematic). From rest, the
+drive node starts at 0 V, so the pass device charged vcb to about 1 V
+against the vcb clamp, and the 2 um pull-up on the drive node took 150 ns to
+charge the Miller cap and the pass gate to vcc. The off state was still
+settling when the deck read it. The pull-up is now 10 um wide, and the figure
+is 2.2 uA. The larger Miller cap also slows the release of the drive node
+when en rises, through the 26 kohm load of the error mirror, so the start-up
+settling time at slow_cold rose from 135 ns to 278 ns.
