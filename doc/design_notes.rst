@@ -183,3 +183,16 @@ settling when the deck read it. The pull-up is now 10 um wide, and the figure
 is 2.2 uA. The larger Miller cap also slows the release of the drive node
 when en rises, through the 26 kohm load of the error mirror, so the start-up
 settling time at slow_cold rose from 135 ns to 278 ns.
+
+11. CE collector above the swing budget under held drive
+========================================================
+
+The vcbhold deck holds the 170 GHz drive at the compress deck's top power
+for 10 ns. The regulator holds vcb within 16 mV of its rest value at every
+corner, but the output CE collector peaks at 1.80 V at fast_cold, 1.64 V at
+fast_hot and 1.52 V at tt (signoff sim, schematic), against the 1.5 V of the
+swing budget. The CB bases return 0.10 mA from each output array at
+fast_hot, 0.13 mA net of the driver's base current, which the 0.3 mA divider
+still absorbs, so vcb rises by only 8 mV. The peak comes from the swing that
+L_m puts on the CE collector (I_e w L_m), as in the compress deck's own row,
+and not from a drift of vcb. Not fixed in the first cut.
