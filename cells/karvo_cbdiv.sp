@@ -17,8 +17,8 @@ XQ1  mirror tap    gnd gnd   npn13G2 Nx=1 m=1
 * error mirror, 4:1
 XMP1 mirror mirror vcc vcc   sg13_hv_pmos w=5u  l=1u    ng=1 m=4  as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
 XMP2 drive  mirror vcc vcc   sg13_hv_pmos w=5u  l=1u    ng=1 m=1  as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
-XR3  drive  sink   gnd rppd  w=1u l=100u  b=0 m=1
-XMN1 sink   en     gnd gnd   sg13_hv_nmos w=2u  l=0.45u ng=1 m=1  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XR3  drive  load   gnd rppd  w=1u l=100u  b=0 m=1
+XMN1 load   en     gnd gnd   sg13_hv_nmos w=2u  l=0.45u ng=1 m=1  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 
 * pass device
 * vcb sits too close to vcc for a follower, so a pMOS in a loop sources the
