@@ -20,7 +20,7 @@ Ren  endrv en 1k
 * ==============================================================================
 Xref   iref en ibd ibo enb vcc 0 karvo_ref
 Xdbias ibd enb dctap vcc 0       karvo_drive_bias
-Xcbdiv en enb vcb vcc 0          karvo_cbdiv
+Xcbdiv en enb vcb vcb vcc 0      karvo_cbdiv
 Xdecap vcc 0                     karvo_decap
 
 * output stage mirror's reference, 1.72 V at 1.5 mA at tt
