@@ -161,7 +161,40 @@ MIM on their middle node so that they also load the common mode. With the
 base resistors lowered from 5.8 to 3.2 ohm, the least K is 1.23 at fast_cold
 (13 GHz) and 2.07 or more at the other corners. The table below gives the
 figures before and after (driver, sp and compress benches, schematic).
-=======
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First cut
+     - Shunt, 5.8 ohm base resistors
+     - Shunt, 3.2 ohm base resistors
+   * - Driver K, least over corners
+     - -0.96
+     - 1.42
+     - 1.23
+   * - S21, 165 to 175 GHz, tt
+     - 12.30 dB
+     - 10.66 dB
+     - 11.36 dB
+   * - S21, 165 to 175 GHz, slow_hot
+     - -0.08 dB
+     - -1.35 dB
+     - -0.64 dB
+   * - OP1dB, tt
+     - 8.24 dBm
+     - not run
+     - 7.67 dBm
+   * - Peak PAE, tt
+     - 4.75 %
+     - not run
+     - 4.38 %
+
+S21 over the 10 mismatch samples at tt falls to 10.48 dB, below the
+specification's 11 dB, where it was 11.42 dB. A sweep of the interstage (lp 50
+to 86 pH, ls 7 to 10.5 pH) at tt gained no more than 0.1 dB back. Without the
+base resistors the driver's least K is 0.82 at fast_cold near 200 GHz, so
+they stay. With 3.2 ohm its least K above 100 GHz is 1.31 at fast_cold.
 
 9. Common-mode K below 1 in both stages
 =======================================
@@ -197,7 +230,17 @@ output stage with its middle nodes tied has K of 0.58 at 217 GHz at
 fast_cold (lm bench, schematic). The stage with L_m holds K of 5.3 or more.
 The tied copy is the reference of the gain step, not the design, so the row
 is recorded and left open.
-=======
+
+11. Drawn core refused by the DRC deck
+======================================
+
+The first GDS from layout/karvo_core.py failed the kit's KLayout deck in
+``signoff run signoff/karvo_core.toml --only drc``. Each failure and its fix
+are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
    * - Rule
      - Cause
      - Fix
@@ -221,47 +264,6 @@ is recorded and left open.
 
 The first LVS run refused the schematic's estimated wire loads (XW1 to XW10),
 which can't be drawn. They were removed, as planned once the core is drawn.
-
-11. Drawn core refused by the DRC deck
-======================================
-
-The first GDS from layout/karvo_core.py failed the kit's KLayout deck in
-``signoff run signoff/karvo_core.toml --only drc``. Each failure and its fix
-are given in the table below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - First cut
-     - Shunt, 5.8 ohm base resistors
-     - Shunt, 3.2 ohm base resistors
-   * - Driver K, least over corners
-     - -0.96
-     - 1.42
-     - 1.23
-   * - S21, 165 to 175 GHz, tt
-     - 12.30 dB
-     - 10.66 dB
-     - 11.36 dB
-   * - S21, 165 to 175 GHz, slow_hot
-     - -0.08 dB
-     - -1.35 dB
-     - -0.64 dB
-   * - OP1dB, tt
-     - 8.24 dBm
-     - not run
-     - 7.67 dBm
-   * - Peak PAE, tt
-     - 4.75 %
-     - not run
-     - 4.38 %
-
-S21 over the 10 mismatch samples at tt falls to 10.48 dB, below the
-specification's 11 dB, where it was 11.42 dB. A sweep of the interstage (lp 50
-to 86 pH, ls 7 to 10.5 pH) at tt gained no more than 0.1 dB back. Without the
-base resistors the driver's least K is 0.82 at fast_cold near 200 GHz, so
-they stay. With 3.2 ohm its least K above 100 GHz is 1.31 at fast_cold.
 
 12. CB emitter coupled to its collector
 =======================================
@@ -530,7 +532,6 @@ more than the copy with L_m in the same networks. That row is recorded as
 out of reach (section 4). Note that two ``signoff sim`` runs started at once
 in the same clone gave the compress deck a wrong rest point (vcb 2.00 V
 against 1.90 V at slow_cold), so its corners were run one at a time.
-=======
 
 18. vcb lost under returned base current
 ========================================
