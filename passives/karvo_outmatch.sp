@@ -3,12 +3,13 @@
 * Output transformer match to 100 ohm differential
 * ------------------------------------------------------------------------------
 
-.subckt karvo_outmatch p1 p2 pct outp outn gnd params: lp=40p ls=35.5p c2=6.7f
+.subckt karvo_outmatch p1 p2 pct outp outn gnd params: lp=36p ls=35.5p c2=6.7f
 
 * transformer
 * presents the output stage with its load line at 15 mA a side and tunes out
-* its collector capacitance; 40 and 35.5 pH gave the highest peak PAE at tt
-* in a grid over both windings. The secondary centre tap is at gnd, so the
+* its collector capacitance; 36 and 35.5 pH with 6.7 fF gave the highest
+* peak PAE at tt on the extracted core in a grid over the windings and the
+* tuning capacitor. The secondary centre tap is at gnd, so the
 * outputs sit at 0 V DC
 XT1 p1 p2 pct outp outn gnd gnd karvo_xfmr lp={lp} ls={ls} k=0.7 kh=0.4 q=12
 
