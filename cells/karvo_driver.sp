@@ -10,8 +10,8 @@
 * ==============================================================================
 * 3.2 ohm of rsil in series with each CE base, for stability near 200 GHz.
 * With the collector shunt, the neutralizing pair and the CB base paths of
-* the level above, the driver alone has a least Rollet K of 1.19 at
-* fast_cold with it and 0.78 without it (driver deck).
+* the level above, the driver alone has a least Rollet K of 1.54 at
+* fast_cold with it and 1.02 without it (driver deck).
 XR1 inp nbp gnd rsil w=6e-6 l=1.5e-6 b=0 m=1
 XR2 inn nbn gnd rsil w=6e-6 l=1.5e-6 b=0 m=1
 
@@ -36,23 +36,23 @@ XR9  vcbp nbasep gnd rsil w=2e-6 l=7.3e-6 b=0 m=1
 XR10 vcbn nbasen gnd rsil w=2e-6 l=7.3e-6 b=0 m=1
 
 * collector shunt
-* 2 x 800 ohm of rppd across the collectors, with a MIM holding their middle.
+* 2 x 600 ohm of rppd across the collectors, with a MIM holding their middle.
 * The cascode's output is nearly lossless below 30 GHz, and without the shunt
 * the driver alone had Rollet K below 0 from 1 to 90 GHz at every corner.
 * Through the MIM the same resistors also load the common mode. The shunt
 * carries no DC.
-XR11 outp nsh  gnd rppd w=2e-6 l=6e-6 b=0 m=1
-XR12 outn nsh  gnd rppd w=2e-6 l=6e-6 b=0 m=1
+XR11 outp nsh  gnd rppd w=2e-6 l=4.5e-6 b=0 m=1
+XR12 outn nsh  gnd rppd w=2e-6 l=4.5e-6 b=0 m=1
 XC3  nsh  gnd  cap_cmim w=20e-6 l=20e-6
 
 * neutralizing pair
-* 3 fF from each CE base to the other side's CE collector cancels part of
-* the CE's own base-collector capacitance. With it the shunt could go from
-* 600 to 800 ohm and the amplifier gained 0.6 dB at tt with more K margin.
-* 5 fF or more overcompensates, and the collectors' real part turns
-* negative above 130 GHz.
-XC4  nbp  midn cap_cmim w=1.41e-6 l=1.41e-6
-XC5  nbn  midp cap_cmim w=1.41e-6 l=1.41e-6
+* 2 fF from each CE base to the other side's CE collector cancels part of
+* the CE's own base-collector capacitance, for 0.3 dB more amplifier gain
+* and more K margin at tt. The MIM does not track the HBT corner, so with
+* hbt bcs and cap wcs 3 fF overcompensated the driver to K of 0.48, and
+* 5 fF did so at fast_cold. This is close to the kit's least MIM side.
+XC4  nbp  midn cap_cmim w=1.15e-6 l=1.15e-6
+XC5  nbn  midp cap_cmim w=1.15e-6 l=1.15e-6
 
 * ==============================================================================
 * Wire loads

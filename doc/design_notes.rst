@@ -103,8 +103,8 @@ S21 at 170 GHz is 13.5 dB at tt, 7.0 dB at slow_cold, 1.9 dB at slow_hot and
 20.5 dB at fast_cold (signoff run, schematic). The hbt wcs corner lowers fT
 and fmax, the cap wcs corner moves the tanks down, and the output stage
 carries the 6 dB cost of L_m, so the chain has no margin left. The plan's
-budget of 19 dB at tt assumed an output stage gain of 11 dB. Not fixed in the
-first cut.
+budget of 19 dB at tt assumed an output stage gain of 11 dB. The first cut
+left it there, and section 22 gives the later attempts and the gain bound.
 
 7. Peak PAE below 5 %
 =====================
@@ -190,7 +190,7 @@ figures before and after (driver, sp and compress benches, schematic).
      - not run
      - 4.38 %
 
-S21 over the 10 mismatch samples at tt falls to 10.48 dB, below the
+S21 over the 10 mismatch samples at tt fell to 10.48 dB, below the
 specification's 11 dB, where it was 11.42 dB. A sweep of the interstage (lp 50
 to 86 pH, ls 7 to 10.5 pH) at tt gained no more than 0.1 dB back. Without the
 base resistors the driver's least K is 0.82 at fast_cold near 200 GHz, so
@@ -220,7 +220,7 @@ the strap. Its common-mode input or output reflects more than it receives with
 50 ohm at the other port at every corner (|S11| or |S22| up to 1.13 at
 fast_cold). The kick responses still decay by more than 54 dB within 1 ns in
 the whole amplifier, where the balun, the interstage and the output match
-terminate both stages. Not fixed in the first cut.
+terminate both stages. Not fixed yet; the row stays open.
 
 10. Tied output stage unstable above the band
 =============================================
@@ -589,4 +589,58 @@ swing budget. The CB bases return 0.10 mA from each output array at
 fast_hot, 0.13 mA net of the driver's base current, which the 0.3 mA divider
 still absorbs, so vcb rises by only 8 mV. The peak comes from the swing that
 L_m puts on the CE collector (I_e w L_m), as in the compress deck's own row,
-and not from a drift of vcb. Not fixed in the first cut.
+and not from a drift of vcb. Not fixed yet; the row stays open.
+
+22. Slow corners short of gain and compression
+==============================================
+
+With the first cut's output stage, S21 at the band's low point was 12.3 dB
+at tt but 5.0 dB at slow_cold and -0.08 dB at slow_hot, and OP1dB was 4.3
+and 0.9 dBm there (schematic). The gmax bench's bare unit cascode has a Gmax
+at 170 GHz of 14.0 dB at tt but 7.6 dB at slow_hot (2 mA a unit, CE at
+0.95 V), and Mason's U only 0.3 dB more, so the device alone loses 6.4 dB a
+stage. The output stage also carries the cost of L_m at the formula's
+value, about 6 dB of Gmax.
+
+Three attempts were run on the schematic and recorded in
+doc/records/gain_attempt_1.txt to gain_attempt_3.txt. The share of L_m
+moved to a 19 fF CE collector MIM and 8 CB units a side, the CE collector
+was raised to 1.02 V, and the networks were centred for slow devices with
+the output match set for peak PAE. On the schematic S21 then rose to 12.7 dB
+at tt, 6.5 dB at slow_cold and 1.7 dB at slow_hot. The chain's gain bound
+(doc/records/gmax_bound.csv, ``make gmax-bound``, extracted core) is the
+sum of the driver's Gmax at its own terminals and the output stage's Gmax in
+its networks, less the balun's least loss. With L_m it is 9.6 dB at
+slow_cold and 4.4 dB at slow_hot, and with the middle nodes tied it is still
+10.1 dB at slow_hot, so rows s21 and op1db can't be met at the slow corners
+with two stages and L_m at the formula's value. They stay open with their
+best figures.
+
+23. Tied output stage unstable in the band on the extracted core
+================================================================
+
+On the extracted core the tied copy of the lm bench had Rollet K of 0.40 at
+tt, in the band, and -1.34 at fast_cold (signoff run, extracted core). The
+drawn core couples each CB emitter to its own collector by 8.4 fF. In the
+tied copy that capacitance bypasses the CB device from the output to the CE
+collector, whose base-collector capacitance closes the loop to the input. A
+scratch run with those two capacitors removed from the extraction gave K of
+3.6 at tt and 0.2 at fast_cold, where the schematic already had -0.07. The
+copy with L_m, which is the design, holds K of 5.4 or more at every corner,
+because the coil isolates the CE collector from that path. The tied copy is
+the reference of the gain step only, so row output_stage_k_tied stays open.
+
+24. Peak PAE lost on the extracted core
+=======================================
+
+Peak PAE at tt was 5.32 % on the schematic (section 22) but 4.56 % on the
+extracted core, because the drawn core's wiring loads the output and the
+driver's collector shunt burns part of the driver's power. Two changes
+brought it back, both run on the extracted core with the compress bench at
+tt. A 3 fF neutralizing pair in the driver let its collector shunt rise from
+600 to 800 ohm with more K margin (least driver K 1.19 at fast_cold against
+1.23 before, and S21 at tt 13.0 dB against 12.5 dB). The output match was
+then set by a grid over 27 points to 36/35.5 pH with 6.7 fF. Peak PAE is
+5.02 % at tt and OP1dB 8.18 dBm. Raising the CE collector to 1.06 or 1.10 V
+lowered peak PAE on the extracted core (4.93 and 4.79 %), so it stays at
+1.02 V.

@@ -9,7 +9,7 @@ review of the plan added case S1. The table below keeps each finding, its
 severity, the fix taken in the plan or the design, and the test or run that
 covers it. The last column says whether that test exists in the tree now.
 Figures in the table come from ``signoff run signoff/karvo.toml`` on the
-schematic.
+extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -25,13 +25,14 @@ schematic.
        vcb a fixed fraction of vcc the CE sits at 0.68 V at slow_cold and
        saturates in its trough.
      - serious
-     - vcb is regulated to about 2 VBE (karvo_cbdiv), so the CE sits near
-       0.9 V at every corner (0.85 to 0.99 V in the sp deck). A 40 fF MIM on
-       each CE collector brings the formula's L_m from 43 pH down to about
-       21 pH, which shrinks the swing.
+     - vcb is regulated to about 2.4 VBE (karvo_cbdiv), so the CE sits
+       between 0.92 and 1.08 V at every corner. A 19 fF MIM on each CE
+       collector brings the formula's L_m from 44 pH down to 20.9 pH on the
+       extracted core, which shrinks the swing.
      - compress prints vce_ce_min, vce_ce_max and vcb_cb_max; project rows
        ce_vce_least, ce_vce_greatest and cb_vcb_greatest hold them at every
-       corner. Exists. The first two are missed at fast_cold and listed.
+       corner. Exists. The first two are missed at the fast corners (0.31 V
+       and 1.82 V) and listed.
    * - R2
      - The CB emitter admittance is inductive at 170 GHz, so Cm1 read as
        Im(Y)/w is negative and the formula gives nonsense.
@@ -62,7 +63,10 @@ schematic.
        from the drawn core. karvo_decap is a damped MIM bank on
        vcc, fed through a 0.6 nH bond-wire model in every bench.
      - kick bench at every corner and sp at fast_cold with the strap at 0,
-       20 and 40 pH. Not built yet, listed in signoff/pending.
+       20 and 40 pH. The kick bench exists (row kick_decay, met), and the
+       strap sweep ran on the kick and common-mode benches at fast_cold
+       (doc/records/strap_sweep.txt), because differential ports can't see
+       the strap.
    * - R5
      - With en low the divider pulls vcb to vcc while the CE bases float, so
        the middle node rises above BVCEO.
@@ -84,13 +88,13 @@ schematic.
      - At slow_hot fT and fmax fall so far that each stage loses about 3 dB,
        and the transformers were budgeted below their loss floor.
      - serious
-     - Typical S21 was budgeted at 19 dB with 2 mA per unit. The first cut
-       runs the output stage at 1.5 mA a unit for PAE and reaches 12.3 dB
-       at tt only, because the formula's L_m costs the output stage about
-       6 dB.
-     - sp prints S21 at 165, 170 and 175 GHz at every corner. Exists. Row
-       s21 is missed at slow_cold and slow_hot and listed; the crossing runs
-       are not built yet.
+     - Typical S21 was budgeted at 19 dB with 2 mA per unit. The design
+       runs the output stage at 1.5 mA a unit for PAE and reaches 13.0 dB
+       at tt, because the formula's L_m costs the output stage about 6 dB.
+     - sp prints S21 at 160 to 180 GHz at every corner. Exists. Row s21 is
+       missed at slow_cold and slow_hot and listed, with the gain bound
+       (review C1). The crossing runs are recorded in
+       doc/records/crossings.txt.
    * - R8
      - The balun's port list named the same node twice, joining rfin to inn.
      - minor
@@ -103,9 +107,8 @@ schematic.
      - The budget counts faults. The mirror fault is aimed at the bias
        bench, whose four corner runs take about 6 s, because a scratch run
        showed that op1db_typical does not catch it.
-     - One timed CI run on a clean clone, recorded in doc/records/ci_run.txt.
-       Exists for this first cut, which has one fault (the mirror ratio,
-       aimed at the bias bench at every corner).
+     - One timed CI run on a clean clone, recorded in doc/records/ci_run.txt,
+       with three faults (mirror ratio, driver base short, layout via).
    * - S1
      - Both halves share vcb and cbgnd, so under differential drive the
        strap carries no current and no bench sees the inductance between
@@ -124,3 +127,110 @@ schematic.
        every corner (6.5 at worst, fast_cold, extracted core). Exists. The output stage's coils
        take 10.3 pH, estimated from the drawn core (design notes 16); the
        driver's stay an estimate until it is drawn.
+
+Review of the first cut
+=======================
+
+The first cut was run at every corner and read as netlists, and a bare unit
+cascode was simulated alone at each HBT corner. The findings below went into
+the second cut. None eases a requirement. Figures in this table come from
+``signoff run signoff/karvo.toml`` on the extracted core unless a line says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1, D1
+     - S21 fell from 12.3 dB at tt to -0.08 dB at slow_hot. The bare unit
+       cascode loses 6.4 dB of Gmax from tt to slow_hot, 85 C moves no
+       tank, and the formula's L_m costs the output stage about 6 dB.
+     - serious
+     - The gain bound is recorded. The L_m share (19 fF MIM, 8 CB units),
+       a CE collector at 1.02 V and centred networks were tried in three
+       recorded attempts (design notes 22). The bound with L_m is 9.6 dB
+       at slow_cold and 4.4 dB at slow_hot, so rows s21 and op1db stay
+       open there.
+     - ``make gmax-bound`` (doc/records/gmax_bound.csv); sp at every
+       corner prints S21 at 160 to 180 GHz. Exists. s21 and op1db are
+       missed at slow_cold and slow_hot and listed.
+   * - C2
+     - The middle-node step is negative at the formula's L_m, because the
+       CB emitter is a low impedance and the coil loads the CE collector.
+     - serious
+     - Row lm_gain_step carries out_of_reach with three attempt records
+       (doc/records/lm_attempt_1.txt to lm_attempt_3.txt). L_m stays at
+       the formula's value, 20.9 pH on the extracted core.
+     - lm at tt (-7.77 dB). Exists, printed as unmet.
+   * - C3
+     - The vcb regulator is a feedback loop whose stability nothing showed.
+     - serious
+     - The sense network has its own pin, joined to vcb at the top level,
+       and the Miller network was resized (design notes 19).
+     - cbdiv bench at every corner, Tian's injection over 11 loads up to
+       1 mA returned; row cbdiv_stability, least 74.0 deg. Exists, met.
+   * - C4, D4
+     - Whole-amplifier K is 75 or more, so a driver with its base
+       resistors shorted passes, and a driver bench through the balun and
+       interstage reads a K raised by their loss.
+     - serious
+     - The driver bench has its ports at the driver's own bases and
+       collectors. It showed K below 0 from 1 to 90 GHz, fixed by an
+       800 ohm collector shunt with a 3 fF neutralizing pair (design notes
+       8 and 24).
+     - driver bench, row driver_k at every corner (least 1.19 at
+       fast_cold); fault driver_base_short fails it (0.78). Exists, met.
+   * - C5, D6
+     - The output units share a base node with no ballast, and m makes an
+       array one device, so a hot unit is never simulated. The CB units at
+       their higher VCE have the larger thermal loop gain.
+     - serious
+     - One CE unit and one CB unit are split out at dtemp 5 K. Neither runs
+       away, so no ballast was added.
+     - thermal bench at every corner, rows thermal_ce_ratio and
+       thermal_cb_ratio (1.07 at most, fast_cold; the bench carries its
+       own schematic copy of the core). Exists, met.
+   * - C6
+     - The CB decap is series-resonant with an estimated 10 pH, and |delta|
+       sits at 0.9875 at low frequency.
+     - minor
+     - The decap is 85.6 fF against the drawn path's 10.3 pH, and the
+       strap takes 4 pH from the drawn core (design notes 16). The
+       networks were retuned with |delta| held below 1.
+     - lm and sp on the extracted core; row delta (0.988 at every
+       corner). Exists, met. The core's paths are hand estimates (pending
+       row core_inductance).
+   * - D2
+     - More gain at tt brings fast_cold toward the tied chain's 27 dB,
+       where whole-amplifier K is 2.5.
+     - serious
+     - Each stage's own K from 1 to 300 GHz is held under rows.
+     - driver_k, output_stage_k (least 5.4, fast_cold) and
+       output_stage_k_tied. Exists. The tied copy is below 1 at tt,
+       fast_cold and fast_hot (design notes 23) and is listed.
+   * - D3
+     - In the common mode each CB base sees its coil and the strap, which
+       differential ports can't see.
+     - serious
+     - A common-mode bench joins each stage's bases and collectors. The
+       strap was swept on it and on the kick deck.
+     - cm bench, rows driver_cm_k and output_stage_cm_k, both below 1 at
+       every corner and listed (design notes 9); kick bench at every
+       corner, row kick_decay (least 50.9 dB, fast_hot); strap sweep in
+       doc/records/strap_sweep.txt. Exists.
+   * - D5
+     - Under drive the CB bases return avalanche current into vcb, which
+       the pMOS pass device can't sink, worst at fast_hot.
+     - serious
+     - fast_hot is a corner. karvo_cbdiv sinks the returned current through
+       a replica of its pass device (design notes 18). compress prints each
+       array's base current at the top of the ramp.
+     - vcbhold bench at every corner, rows vcbhold_vcb, vcbhold_settled and
+       vcbhold_vce_ce. Exists. vcb holds (1.80 to 1.98 V), and the CE
+       collector's peak under held drive exceeds 1.5 V at tt and the fast
+       corners and is listed.

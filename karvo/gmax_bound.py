@@ -15,7 +15,8 @@ OUT = Path("build/gmax_bound")
 
 BARE = tuple(f"{kind}_{current}_db" for current in ("15", "20", "25") for kind in ("gmax", "u"))
 COLUMNS = BARE + ("balun_loss_db", "driver_gmax_db", "output_gmax_lm_db", "output_gmax_tied_db",
-                  "bound_lm_db", "bound_tied_db", "margin_lm_db", "s21_170_db")
+                  "k_lm_min", "k_tied_min", "bound_lm_db", "bound_tied_db", "margin_lm_db",
+                  "s21_170_db")
 S21_MIN = 11.0
 
 
@@ -33,7 +34,8 @@ def corner_row(corner):
     runs = OUT / "spec"
     bare = read_figures(runs / "gmax" / corner / "post.log", BARE + ("balun_loss_db",))
     driver = read_figures(runs / "driver" / corner / "post.log", ("gmax_170_db",))
-    output = read_figures(runs / "lm" / corner / "post.log", ("gmax_lm_db", "gmax_tied_db"))
+    output = read_figures(runs / "lm" / corner / "post.log",
+                          ("gmax_lm_db", "gmax_tied_db", "k_lm_min", "k_tied_min"))
     sp = read_figures(runs / "sp" / corner / "post.log", ("s21_170_db",))
 
     # each stage has K above 1, so the transducer gain of the chain can't
@@ -42,6 +44,8 @@ def corner_row(corner):
     row["driver_gmax_db"] = driver["gmax_170_db"]
     row["output_gmax_lm_db"] = output["gmax_lm_db"]
     row["output_gmax_tied_db"] = output["gmax_tied_db"]
+    row["k_lm_min"] = output["k_lm_min"]
+    row["k_tied_min"] = output["k_tied_min"]
     row["bound_lm_db"] = row["driver_gmax_db"] + row["output_gmax_lm_db"] - row["balun_loss_db"]
     row["bound_tied_db"] = (row["driver_gmax_db"] + row["output_gmax_tied_db"]
                             - row["balun_loss_db"])
@@ -57,6 +61,8 @@ def write_csv(rows, path):
              "# Embedded: the driver at its own terminals (driver bench) and the output",
              "# stage between the interstage and the output match (lm bench). The bound",
              f"# is their sum less the balun's least loss, against S21 of {S21_MIN:g} dB.",
+             "# Where a stage's least K (1 to 300 GHz) is below 1 its Gmax is the MSG,",
+             "# and the bound on that line holds nothing.",
              "corner," + ",".join(COLUMNS)]
     for corner, row in rows.items():
         lines.append(corner + "," + ",".join(f"{row[name]:.2f}" for name in COLUMNS))
