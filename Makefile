@@ -5,7 +5,7 @@
 
 PYTHON  := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp compress lm dcpower startup driver cm kick
+BENCHES := sp compress lm dcpower startup driver cm kick cbdiv thermal vcbhold
 
 .PHONY: all venv test pytest layout extracted layout-png signoff pending sim lm-sweep gmax-bound crossings clean
 
@@ -75,17 +75,17 @@ test: pytest extracted
 
 # a missed row makes signoff sim exit 1, so every bench runs before the
 # status is returned
-sim: venv
+sim: venv extracted
 	@status=0; \
 	for bench in $(BENCHES) bias; do \
 		signoff sim signoff/karvo.toml $$bench --corner tt || status=1; \
 	done; \
-	echo; echo "== results at tt (schematic)"; \
+	echo; echo "== results at tt (extracted core)"; \
 	head -n 2 build/signoff/karvo.sim.sp/spec/table.md; \
 	for bench in $(BENCHES) bias; do tail -n +3 build/signoff/karvo.sim.$$bench/spec/table.md; done; \
 	exit $$status
 
-lm-sweep: venv
+lm-sweep: venv extracted
 	$(PYTHON) -m karvo.lm_sweep
 
 gmax-bound: venv extracted

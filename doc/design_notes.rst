@@ -610,9 +610,9 @@ the output match set for peak PAE. On the schematic S21 then rose to 12.7 dB
 at tt, 6.5 dB at slow_cold and 1.7 dB at slow_hot. The chain's gain bound
 (doc/records/gmax_bound.csv, ``make gmax-bound``, extracted core) is the
 sum of the driver's Gmax at its own terminals and the output stage's Gmax in
-its networks, less the balun's least loss. With L_m it is 9.6 dB at
-slow_cold and 4.4 dB at slow_hot, and with the middle nodes tied it is still
-10.1 dB at slow_hot, so rows s21 and op1db can't be met at the slow corners
+its networks, less the balun's least loss. With L_m it is 8.9 dB at
+slow_cold and 3.7 dB at slow_hot, and with the middle nodes tied it is still
+9.5 dB at slow_hot, so rows s21 and op1db can't be met at the slow corners
 with two stages and L_m at the formula's value. They stay open with their
 best figures.
 
@@ -635,12 +635,41 @@ the reference of the gain step only, so row output_stage_k_tied stays open.
 
 Peak PAE at tt was 5.32 % on the schematic (section 22) but 4.56 % on the
 extracted core, because the drawn core's wiring loads the output and the
-driver's collector shunt burns part of the driver's power. Two changes
-brought it back, both run on the extracted core with the compress bench at
-tt. A 3 fF neutralizing pair in the driver let its collector shunt rise from
-600 to 800 ohm with more K margin (least driver K 1.19 at fast_cold against
-1.23 before, and S21 at tt 13.0 dB against 12.5 dB). The output match was
-then set by a grid over 27 points to 36/35.5 pH with 6.7 fF. Peak PAE is
-5.02 % at tt and OP1dB 8.18 dBm. Raising the CE collector to 1.06 or 1.10 V
-lowered peak PAE on the extracted core (4.93 and 4.79 %), so it stays at
-1.02 V.
+driver's collector shunt burns part of the driver's power. Three attempts
+were run on the extracted core with the compress bench at tt and recorded
+in doc/records/pae_attempt_1.txt to pae_attempt_3.txt: the output match
+(26 points, best 4.88 %), the CE collector voltage and the interstage (a
+higher CE collector lowered PAE), and the driver's shunt with a neutralizing
+pair. An 800 ohm shunt with a 3 fF pair reached 5.02 %, but at the crossing
+of hbt bcs with res and cap wcs the pair overcompensated the faster device
+and the driver's K fell to 0.48 (crossing record). Stability comes first,
+so the driver takes a 600 ohm shunt with a 2 fF pair. Its least K is 1.54
+at fast_cold and 1.07 at that crossing, S21 at tt gains 0.3 dB over the
+shunt alone, and peak PAE is 4.91 %. Row pae_peak stays open with that
+figure.
+
+Without the pair, the base resistors held the driver's K above 1 by 0.2 at
+fast_cold. With it, the driver shorted of its base resistors still has K of
+1.02, so row driver_k now asks for 1.2. The margin covers the driver's
+layout, which is not drawn, and the planted base-resistor fault fails it.
+
+25. Driver at the corner crossings
+==================================
+
+The crossing runs (``make crossings``, doc/records/crossings.txt) ran the
+bias, cbdiv, driver, lm, sp, dcpower, startup and compress benches at four
+crossings: ff and bcs at 85 C with 2.375 V, ss and wcs at 0 C with
+2.625 V, and hbt wcs or bcs against res and cap of the other kind. The
+first run, with an 800 ohm driver shunt and a 3 fF neutralizing pair, left
+the driver at K of 0.48 with hbt bcs and res and cap wcs, because the MIMs
+of the pair grow with the capacitor corner while the device's own
+base-collector capacitance shrinks with the HBT corner. The driver now takes
+a 600 ohm shunt with a 2 fF pair (section 24), and its K there is 1.07. At
+the same crossing its current is 10.5 mA a side, 25 % above tt, because the
+driver mirror's reference unit reaches the RF units' base voltage through a
+56 ohm rsil emitter resistor, so a high resistor corner raises the base
+voltage by about 6 mV. Running the reference at the RF units' own density
+would remove the resistor but add 1 mA of bias current, which peak PAE can't
+spare. The case is listed in signoff/pending. Every other block held its
+rows at the crossings, apart from the rows that the slow corners already
+miss (S21, OP1dB, the CE swing and the tied copy's K).

@@ -153,8 +153,8 @@ otherwise.
      - serious
      - The gain bound is recorded. The L_m share (19 fF MIM, 8 CB units),
        a CE collector at 1.02 V and centred networks were tried in three
-       recorded attempts (design notes 22). The bound with L_m is 9.6 dB
-       at slow_cold and 4.4 dB at slow_hot, so rows s21 and op1db stay
+       recorded attempts (design notes 22). The bound with L_m is 8.9 dB
+       at slow_cold and 3.7 dB at slow_hot, so rows s21 and op1db stay
        open there.
      - ``make gmax-bound`` (doc/records/gmax_bound.csv); sp at every
        corner prints S21 at 160 to 180 GHz. Exists. s21 and op1db are
@@ -180,11 +180,11 @@ otherwise.
        interstage reads a K raised by their loss.
      - serious
      - The driver bench has its ports at the driver's own bases and
-       collectors. It showed K below 0 from 1 to 90 GHz, fixed by an
-       800 ohm collector shunt with a 3 fF neutralizing pair (design notes
-       8 and 24).
-     - driver bench, row driver_k at every corner (least 1.19 at
-       fast_cold); fault driver_base_short fails it (0.78). Exists, met.
+       collectors. It showed K below 0 from 1 to 90 GHz, fixed by a 600 ohm
+       collector shunt with a 2 fF neutralizing pair (design notes 8 and
+       24). Row driver_k asks for K of 1.2 while the driver is not drawn.
+     - driver bench, row driver_k at every corner (least 1.54 at
+       fast_cold); fault driver_base_short fails it (1.02). Exists, met.
    * - C5, D6
      - The output units share a base node with no ballast, and m makes an
        array one device, so a hot unit is never simulated. The CB units at

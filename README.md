@@ -27,28 +27,36 @@ transformer drives a 100 ohm differential load.
 ## Results
 
 The table below is the specification's part of `signoff run signoff/karvo.toml`
-in the CI run recorded in `doc/records/ci_run.txt`. Every figure is from the
-schematic (no block is extracted yet) and is the worst over the four corners
-unless the row names one corner. Rows not met are listed in `signoff/pending`
-with their reasons.
+in the CI run recorded in `doc/records/ci_run.txt`. The output stage (the
+core) is simulated from its extracted layout and every other block from its
+schematic, so each figure is marked extracted. A figure is the worst over the
+five corners unless the row names one corner. Rows not met are listed in
+`signoff/pending` with their reasons.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| S21, 165 to 175 GHz | 11 dB min | -0.08 dB (12.30 dB at tt) | slow_hot | missed |
-| S11, 165 to 175 GHz | -7 dB max | -15.9 dB | slow_hot | met |
-| Rollet K, 1 to 300 GHz | 1 min | 124 | fast_cold | met |
-| \|delta\|, 1 to 300 GHz | 1 max | 0.988 | tt | met |
-| S21 over 10 mismatch samples | 11 dB min | 11.42 dB | tt | met |
-| OP1dB at 170 GHz | 5 dBm min | 0.94 dBm (8.24 dBm at tt) | slow_hot | missed |
-| OP1dB at 170 GHz, typical | 5 dBm min | 8.24 dBm | tt | met |
-| Peak PAE, typical | 5 % min | 4.75 % | tt | missed |
-| Gain step from L_m, typical | 1.5 dB min | -6.63 dB | tt | missed |
-| DC power, typical | 200 mW max | 127.0 mW | tt | met |
-| DC power over 10 mismatch samples | 200 mW max | 142.2 mW | tt | met |
-| Start-up settling | 1000 ns max | 135 ns | slow_cold | met |
-| Model agreement on OP1dB | 1 dB max | not built | | pending |
-| Stretch: OP1dB, typical | 9 dBm | 8.24 dBm | tt | missed (gates nothing) |
-| Stretch: Psat, typical | 11 dBm | 10.15 dBm | tt | missed (gates nothing) |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| S21, 165 to 175 GHz | 11 dB min | 0.98 dB (12.57 dB at tt) | slow_hot | extracted | missed, out of reach by the gain bound |
+| S11, 165 to 175 GHz | -7 dB max | -14.7 dB | tt | extracted | met |
+| Rollet K, 1 to 300 GHz | 1 min | 67 | fast_cold | extracted | met |
+| \|delta\|, 1 to 300 GHz | 1 max | 0.988 | every corner | extracted | met |
+| S21 over 10 mismatch samples | 11 dB min | 11.77 dB | tt | extracted | met |
+| OP1dB at 170 GHz | 5 dBm min | 1.30 dBm (8.03 dBm at tt) | slow_hot | extracted | missed |
+| OP1dB at 170 GHz, typical | 5 dBm min | 8.03 dBm | tt | extracted | met |
+| Peak PAE, typical | 5 % min | 4.91 % | tt | extracted | missed |
+| Gain step from L_m, typical | 1.5 dB min | -7.77 dB | tt | extracted | missed, out of reach (three records) |
+| DC power, typical | 200 mW max | 129.6 mW | tt | extracted | met |
+| DC power over 10 mismatch samples | 200 mW max | 148.9 mW | tt | extracted | met |
+| Start-up settling | 1000 ns max | 291 ns | slow_cold | extracted | met |
+| vcb loop phase margin | 45 deg min | 74.0 deg | slow_cold | extracted | met |
+| Model agreement on OP1dB | 1 dB max | not built | | | pending |
+| Stretch: OP1dB, typical | 9 dBm | 8.03 dBm | tt | extracted | missed (gates nothing) |
+| Stretch: Psat, typical | 11 dBm | 10.18 dBm | tt | extracted | missed (gates nothing) |
+
+The gain bound (`make gmax-bound`, `doc/records/gmax_bound.csv`) adds the
+driver's Gmax and the output stage's Gmax in its networks and subtracts the
+balun's least loss. With L_m at the formula's value it stays below 11 dB at
+slow_cold and slow_hot, which is why S21 and OP1dB can't be met there with
+two stages.
 
 ## Tools
 
@@ -69,6 +77,8 @@ Python code needs numpy, scipy, scikit-rf, matplotlib and pytest, which
 | `make extracted` | extracts the core and names its arrays as the schematic does (`build/layout/karvo_core.spice`), which `signoff/karvo.toml` simulates |
 | `make layout-png` | redraws `doc/karvo_core_layout.png` from the GDS |
 | `make lm-sweep` | records the L_m sweep of the output stage in `doc/records/` |
+| `make gmax-bound` | records the chain's gain bound at 170 GHz over the corners in `doc/records/gmax_bound.csv` |
+| `make crossings` | runs the block benches at the corner crossings, outside CI, into `doc/records/crossings.txt` |
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
