@@ -23,10 +23,10 @@ XQ1 cep inp gnd gnd npn13G2 Nx=1 m=10
 XQ2 cen inn gnd gnd npn13G2 Nx=1 m=10
 
 * middle-node capacitors
-* 19 fF of MIM on each CE collector brings the formula's L_m from 44 to 28 pH.
-* With the 8-unit CB pair this gave the most Gmax at the formula's L_m at tt
-* and slow_hot; 40 fF shortened the coil further but cost more gain than the
-* shorter swing saved
+* 19 fF of MIM on each CE collector brings the formula's L_m from 44 to 28 pH
+* on the schematic (20.9 pH on the extracted core). With the 8-unit CB pair
+* this gave the most Gmax at the formula's L_m at tt and slow_hot; 40 fF
+* shortened the coil further but cost more gain than the shorter swing saved
 XC4 cep gnd cap_cmim w=3.6e-6 l=3.6e-6
 XC5 cen gnd cap_cmim w=3.6e-6 l=3.6e-6
 
