@@ -116,49 +116,39 @@ def parser():
                                   description="Print bench figures as 'name = number'.")
     benches = top.add_subparsers(dest="bench", required=True, metavar="BENCH")
 
-    bench = benches.add_parser("sp", help="band, K and delta from DIR/sp.txt")
-    bench.add_argument("dir", type=Path, metavar="DIR")
-    bench.set_defaults(measure=sp)
+    def bench(name, measure, help, f0=None):
+        """A bench's subcommand: its run folder DIR and, where it has one, --f0."""
+        command = benches.add_parser(name, help=help)
+        command.add_argument("dir", type=Path, metavar="DIR")
+        if f0:
+            command.add_argument("--f0", type=number, default=170e9, help=f0)
+        command.set_defaults(measure=measure)
+        return command
 
-    bench = benches.add_parser("driver", help="driver K, delta and Gmax from DIR/driver.txt")
-    bench.add_argument("dir", type=Path, metavar="DIR")
-    bench.add_argument("--f0", type=number, default=170e9, help="frequency of Gmax, Hz")
-    bench.set_defaults(measure=driver)
+    bench("sp", sp, "band, K and delta from DIR/sp.txt")
+    bench("driver", driver, "driver K, delta and Gmax from DIR/driver.txt",
+          f0="frequency of Gmax, Hz")
+    bench("cm", cm, "common-mode K and delta of both stages from DIR/cm.txt",
+          f0="frequency of Gmax, Hz")
+    bench("lm", lm, "middle-node gain step from DIR/lm.txt", f0="frequency, Hz")
+    bench("gmax", gain_bound, "bare cascode Gmax and U, balun loss, from DIR/gmax.txt",
+          f0="frequency, Hz")
 
-    bench = benches.add_parser("cm", help="common-mode K and delta of both stages from "
-                                          "DIR/cm.txt")
-    bench.add_argument("dir", type=Path, metavar="DIR")
-    bench.add_argument("--f0", type=number, default=170e9, help="frequency of Gmax, Hz")
-    bench.set_defaults(measure=cm)
+    command = bench("kick", kick, "decay after each kick from DIR/kick.txt")
+    command.add_argument("--first", type=number, required=True, help="first kick, s")
+    command.add_argument("--spacing", type=number, required=True, help="time between kicks, s")
+    command.add_argument("--settle", type=number, default=1e-9,
+                         help="time allowed for the tenfold decay, s")
 
-    bench = benches.add_parser("kick", help="decay after each kick from DIR/kick.txt")
-    bench.add_argument("dir", type=Path, metavar="DIR")
-    bench.add_argument("--first", type=number, required=True, help="first kick, s")
-    bench.add_argument("--spacing", type=number, required=True, help="time between kicks, s")
-    bench.add_argument("--settle", type=number, default=1e-9,
-                       help="time allowed for the tenfold decay, s")
-    bench.set_defaults(measure=kick)
-
-    bench = benches.add_parser("lm", help="middle-node gain step from DIR/lm.txt")
-    bench.add_argument("dir", type=Path, metavar="DIR")
-    bench.add_argument("--f0", type=number, default=170e9, help="frequency, Hz")
-    bench.set_defaults(measure=lm)
-
-    bench = benches.add_parser("gmax", help="bare cascode Gmax and U, balun loss, from DIR/gmax.txt")
-    bench.add_argument("dir", type=Path, metavar="DIR")
-    bench.add_argument("--f0", type=number, default=170e9, help="frequency, Hz")
-    bench.set_defaults(measure=gain_bound)
-
-    bench = benches.add_parser("compress", help="OP1dB, Psat and PAE from DIR/compress.txt")
-    bench.add_argument("dir", type=Path, metavar="DIR")
-    bench.add_argument("--stop", type=number, required=True, help="end of the ramp, s")
-    bench.add_argument("--start", type=number, help="first window, s (default: drive onset)")
-    bench.add_argument("--f0", type=number, default=170e9, help="drive frequency, Hz")
-    bench.add_argument("--rs", type=number, default=50.0, help="source resistance, ohm")
-    bench.add_argument("--rl", type=number, default=100.0, help="load resistance, ohm")
-    bench.add_argument("--periods", type=int, default=4, help="periods a window")
-    bench.add_argument("--small", type=int, default=3, help="windows for the small-signal gain")
-    bench.set_defaults(measure=compress)
+    command = bench("compress", compress, "OP1dB, Psat and PAE from DIR/compress.txt",
+                    f0="drive frequency, Hz")
+    command.add_argument("--stop", type=number, required=True, help="end of the ramp, s")
+    command.add_argument("--start", type=number, help="first window, s (default: drive onset)")
+    command.add_argument("--rs", type=number, default=50.0, help="source resistance, ohm")
+    command.add_argument("--rl", type=number, default=100.0, help="load resistance, ohm")
+    command.add_argument("--periods", type=int, default=4, help="periods a window")
+    command.add_argument("--small", type=int, default=3,
+                         help="windows for the small-signal gain")
     return top
 
 
