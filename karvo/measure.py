@@ -410,6 +410,34 @@ def _integral(time, values, at):
     return cumulative[index] + values[index] * dt + 0.5 * slope * dt ** 2
 
 
+def windows(start, stop, f0, periods, needed):
+    """Starts of the windows of a whole number of periods of f0 from start to stop,
+    and their span."""
+    span = periods * (1 / f0)
+    count = int(math.floor((stop - start) / span + 1e-9))
+    if count < needed:
+        raise MeasureError(f"{count} windows of {periods} periods fit from {start:.6g} "
+                           f"to {stop:.6g} s, at least {needed} are needed")
+    return start + span * np.arange(count), span
+
+
+def fundamental(time, values, begins, f0, periods, samples):
+    """Complex peak phasor at f0 in each window, by a one-bin DFT.
+
+    Linear interpolation is kept on purpose, because a spline rings on the
+    nearly coincident time points that ngspice leaves at breakpoints.
+    """
+    points = samples * periods
+    grid = begins[:, np.newaxis] + np.arange(points) * ((1 / f0) / samples)
+    kernel = np.exp(-2j * np.pi * periods * np.arange(points) / points) * (2 / points)
+    return np.interp(grid, time, values) @ kernel
+
+
+def window_mean(time, values, begins, span):
+    """Mean of a piecewise-linear signal over each window."""
+    return (_integral(time, values, begins + span) - _integral(time, values, begins)) / span
+
+
 def compression(time, vs, vout, psup, stop, start=None, f0=170e9, rs=50.0, rl=100.0,
                 periods=4, small=3, min_windows=8, flat_db=0.5, samples=64):
     """OP1dB, Psat, peak PAE and small-signal gain from one ramped-drive transient.
@@ -452,27 +480,14 @@ def compression(time, vs, vout, psup, stop, start=None, f0=170e9, rs=50.0, rl=10
                            f"({time[0]:.6g} to {stop:.6g} s)")
 
     # windows
-    span = periods * period
-    count = int(math.floor((stop - start) / span + 1e-9))
-    needed = max(min_windows, small + 2)
-    if count < needed:
-        raise MeasureError(f"{count} windows of {periods} periods fit from {start:.6g} "
-                           f"to {stop:.6g} s, at least {needed} are needed")
-    begins = start + span * np.arange(count)
-    points = samples * periods
-    grid = begins[:, np.newaxis] + np.arange(points) * (period / samples)
-
-    # fundamental phasors
-    # Linear interpolation is kept on purpose, because a spline rings on the
-    # nearly coincident time points that ngspice leaves at breakpoints.
-    kernel = np.exp(-2j * np.pi * periods * np.arange(points) / points) * (2 / points)
-    vs_phasor = np.interp(grid, time, vs) @ kernel
-    vout_phasor = np.interp(grid, time, vout) @ kernel
+    begins, span = windows(start, stop, f0, periods, max(min_windows, small + 2))
+    vs_phasor = fundamental(time, vs, begins, f0, periods, samples)
+    vout_phasor = fundamental(time, vout, begins, f0, periods, samples)
 
     # powers
     pav = np.abs(vs_phasor) ** 2 / (8 * rs)
     pout = np.abs(vout_phasor) ** 2 / (2 * rl)
-    pdc = (_integral(time, psup, begins + span) - _integral(time, psup, begins)) / span
+    pdc = window_mean(time, psup, begins, span)
     centres = begins + span / 2
 
     quiet = np.nonzero(pav <= 0)[0]
