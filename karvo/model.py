@@ -28,6 +28,7 @@ RL          = 100.0     # differential load, ohm
 Z0_INTERNAL = 50.0      # reference of every port between blocks, ohm
 
 SMALL       = 3         # lowest-drive windows that set the small-signal values
+FLAT        = 0.5       # greatest gain spread over those windows, dB
 MIN_WINDOWS = 8
 P_RANGE     = (0.3, 20.0)
 RMS_LIMIT   = 0.5       # AM-AM residual, dB rms
@@ -145,14 +146,20 @@ def fit_stage(time, v_in, v_out, i_sup, f0, start, stop, periods=4, samples=64):
             raise MeasureError(f"no {name} in the window at {begins[bad[0]]:.6g} s")
 
     # drive order
-    # The record is sorted by drive, so a ramp in either direction reads alike.
+    # Windows are sorted by drive, so a falling ramp reads as a rising one.
     order = np.argsort(a_in, kind="stable")
     a_in, a_out, current = a_in[order], a_out[order], current[order]
     ratio = phasor_out[order] / phasor_in[order]
 
-    # compression reached
+    # small-signal gain
     gain_small = float(np.mean(np.abs(ratio[:SMALL])))
     drop = 20 * np.log10(gain_small / np.abs(ratio))
+    spread = float(np.ptp(drop[:SMALL]))
+    if spread > FLAT:
+        raise MeasureError(f"gain varies by {spread:.3g} dB over the {SMALL} lowest-drive "
+                           f"windows, so the small-signal gain is unsettled (move start)")
+
+    # compression reached
     if drop.max() < 1:
         raise MeasureError(f"gain falls at most {drop.max():.3f} dB below its small-signal "
                            f"value, the Rapp fit is undecided, drive harder")

@@ -250,6 +250,15 @@ def test_fit_stage_refuses_damaged_wrdata(tmp_path, damage, match):
         fit_file(path, record)
 
 
+def test_fit_stage_refuses_unsettled_small_signal():
+    # output doubled over the first two windows, as if the networks still rang
+    record = transient()
+    early = record["time"] < record["start"] + 8 / F0
+    record["v_out"] = np.where(early, 2 * record["v_out"], record["v_out"])
+    with pytest.raises(MeasureError, match="unsettled"):
+        fit_stage(**record)
+
+
 def test_fit_stage_refuses_drive_without_compression():
     # at u = 0.5 the true curve is 0.14 dB down
     with pytest.raises(MeasureError, match="undecided"):
@@ -387,6 +396,8 @@ def test_deembedding_returns_embedded_blocks_and_gains():
     assert np.allclose(model.chain.s, (balun ** driver ** interstage ** core ** outmatch).s,
                        atol=1e-10)
     assert list(model.chain.z0[0]) == [50, 100]
+    through = (balun ** driver ** interstage) ** interstage.inv ** (interstage ** core ** outmatch)
+    assert np.allclose(model.chain.s, through.s, atol=1e-10)
 
     # h1 and h1 h2 against ABCD parameters
     h1, h2 = model.gains(GRID)
