@@ -32,7 +32,11 @@ Xpa  rfin outp outn iref en vcc 0 karvo_pa
 * ==============================================================================
 * Analysis
 * ==============================================================================
-* 32 steps a period at most
+* 32 steps a period at most, trapezoidal. Gear's numerical damping at this
+* step took 0.6 dB off the small-signal gain against the .sp analysis and
+* raised OP1dB at tt by 0.8 dB; trapezoidal integration agrees with the .sp
+* gain within 0.1 dB.
+.option method=trap
 .tran 0.18p 4.3n 0 0.18p
 .save v(src) v(outp) v(outn) v(supply) i(Vdd) v(xpa.vcb) v(xpa.cep) v(xpa.cop)
 + v(xpa.xcore.nbasep) v(xpa.xcore.xq1.t)

@@ -240,7 +240,7 @@ class Model:
     BLOCKS = ("balun", "driver", "interstage", "core", "outmatch")
 
     def __init__(self, balun, driver, interstage, core, outmatch, driver_stage, output_stage,
-                 i_bias, vdd, f0=170e9):
+                 i_bias, vdd, f0=170e9, stage_gain=False):
         blocks = dict(zip(self.BLOCKS, (balun, driver, interstage, core, outmatch)))
         for name, block in blocks.items():
             if not isinstance(block, skrf.Network) or block.nports != 2:
@@ -288,12 +288,22 @@ class Model:
         if (self._h1 == 0).any():
             raise MeasureError("vmid / a_inc is zero on the grid")
         self._h2 = h12 / self._h1
+
+        # carrier level from the stages' own transients
+        # The .sp analysis and a transient of the same stage differ by up to
+        # 0.4 dB at 170 GHz, and OP1dB is compared with a transient, so with
+        # stage_gain the networks give only the shape against frequency.
+        self.stage_gain = bool(stage_gain)
+        if self.stage_gain:
+            h1, h2 = self.gains(self.f0)
+            self._h1 = self._h1 * driver_stage.gain / abs(h1)
+            self._h2 = self._h2 * output_stage.gain / abs(h2)
         self.gains(self.f0)
 
     # fitted from block simulations
     @classmethod
     def fit(cls, passives, driver_sp, output_sp, driver_stage, output_stage, i_bias, vdd,
-            f0=170e9):
+            f0=170e9, stage_gain=True):
         balun = network(passives, (1, 2), (RS, RS), "balun")
         interstage = network(passives, (3, 4), (Z0_INTERNAL, Z0_INTERNAL), "interstage")
         outmatch = network(passives, (5, 6), (Z0_INTERNAL, RL), "outmatch")
@@ -307,7 +317,7 @@ class Model:
         driver = balun.inv ** front ** interstage.inv
         core = interstage.inv ** back ** outmatch.inv
         return cls(balun, driver, interstage, core, outmatch, driver_stage, output_stage,
-                   i_bias, vdd, f0)
+                   i_bias, vdd, f0, stage_gain)
 
     def as_dict(self):
         return {
@@ -316,6 +326,7 @@ class Model:
             "i_bias": self.i_bias,
             "vdd": self.vdd,
             "f0": self.f0,
+            "stage_gain": self.stage_gain,
         }
 
     @classmethod
@@ -330,10 +341,12 @@ class Model:
             raise MeasureError(f"{path}: cannot read ({error})") from None
         if not isinstance(record, dict):
             raise MeasureError(f"{path}: not a JSON object")
-        missing = [key for key in ("driver_stage", "output_stage", "i_bias", "vdd", "f0")
-                   if key not in record]
+        missing = [key for key in ("driver_stage", "output_stage", "i_bias", "vdd", "f0",
+                                   "stage_gain") if key not in record]
         if missing:
             raise MeasureError(f"{path}: no {', '.join(missing)}")
+        if not isinstance(record["stage_gain"], bool):
+            raise MeasureError(f"{path}: stage_gain is not true or false")
         stages = []
         for key in ("driver_stage", "output_stage"):
             if not isinstance(record[key], dict):
@@ -346,7 +359,8 @@ class Model:
         return cls.fit(read_wrdata(folder / "passives.txt"),
                        read_wrdata(folder / "driver_sp.txt"),
                        read_wrdata(folder / "output_sp.txt"),
-                       *stages, record["i_bias"], record["vdd"], record["f0"])
+                       *stages, record["i_bias"], record["vdd"], record["f0"],
+                       record["stage_gain"])
 
     # small signal
 

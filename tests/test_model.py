@@ -139,7 +139,7 @@ def write_run(folder, driver_stage, output_stage):
     write_wrdata(folder / "driver_sp.txt", sp_columns([balun ** driver ** interstage]))
     write_wrdata(folder / "output_sp.txt", sp_columns([interstage ** core ** outmatch]))
     record = {"driver_stage": driver_stage.as_dict(), "output_stage": output_stage.as_dict(),
-              "i_bias": 0.003, "vdd": 2.5, "f0": F0}
+              "i_bias": 0.003, "vdd": 2.5, "f0": F0, "stage_gain": True}
     (folder / "model.json").write_text(json.dumps(record))
     return folder
 
@@ -389,7 +389,8 @@ def test_deembedding_returns_embedded_blocks_and_gains():
     passives = sp_columns([balun, interstage, outmatch])
     driver_sp = sp_columns([balun ** driver ** interstage])
     output_sp = sp_columns([interstage ** core ** outmatch])
-    model = Model.fit(passives, driver_sp, output_sp, LINEAR, LINEAR, 0.0, 2.5)
+    model = Model.fit(passives, driver_sp, output_sp, LINEAR, LINEAR, 0.0, 2.5,
+                      stage_gain=False)
 
     assert np.allclose(model.driver.s, driver.s, atol=1e-10)
     assert np.allclose(model.core.s, core.s, atol=1e-10)
@@ -406,6 +407,28 @@ def test_deembedding_returns_embedded_blocks_and_gains():
     assert np.allclose(h1 * h2, abcd_h(model.chain, two_port(s21=1.0, s12=1.0, z0=(100, 100)),
                                        100.0), rtol=1e-9)
     assert np.allclose(h1 * h2, math.sqrt(2) * model.chain.s[:, 1, 0], rtol=1e-12)
+
+
+def test_stage_gain_sets_carrier_level_and_keeps_shape():
+    balun, driver, interstage, core, outmatch = known_blocks()
+    passives = sp_columns([balun, interstage, outmatch])
+    driver_sp = sp_columns([balun ** driver ** interstage])
+    output_sp = sp_columns([interstage ** core ** outmatch])
+    first, second = stage(1.0, 2.0, gain=1.7), stage(1.0, 2.0, gain=3.1)
+    networks = Model.fit(passives, driver_sp, output_sp, first, second, 0.0, 2.5,
+                         stage_gain=False)
+    scaled = Model.fit(passives, driver_sp, output_sp, first, second, 0.0, 2.5)
+
+    h1, h2 = scaled.gains()
+    assert abs(h1) == pytest.approx(1.7, rel=1e-12)
+    assert abs(h2) == pytest.approx(3.1, rel=1e-12)
+    assert scaled.gain_db() == pytest.approx(20 * math.log10(1.7 * 3.1) - 10 * math.log10(2))
+
+    # shape and phase from the networks
+    for scaled_h, network_h in zip(scaled.gains(GRID), networks.gains(GRID)):
+        assert np.allclose(scaled_h / network_h, scaled_h[0] / network_h[0], rtol=1e-12)
+        assert np.allclose(np.angle(scaled_h), np.angle(network_h), atol=1e-12)
+    assert abs(networks.gains()[0]) != pytest.approx(1.7, rel=0.01)
 
 
 def test_gains_do_not_depend_on_internal_reference():
@@ -462,7 +485,8 @@ OUTPUT = stage(a_sat=1.2, p=3.0, pm_alpha=-0.1, pm_beta=0.2, i_q=0.045, i_2=0.02
 def test_from_run_matches_direct_fit(tmp_path):
     model = Model.from_run(write_run(tmp_path, DRIVER, OUTPUT))
     balun, driver, interstage, core, outmatch = known_blocks()
-    direct = Model(balun, driver, interstage, core, outmatch, DRIVER, OUTPUT, 0.003, 2.5)
+    direct = Model(balun, driver, interstage, core, outmatch, DRIVER, OUTPUT, 0.003, 2.5,
+                   stage_gain=True)
     assert model.as_dict() == direct.as_dict()
     assert model.op1db_dbm() == pytest.approx(direct.op1db_dbm(), abs=1e-6)
     assert np.allclose(model.gains(GRID)[0], direct.gains(GRID)[0], rtol=1e-9)

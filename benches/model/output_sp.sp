@@ -1,0 +1,34 @@
+Karvo model block: output stage S-parameters, interstage primary to the load
+* ------------------------------------------------------------------------------
+* output_sp.sp
+* Output stage in its networks, 1 to 300 GHz
+* ------------------------------------------------------------------------------
+
+.include ../../cells/karvo_pa.sp
+.include stages.sp
+.include ../supply.sp
+.param vdd=2.5
+
+Ven  endrv 0 {vdd}
+Ren  endrv en 1k
+
+Xstage dop don outp outn iref en vcc 0 karvo_output_stage
+
+* ports: 50 ohm floating across the interstage primary, 100 ohm at the outputs
+V1 dop  don  dc 0 ac 1 portnum 1 z0 50
+V2 outp outn dc 0 ac 1 portnum 2 z0 100
+
+.control
+set num_threads=1
+tran 1p 1n
+meas tran isup_a avg i(Vdd) from=0.5n to=1n
+let isup_ma = -1000*isup_a
+print isup_ma
+
+sp lin 300 1e9 300e9
+set wr_singlescale
+set wr_vecnames
+wrdata output_sp.txt S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+
+.end
