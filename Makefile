@@ -7,7 +7,7 @@ PYTHON  := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp compress lm dcpower startup driver cm kick cbdiv thermal vcbhold
 
-.PHONY: all venv test pytest layout extracted layout-png signoff pending sim lm-sweep gmax-bound crossings clean
+.PHONY: all venv test pytest layout extracted layout-png signoff pending sim lm-sweep gmax-bound crossings touchstone plots clean
 
 all: test
 
@@ -96,3 +96,22 @@ crossings: venv extracted
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Datasheet: Touchstone files and plots
+# ------------------------------------------------------------------------------
+
+CORNERS     := tt slow_cold slow_hot fast_cold fast_hot
+TOUCHSTONES := $(CORNERS:%=build/touchstone/karvo_%.s2p)
+
+# the sp bench runs again at every corner
+touchstone: venv extracted
+	$(PYTHON) -m karvo.touchstone $(CORNERS)
+
+# make plots reuses the sp runs that make touchstone left, and runs only the
+# corners that have none
+$(TOUCHSTONES): build/touchstone/karvo_%.s2p: | venv extracted
+	$(PYTHON) -m karvo.touchstone $*
+
+plots: venv extracted $(TOUCHSTONES)
+	$(PYTHON) -m karvo.plots datasheet
