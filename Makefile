@@ -7,7 +7,7 @@ PYTHON  := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp compress lm dcpower startup driver cm kick cbdiv thermal vcbhold
 
-.PHONY: all venv test pytest layout extracted layout-png signoff pending sim lm-sweep gmax-bound crossings touchstone plots clean
+.PHONY: all venv test pytest layout extracted layout-png signoff pending sim lm-sweep gmax-bound crossings am-pm im3 touchstone plots clean
 
 all: test
 
@@ -93,6 +93,14 @@ gmax-bound: venv extracted
 
 crossings: venv extracted
 	$(PYTHON) -m karvo.crossings
+
+# the model fitted at tt, slow_hot and fast_cold, swept from 160 to 180 GHz
+am-pm: venv extracted
+	$(PYTHON) -m karvo.records am-pm
+
+# two tones 100 MHz and 1 GHz apart at 170 GHz, from the same fit
+im3: venv extracted
+	$(PYTHON) -m karvo.records im3
 
 clean:
 	rm -rf build

@@ -34,7 +34,8 @@ Xpa  rfin outp outn iref en vcc 0 karvo_pa
 * 32 steps a period. A 20 ns run at fast_hot had vcb at 6 ns within 3 mV of
 * its value at 20 ns, so 10 ns is enough, at about 4 minutes a corner. The run
 * ends on a whole number of steps, because a run to 10 ns stopped at its last
-* point with a time step too small.
+* point with a time step too small. Trapezoidal, as in the compress deck.
+.option method=trap
 .tran 0.18p 10.08n 0 0.18p
 .save v(outp) v(outn) i(Vdd) v(xpa.vcb) v(xpa.cep) v(xpa.cen)
 + i(l.xpa.xld1.l1) i(l.xpa.xld2.l1) i(l.xpa.xlc1.l1) i(l.xpa.xlc2.l1)

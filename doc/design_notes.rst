@@ -673,3 +673,23 @@ would remove the resistor but add 1 mA of bias current, which peak PAE can't
 spare. The case is listed in signoff/pending. Every other block held its
 rows at the crossings, apart from the rows that the slow corners already
 miss (S21, OP1dB, the CE swing and the tied copy's K).
+
+26. Compression figures lowered by numerical damping
+====================================================
+
+The compress deck integrated with gear at 32 steps a period. On the
+extracted core at tt its small-signal gain at 170 GHz read 12.75 dB, while the
+.sp analysis of the same amplifier gives 13.57 dB. A run at a quarter of the
+step read 13.54 dB, and a run with trapezoidal integration at the same step
+read 13.49 dB, so the loss was the integration method's numerical damping of
+the tuned networks, not the circuit. The kick deck already used trapezoidal
+integration for the same reason. The compress and vcbhold decks and the
+model's block transients now use it too.
+
+The change moves the transient figures in both directions. At tt the gain
+rises to 13.31 dB, Psat stays at 10.20 dBm and peak PAE moves from 4.91 to
+4.96 %, but OP1dB falls from 8.03 to 7.22 dBm, because the same saturated
+power is now reached from a higher small-signal gain. At the slow corners
+OP1dB falls by about 1.1 dB (3.31 dBm at slow_cold and 0.23 dBm at slow_hot).
+These figures come from `signoff sim signoff/karvo.toml compress` at the five
+corners on the extracted core.

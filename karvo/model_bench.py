@@ -128,6 +128,12 @@ def fixtures(passives, driver_sp, output_sp, f0):
     return {"rload": rload, "cload": cload}, {"rsrc": rsrc, "csrc": csrc}
 
 
+def gain_sp_db(model, f0):
+    """Transducer gain of the cascaded networks at f0, before the stages set the level."""
+    index = int(np.argmin(np.abs(model.chain.f - f0)))
+    return float(20 * np.log10(abs(model.chain.s[index, 1, 0])))
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
@@ -175,6 +181,7 @@ def run(folder, header, netlist, vdd, timeout):
         "op1db_tran_dbm": transistors.op1db_dbm,
         "op1db_error_db": abs(op1db - transistors.op1db_dbm),
         "gain_db": model.gain_db(F0),
+        "gain_sp_db": gain_sp_db(model, F0),
         "gain_tran_db": transistors.gain_ss_db,
         "iq_ma": model.quiescent_ma(),
         "ibias_ma": bias,

@@ -292,7 +292,7 @@ def hertz(value):
 
 
 def plot_im3(csv_path, path):
-    """Tone power and IM3 against input power, a pair of lines per tone spacing."""
+    """IM3 in dBc against output power a tone, a line per tone spacing."""
     comments, table = read_records(csv_path, IM3_COLUMNS)
     corners = ordered(table["corner"])
     spacings = sorted(set(table["spacing_hz"].tolist()))
@@ -307,19 +307,16 @@ def plot_im3(csv_path, path):
                 raise MeasureError(f"{csv_path}: fewer than two points at {corner}, "
                                    f"{spacing:g} Hz spacing")
             order = np.argsort(table["pav_dbm"][rows])
-            pav = table["pav_dbm"][rows][order]
-            label = hertz(spacing)
-            panel.plot(pav, table["pout_tone_dbm"][rows][order], color=f"C{index}",
-                       label=f"tone, {label}")
-            panel.plot(pav, table["im3_dbm"][rows][order], color=f"C{index}", linestyle="--",
-                       label=f"IM3, {label}")
+            tone = table["pout_tone_dbm"][rows][order]
+            panel.plot(tone, table["im3_dbm"][rows][order] - tone, color=f"C{index}",
+                       linestyle="-" if index == 0 else "--", label=hertz(spacing))
         panel.set_title(corner, fontsize=9)
         panel.grid(alpha=0.3)
         panel.tick_params(labelsize=7)
-    axes[0, 0].set_ylabel("output power (dBm)", fontsize=8)
-    figure.supxlabel("available input power (dBm)", fontsize=8, y=0.04)
-    axes[0, 0].legend(fontsize=6)
-    figure.suptitle("Two-tone output and third-order intermodulation", fontsize=10)
+    axes[0, 0].set_ylabel("IM3 (dBc)", fontsize=8)
+    figure.supxlabel("output power a tone (dBm)", fontsize=8, y=0.04)
+    axes[0, 0].legend(fontsize=6, title="tone spacing", title_fontsize=6)
+    figure.suptitle("Two-tone third-order intermodulation at 170 GHz", fontsize=10)
     return finish(figure, path, f"Model: {'; '.join(comments)}")
 
 
