@@ -28,7 +28,7 @@ START, STOP = 0.5e-9, 4.3e-9
 # log lines after which a run's results are worthless
 FAILURES = (r"^\s*(error|fatal)\b(?!\s*=)", r"interrupted due to error", r"aborted",
             r"timestep too small", r"singular matrix", r"no such vector", r"unable to open",
-            r"undefined parameter", r"too (few|many) parameters", r"measure .* failed")
+            r"undefined parameter", r"too (few|many) parameters", r"^\s*\.?meas(ure)?\b.*\bfailed")
 
 
 class BenchError(RuntimeError):

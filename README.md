@@ -29,9 +29,11 @@ transformer drives a 100 ohm differential load.
 The table below is the specification's part of `signoff run signoff/karvo.toml`
 in the CI run recorded in `doc/records/ci_run.txt`. The output stage (the
 core) is simulated from its extracted layout and every other block from its
-schematic, so each figure is marked extracted. A figure is the worst over the
-five corners unless the row names one corner. Rows not met are listed in
-`signoff/pending` with their reasons.
+schematic, so each transistor figure is marked extracted. The model's
+figures come from the behavioural model fitted at the same corner. A figure
+is the worst over the five corners unless the row names one corner. Rows not
+met are listed in `signoff/pending` with their reasons, and
+`doc/datasheet.rst` gives every figure at every corner.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -40,17 +42,17 @@ five corners unless the row names one corner. Rows not met are listed in
 | Rollet K, 1 to 300 GHz | 1 min | 67 | fast_cold | extracted | met |
 | \|delta\|, 1 to 300 GHz | 1 max | 0.988 | every corner | extracted | met |
 | S21 over 10 mismatch samples | 11 dB min | 11.77 dB | tt | extracted | met |
-| OP1dB at 170 GHz | 5 dBm min | 1.30 dBm (8.03 dBm at tt) | slow_hot | extracted | missed |
-| OP1dB at 170 GHz, typical | 5 dBm min | 8.03 dBm | tt | extracted | met |
-| Peak PAE, typical | 5 % min | 4.91 % | tt | extracted | missed |
+| OP1dB at 170 GHz | 5 dBm min | 0.23 dBm (7.22 dBm at tt) | slow_hot | extracted | missed |
+| OP1dB at 170 GHz, typical | 5 dBm min | 7.22 dBm | tt | extracted | met |
+| Peak PAE, typical | 5 % min | 4.96 % | tt | extracted | missed |
 | Gain step from L_m, typical | 1.5 dB min | -7.77 dB | tt | extracted | missed, out of reach (three records) |
 | DC power, typical | 200 mW max | 129.6 mW | tt | extracted | met |
 | DC power over 10 mismatch samples | 200 mW max | 148.9 mW | tt | extracted | met |
 | Start-up settling | 1000 ns max | 291 ns | slow_cold | extracted | met |
 | vcb loop phase margin | 45 deg min | 74.0 deg | slow_cold | extracted | met |
-| Model agreement on OP1dB | 1 dB max | not built | | | pending |
-| Stretch: OP1dB, typical | 9 dBm | 8.03 dBm | tt | extracted | missed (gates nothing) |
-| Stretch: Psat, typical | 11 dBm | 10.18 dBm | tt | extracted | missed (gates nothing) |
+| Model against transistors on OP1dB | 1 dB max | 0.59 dB | slow_cold | model and extracted | met |
+| Stretch: OP1dB, typical | 9 dBm | 7.22 dBm | tt | extracted | missed (gates nothing) |
+| Stretch: Psat, typical | 11 dBm | 10.20 dBm | tt | extracted | missed (gates nothing) |
 
 The gain bound (`make gmax-bound`, `doc/records/gmax_bound.csv`) adds the
 driver's Gmax and the output stage's Gmax in its networks and subtracts the
@@ -58,14 +60,25 @@ balun's least loss. With L_m at the formula's value it stays below 11 dB at
 slow_cold and slow_hot, which is why S21 and OP1dB can't be met there with
 two stages.
 
+The model's own OP1dB at 170 GHz is 7.53 dBm at tt (model), and its
+quiescent supply current 51.7 mA (model), which the project's row
+model_quiescent bands so that a halved output mirror fails it. A fitted
+model is used from Python with the run folder of the model bench:
+
+```python
+from karvo.model import Model
+model = Model.from_run("build/signoff/karvo/spec/model/tt")
+print(model.op1db_dbm(170e9), model.sweep([-20, 0], 165e9)["pout_dbm"])
+```
+
 ## Tools
 
 The project needs the `signoff` command, which is the project's sign-off and
 is installed on the chip image with ngspice 45 and the IHP SG13G2 PDK under
 `$PDK_ROOT`. Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`. The
-Python code needs numpy, scipy, scikit-rf, matplotlib and pytest, which
-`make` installs into `build/venv`.
+Python code needs numpy, scipy, scikit-rf, matplotlib (with pillow, which
+the plots use directly) and pytest, which `make` installs into `build/venv`.
 
 ## Commands
 
@@ -79,6 +92,11 @@ Python code needs numpy, scipy, scikit-rf, matplotlib and pytest, which
 | `make lm-sweep` | records the L_m sweep of the output stage in `doc/records/` |
 | `make gmax-bound` | records the chain's gain bound at 170 GHz over the corners in `doc/records/gmax_bound.csv` |
 | `make crossings` | runs the block benches at the corner crossings, outside CI, into `doc/records/crossings.txt` |
+| `make am-pm` | fits the model at tt, slow_hot and fast_cold and records AM-AM and AM-PM from 160 to 180 GHz in `doc/records/am_pm.csv` and `am_pm.png` |
+| `make im3` | records two-tone IM3 at 170 GHz, tones 100 MHz and 1 GHz apart, from the model in `doc/records/im3.csv` and `im3.png` |
+| `make touchstone` | runs the sp bench at every corner and writes `build/touchstone/karvo_CORNER.s2p` |
+| `make plots` | redraws the datasheet's S-parameter and compression plots in `doc/plots/` |
+| `signoff sim signoff/karvo.toml model --corner tt` | fits the behavioural model at one corner and compares its OP1dB with the transistors' |
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
@@ -88,9 +106,9 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`.
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `karvo_pa.sp` is the top level |
 | `passives/` | lumped coil and transformer models, balun, interstage and output match |
-| `benches/` | ngspice decks that the sign-off runs |
-| `karvo/` | measurement code (K, delta, compression, PAE, L_m sizing) and record scripts |
+| `benches/` | ngspice decks that the sign-off runs; `benches/model/` holds the model bench's block decks |
+| `karvo/` | measurement code (K, delta, compression, PAE, L_m sizing), the behavioural model and its bench, and record scripts |
 | `layout/` | klayout.db generator of the core, the extraction's renaming and the layout picture |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest of the measurement code |
-| `doc/` | design review, design notes and records |
+| `tests/` | pytest of the measurement code, the model, the records and the plots; planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, design notes, plots and records |
