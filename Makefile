@@ -5,7 +5,7 @@
 
 PYTHON  := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp compress lm dcpower startup driver cm kick cbdiv thermal vcbhold
+BENCHES := sp compress lm dcpower startup driver cm kick cbdiv thermal vcbhold model
 
 .PHONY: all venv test pytest layout extracted layout-png signoff pending sim lm-sweep gmax-bound crossings am-pm im3 touchstone plots clean
 

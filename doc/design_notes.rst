@@ -693,3 +693,7 @@ power is now reached from a higher small-signal gain. At the slow corners
 OP1dB falls by about 1.1 dB (3.31 dBm at slow_cold and 0.23 dBm at slow_hot).
 These figures come from `signoff sim signoff/karvo.toml compress` at the five
 corners on the extracted core.
+
+Under trapezoidal integration the output match was searched again around
+its values at tt (doc/records/pae_trap_grid.txt). Each of the six neighbours
+gave less peak PAE than the design's 4.96 %, so the match stays.

@@ -13,6 +13,8 @@ import pytest
 import skrf
 from scipy.optimize import brentq
 
+from waves import jittered_time, write_wrdata
+
 from karvo.measure import (MeasureError, band_max, band_min, compression, gmax, kick_decay,
                            lm_from_caps, rapp, rapp_p1db, read_figures, read_wrdata, rollet,
                            sp_figures, stability_figures, value_at)
@@ -27,24 +29,6 @@ RL = 100.0
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
-def write_wrdata(path, columns):
-    """Write columns the way ngspice wrdata does, complex ones as two columns."""
-    names, table = [], []
-    for name, values in columns.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            table += [values.real, values.imag]
-        else:
-            names.append(name)
-            table.append(values)
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    for row in np.array(table).T:
-        lines.append("".join(f" {value: .8e}" for value in row) + " ")
-    Path(path).write_text("\n".join(lines) + "\n")
-    return path
-
 
 def flip(s):
     """The same two-port seen with its ports swapped."""
@@ -73,11 +57,8 @@ def ramp(p=2.0, gain=4.0, a_sat=2.0, pdc=0.1, quiet=20, periods=600, span_db=50.
     bottom, which is why the ramp starts that low.
     """
     period = 1 / F0
-    rng = np.random.default_rng(seed)
-    steps = period / points * rng.uniform(0.5, 1.5, int((quiet + periods) * points * 1.1))
-    time = np.concatenate([[0.0], np.cumsum(steps)])
-    stop = (quiet + periods) * period
-    time = np.append(time[time < stop], stop)
+    time = jittered_time(F0, quiet, periods, points, seed)
+    stop = time[-1]
 
     a_1db = rapp_p1db(gain, a_sat, p) / (gain * 10 ** (-1 / 20))
     onset = quiet * period

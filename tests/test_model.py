@@ -12,6 +12,9 @@ import pytest
 import skrf
 from scipy.optimize import brentq
 
+import waves
+from waves import jittered_time
+
 from karvo.measure import MeasureError, rapp, rapp_p1db, read_wrdata, vector
 from karvo.model import Model, Stage, fit_stage, network
 
@@ -36,11 +39,8 @@ def transient(u_top=3.0, span_db=40.0, falling=False, quiet=20, periods=400, poi
     window means must drop.
     """
     period = 1 / F0
-    rng = np.random.default_rng(seed)
-    steps = period / points * rng.uniform(0.5, 1.5, int((quiet + periods) * points * 1.1))
-    time = np.concatenate([[0.0], np.cumsum(steps)])
-    stop = (quiet + periods) * period
-    time = np.append(time[time < stop], stop)
+    time = jittered_time(F0, quiet, periods, points, seed)
+    stop = time[-1]
 
     onset = quiet * period
     fraction = np.clip((time - onset) / (periods * period), 0, 1)
@@ -82,20 +82,7 @@ def flat_model(driver_stage, output_stage, driver_s21=4.0, i_bias=0.0):
 
 
 def write_wrdata(path, columns):
-    """Columns as ngspice wrdata writes them, a complex vector as two columns."""
-    names, table = [], []
-    for name, values in columns.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            table += [values.real, values.imag]
-        else:
-            names.append(name)
-            table.append(values)
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    for row in np.array(table).T:
-        lines.append("".join(f" {value: .12e}" for value in row) + " ")
-    Path(path).write_text("\n".join(lines) + "\n")
+    return waves.write_wrdata(path, columns, digits=12)
 
 
 def sp_columns(blocks):
