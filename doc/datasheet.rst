@@ -358,7 +358,7 @@ from the bias and sp benches.
      - 0.93 to 1.08
 
 With en low every bias branch is off, vcb and both centre taps are pulled to
-gnd, and the supply current is 2.5 uA or less besides the current that the
+gnd, and the supply current is 2.51 uA or less besides the current that the
 host still sinks from iref. After en rises, the supply current settles within
 291 ns at every corner.
 
@@ -491,7 +491,7 @@ run.
    model = Model.from_run("build/signoff/karvo/spec/model/tt")
    print(model.op1db_dbm(170e9), model.sweep([-20, 0], 165e9)["pout_dbm"])
 
-The AM-AM fits leave 0.08 dB rms or less and the AM-PM fits 1.9 deg rms or
+The AM-AM fits leave 0.09 dB rms or less and the AM-PM fits 1.9 deg rms or
 less. The model carries no memory beyond the networks, and its supply
 current is fitted only up to the drive of its block simulations (u of 1.5 to
 3.1) and held there above it.
