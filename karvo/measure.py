@@ -438,6 +438,22 @@ def window_mean(time, values, begins, span):
     return (_integral(time, values, begins + span) - _integral(time, values, begins)) / span
 
 
+def transient(**signals):
+    """The arrays of one transient as floats, time first: equal lengths, finite, time rising."""
+    names = list(signals)
+    arrays = [np.asarray(signals[name], dtype=float) for name in names]
+    if any(x.ndim != 1 for x in arrays) or len({len(x) for x in arrays}) != 1:
+        raise MeasureError(f"{', '.join(names[:-1])} and {names[-1]} differ in length")
+    if len(arrays[0]) < 2:
+        raise MeasureError(f"transient has {len(arrays[0])} points")
+    for name, x in zip(names, arrays):
+        if not np.isfinite(x).all():
+            raise MeasureError(f"transient {name} holds non-finite values")
+    if (np.diff(arrays[0]) <= 0).any():
+        raise MeasureError("transient time does not increase")
+    return arrays
+
+
 def compression(time, vs, vout, psup, stop, start=None, f0=170e9, rs=50.0, rl=100.0,
                 periods=4, small=3, min_windows=8, flat_db=0.5, samples=64):
     """OP1dB, Psat, peak PAE and small-signal gain from one ramped-drive transient.
@@ -447,18 +463,8 @@ def compression(time, vs, vout, psup, stop, start=None, f0=170e9, rs=50.0, rl=10
     stop is cut into windows of a whole number of periods of f0. Without a
     start, the windows begin where vs first leaves zero.
     """
-    time, vs, vout, psup = (np.asarray(x, dtype=float) for x in (time, vs, vout, psup))
-
     # inputs
-    if not (len(time) == len(vs) == len(vout) == len(psup)):
-        raise MeasureError("time, vs, vout and psup differ in length")
-    if len(time) < 2:
-        raise MeasureError(f"transient has {len(time)} points")
-    for name, x in (("time", time), ("vs", vs), ("vout", vout), ("psup", psup)):
-        if not np.isfinite(x).all():
-            raise MeasureError(f"transient {name} holds non-finite values")
-    if (np.diff(time) <= 0).any():
-        raise MeasureError("transient time does not increase")
+    time, vs, vout, psup = transient(time=time, vs=vs, vout=vout, psup=psup)
     for name, x in (("stop", stop), ("f0", f0), ("rs", rs), ("rl", rl)):
         if not (math.isfinite(x) and x > 0):
             raise MeasureError(f"{name} must be a positive number, not {x}")

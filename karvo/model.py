@@ -21,7 +21,7 @@ import skrf
 from scipy.optimize import least_squares
 
 from karvo.measure import (EDGE_TOLERANCE, MeasureError, dbm, fundamental, rapp_p1db,
-                           read_wrdata, smatrix, vector, window_mean, windows)
+                           read_wrdata, smatrix, transient, vector, window_mean, windows)
 
 RS          = 50.0      # source, ohm
 RL          = 100.0     # differential load, ohm
@@ -112,18 +112,8 @@ def _rapp_db(a_in, log_gain, log_sat, p):
 
 def fit_stage(time, v_in, v_out, i_sup, f0, start, stop, periods=4, samples=64):
     """Rapp AM-AM, AM-PM and supply current of one stage from one ramped-drive transient."""
-    time, v_in, v_out, i_sup = (np.asarray(x, dtype=float) for x in (time, v_in, v_out, i_sup))
-
     # inputs
-    if time.ndim != 1 or not (len(time) == len(v_in) == len(v_out) == len(i_sup)):
-        raise MeasureError("time, v_in, v_out and i_sup differ in length")
-    if len(time) < 2:
-        raise MeasureError(f"transient has {len(time)} points")
-    for name, x in (("time", time), ("v_in", v_in), ("v_out", v_out), ("i_sup", i_sup)):
-        if not np.isfinite(x).all():
-            raise MeasureError(f"transient {name} holds non-finite values")
-    if (np.diff(time) <= 0).any():
-        raise MeasureError("transient time does not increase")
+    time, v_in, v_out, i_sup = transient(time=time, v_in=v_in, v_out=v_out, i_sup=i_sup)
     f0, start, stop = _number("f0", f0), _number("start", start), _number("stop", stop)
     if not f0 > 0:
         raise MeasureError(f"f0 must be positive, not {f0}")
