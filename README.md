@@ -60,9 +60,9 @@ balun's least loss. With L_m at the formula's value it stays below 11 dB at
 slow_cold and slow_hot, which is why S21 and OP1dB can't be met there with
 two stages.
 
-The model's own OP1dB at 170 GHz is 7.53 dBm at tt (model), and its
-quiescent supply current 51.7 mA (model), which the project's row
-model_quiescent bands so that a halved output mirror fails it. A fitted
+In the same CI run the model's own OP1dB at 170 GHz is 7.53 dBm at tt
+(model), and its quiescent supply current 51.7 mA (model), which the
+project's row model_quiescent bands so that a halved output mirror fails it. A fitted
 model is used from Python with the run folder of the model bench:
 
 ```python
