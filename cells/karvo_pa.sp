@@ -16,7 +16,11 @@
 * estimated from the drawn core (design notes, section 16)
 .param karvo_core_join=10.3p karvo_core_strap=4p
 
-.subckt karvo_pa rfin outp outn iref en vcc gnd params: lm={karvo_lm} lhalf=10p lstrap=15p
+* the same paths of the driver, estimated
+.param karvo_drv_join=10p karvo_drv_strap=15p
+
+.subckt karvo_pa rfin outp outn iref en vcc gnd params: lm={karvo_lm} lhalf={karvo_drv_join}
++ lstrap={karvo_drv_strap}
 + lcore={karvo_core_join} lcore_strap={karvo_core_strap}
 
 * ==============================================================================

@@ -454,6 +454,20 @@ def transient(**signals):
     return arrays
 
 
+def first_drop(gain_db, target, *curves):
+    """Each curve where gain_db first falls to target, interpolated between its points."""
+    gain_db = np.asarray(gain_db, dtype=float)
+    compressed = np.nonzero(gain_db <= target)[0]
+    if len(compressed) == 0:
+        raise MeasureError(f"gain never falls 1 dB below {target + 1:.3f} dB")
+    last = int(compressed[0])
+    if last == 0:
+        raise MeasureError("gain is already 1 dB down at the first point")
+    fraction = (gain_db[last - 1] - target) / (gain_db[last - 1] - gain_db[last])
+    return [float(curve[last - 1] + fraction * (curve[last] - curve[last - 1]))
+            for curve in curves]
+
+
 def compression(time, vs, vout, psup, stop, start=None, f0=170e9, rs=50.0, rl=100.0,
                 periods=4, small=3, min_windows=8, flat_db=0.5, samples=64):
     """OP1dB, Psat, peak PAE and small-signal gain from one ramped-drive transient.
@@ -520,18 +534,12 @@ def compression(time, vs, vout, psup, stop, start=None, f0=170e9, rs=50.0, rl=10
                            f"windows, so the small-signal gain is unsettled (move start)")
 
     # first 1 dB drop
-    target = gain_ss_db - 1
-    compressed = np.nonzero(gain_db <= target)[0]
-    if len(compressed) == 0:
-        raise MeasureError(f"gain never falls 1 dB below {gain_ss_db:.3f} dB (least "
-                           f"{gain_db.min():.3f} dB), OP1dB undecided, drive harder")
-    last = int(compressed[0])
-    if last == 0:
-        raise MeasureError("gain is already 1 dB down in the first window")
-    fraction = (gain_db[last - 1] - target) / (gain_db[last - 1] - gain_db[last])
     pout_dbm, pav_dbm = dbm(pout), dbm(pav)
-    op1db = pout_dbm[last - 1] + fraction * (pout_dbm[last] - pout_dbm[last - 1])
-    ip1db = pav_dbm[last - 1] + fraction * (pav_dbm[last] - pav_dbm[last - 1])
+    try:
+        op1db, ip1db = first_drop(gain_db, gain_ss_db - 1, pout_dbm, pav_dbm)
+    except MeasureError as error:
+        raise MeasureError(f"{error} (least {gain_db.min():.3f} dB), OP1dB undecided, "
+                           f"drive harder") from None
 
     result = Compression(
         op1db_dbm=float(op1db),

@@ -20,8 +20,9 @@ import numpy as np
 import skrf
 from scipy.optimize import least_squares
 
-from karvo.measure import (EDGE_TOLERANCE, MeasureError, dbm, fundamental, rapp_p1db,
-                           read_wrdata, smatrix, transient, vector, window_mean, windows)
+from karvo.measure import (EDGE_TOLERANCE, MeasureError, dbm, first_drop, fundamental,
+                           rapp_p1db, read_wrdata, smatrix, transient, vector, window_mean,
+                           windows)
 
 RS          = 50.0      # source, ohm
 RL          = 100.0     # differential load, ohm
@@ -415,17 +416,13 @@ class Model:
         result = self.sweep(np.arange(low, high + SWEEP_STEP, SWEEP_STEP), f)
 
         # first 1 dB drop
-        gain, pout = result["gain_db"], result["pout_dbm"]
-        target = float(self.gain_db(f)) - 1
-        compressed = np.nonzero(gain <= target)[0]
-        if len(compressed) == 0:
-            raise MeasureError(f"gain never falls 1 dB below {target + 1:.3f} dB up to "
-                               f"{high:.2f} dBm available, OP1dB undecided")
-        last = int(compressed[0])
-        if last == 0:
-            raise MeasureError(f"gain is already 1 dB down at {low:.2f} dBm available")
-        fraction = (gain[last - 1] - target) / (gain[last - 1] - gain[last])
-        return float(pout[last - 1] + fraction * (pout[last] - pout[last - 1]))
+        try:
+            op1db, = first_drop(result["gain_db"], float(self.gain_db(f)) - 1,
+                                result["pout_dbm"])
+        except MeasureError as error:
+            raise MeasureError(f"{error}, sweep from {low:.2f} to {high:.2f} dBm available, "
+                               f"OP1dB undecided") from None
+        return op1db
 
     def quiescent_ma(self):
         return float(1e3 * self.respond(0.0)[2])

@@ -15,9 +15,9 @@ from scipy.optimize import brentq
 
 from waves import jittered_time, write_wrdata
 
-from karvo.measure import (MeasureError, band_max, band_min, compression, gmax, kick_decay,
-                           lm_from_caps, rapp, rapp_p1db, read_figures, read_wrdata, rollet,
-                           sp_figures, stability_figures, value_at)
+from karvo.measure import (MeasureError, band_max, band_min, compression, first_drop, gmax,
+                           kick_decay, lm_from_caps, rapp, rapp_p1db, read_figures, read_wrdata,
+                           rollet, sp_figures, stability_figures, value_at)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -632,3 +632,12 @@ def test_cli_kick_garbled(tmp_path):
     run = post("kick", tmp_path, "--first", 0.3e-9, "--spacing", 1.2e-9)
     assert run.returncode == 1 and run.stdout == ""
     assert "not a number" in run.stderr
+
+
+def test_first_drop_interpolates_and_refuses():
+    gain = [10.0, 9.8, 9.4, 8.6]
+    assert first_drop(gain, 9.0, [0.0, 1.0, 2.0, 3.0]) == [pytest.approx(2.5)]
+    with pytest.raises(MeasureError, match="never falls"):
+        first_drop(gain, 8.0, [0.0, 1.0, 2.0, 3.0])
+    with pytest.raises(MeasureError, match="already"):
+        first_drop(gain, 10.5, [0.0, 1.0, 2.0, 3.0])

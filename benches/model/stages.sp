@@ -23,12 +23,12 @@ Xdecap vcc gnd                     karvo_decap
 Xbalun rfin dinp dinn dctap gnd karvo_balun
 Xdrv   dinp dinn dop don dvcbp dvcbn dcbgp dcbgn gnd karvo_driver
 
-* CB base and decap joins, as karvo_pa's lhalf and lstrap
-XLd1 dvcbp vcb   karvo_coil l=10p
-XLd2 dvcbn vcb   karvo_coil l=10p
-XLd3 dcbgp dcbg  karvo_coil l=10p
-XLd4 dcbgn dcbg  karvo_coil l=10p
-XLd5 dcbg  gnd   karvo_coil l=15p
+* CB base and decap joins
+XLd1 dvcbp vcb   karvo_coil l={karvo_drv_join}
+XLd2 dvcbn vcb   karvo_coil l={karvo_drv_join}
+XLd3 dcbgp dcbg  karvo_coil l={karvo_drv_join}
+XLd4 dcbgn dcbg  karvo_coil l={karvo_drv_join}
+XLd5 dcbg  gnd   karvo_coil l={karvo_drv_strap}
 
 * interstage, secondary centre tap to gnd
 Xis dop don vcc cinp cinn gnd gnd karvo_interstage
