@@ -26,18 +26,22 @@ build/venv/.installed: requirements.txt
 # Layout
 # ------------------------------------------------------------------------------
 
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes fixed file names into the temporary folder
+# whenever KLayout starts with its technology, so two trees drawing or
+# extracting at once (the planted faults' copies) each take their own folder.
+OWN_TMP := TMPDIR=$(CURDIR)/build/layout/tmp
+KLAYOUT := $(OWN_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # always rebuilt, so a patched copy of the generator never keeps an old GDS
 layout:
-	mkdir -p build/layout
+	mkdir -p build/layout/tmp
 	$(KLAYOUT) -r layout/karvo_core.py
 
 # the benches probe the core's arrays and MIMs by their schematic names
 # regroup.py needs no package, so a planted fault's copy rebuilds this
 # without the venv
 extracted: layout
-	signoff extract signoff/karvo_core.toml
+	$(OWN_TMP) signoff extract signoff/karvo_core.toml
 	python3 layout/regroup.py build/extracted/karvo_core.spice cells/karvo_core.sp build/layout/karvo_core.spice
 
 layout-png: layout

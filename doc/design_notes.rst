@@ -697,3 +697,32 @@ corners on the extracted core.
 Under trapezoidal integration the output match was searched again around
 its values at tt (doc/records/pae_trap_grid.txt). Each of the six neighbours
 gave less peak PAE than the design's 4.96 %, so the match stays.
+
+27. Model stages characterised into the wrong impedance
+=======================================================
+
+The first model bench loaded the driver stage's transient with the output
+stage's z11 at 170 GHz and drove the output stage from the driver stage's
+z22. Those are open-circuit parameters, which leave the far port open rather
+than in its 100 ohm load or 50 ohm source. The driver stage then saw 33.3 ohm
+in parallel with 22.7 fF instead of 27.5 ohm with 22.3 fF at tt, and its
+transient gain read 0.8 dB above the cascade of the S-parameters. The
+fixtures are now taken from the reflection at each port with the far port in
+its reference (s11 of the output stage in its load, s22 of the driver stage
+from its source). With them the model agrees with the transistors on OP1dB
+within 0.6 dB at every corner (model bench, extracted output stage).
+
+28. Planted fault's layout build lost to a shared temporary file
+================================================================
+
+In one CI run the build of the planted fault mirror_ratio failed: KLayout
+stopped in the kit's PCell library with "No such file or directory:
+'/tmp/SVaricap_code_pre.py'", and the core was not drawn. Both mirror faults
+rebuild the core in their own copies of the tree at the same time, and the
+library writes each preprocessed PCell module to a fixed name in the
+temporary folder and deletes it after loading, so one copy deleted the other's
+file. The library takes the folder from Python's tempfile, so the layout and
+extraction steps of the Makefile now set TMPDIR to build/layout/tmp in their
+own tree. Six pairs of concurrent `make layout` runs in two clones drew
+cleanly with it; the race did not recur in six pairs without it either, so
+it is intermittent.
