@@ -7,7 +7,7 @@ PYTHON  := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp compress lm dcpower startup driver cm kick cbdiv thermal vcbhold model
 
-.PHONY: all venv test pytest layout extracted layout-png signoff pending sim lm-sweep gmax-bound crossings am-pm im3 touchstone plots clean
+.PHONY: all venv test pytest layout extracted layout-png signoff pending sim lm-sweep gmax-bound crossings step-study am-pm im3 touchstone plots clean
 
 all: test
 
@@ -97,6 +97,10 @@ gmax-bound: venv extracted
 
 crossings: venv extracted
 	$(PYTHON) -m karvo.crossings
+
+# the compress deck at tt at its step, twice it and half of it
+step-study: venv extracted
+	$(PYTHON) -m karvo.step_study
 
 # the model fitted at tt, slow_hot and fast_cold, swept from 160 to 180 GHz
 am-pm: venv extracted

@@ -44,8 +44,7 @@ XLd5 dcbg  0     karvo_coil l={lstrap}
 * ==============================================================================
 * Output stage with L_m, ports 3 and 4
 * ==============================================================================
-Xcore cci cci cctap cep cen ebp ebn cco cco ibo enb cvcbp cvcbn ccbgp ccbgn vcc 0
-+ karvo_core
+Xcore cci cci cctap cep cen ebp ebn cco cco ibo enb cvcbp cvcbn ccbg vcc 0 karvo_core
 XLm1 cep ebp karvo_coil l={karvo_lm}
 XLm2 cen ebn karvo_coil l={karvo_lm}
 
@@ -55,8 +54,6 @@ Lcc  ccf    cco   1u
 
 XLc1 cvcbp vcb   karvo_coil l={karvo_core_join}
 XLc2 cvcbn vcb   karvo_coil l={karvo_core_join}
-XLc3 ccbgp ccbg  karvo_coil l={karvo_core_join}
-XLc4 ccbgn ccbg  karvo_coil l={karvo_core_join}
 XLc5 ccbg  0     karvo_coil l={karvo_core_strap}
 
 * ==============================================================================

@@ -32,15 +32,16 @@ Xpa  rfin outp outn iref en vcc 0 karvo_pa
 * ==============================================================================
 * Analysis
 * ==============================================================================
-* 32 steps a period at most, trapezoidal. Gear's numerical damping at this
-* step took 0.6 dB off the small-signal gain against the .sp analysis and
-* raised OP1dB at tt by 0.8 dB; trapezoidal integration agrees with the .sp
-* gain within 0.1 dB.
+* 65 steps a period at most, trapezoidal. Gear's numerical damping at half
+* this rate took 0.6 dB off the small-signal gain against the .sp analysis.
+* At 0.18 ps OP1dB still read 0.08 dB low; halving 0.09 ps moves OP1dB, Psat
+* and peak PAE by 0.04 dB or 0.04 point at most (step study record).
 .option method=trap
-.tran 0.18p 4.3n 0 0.18p
+.tran 0.09p 4.3n 0 0.09p
 .save v(src) v(outp) v(outn) v(supply) i(Vdd) v(xpa.vcb) v(xpa.cep) v(xpa.cop)
 + v(xpa.xcore.nbasep) v(xpa.xcore.xq1.t)
 + i(l.xpa.xld1.l1) i(l.xpa.xld2.l1) i(l.xpa.xlc1.l1) i(l.xpa.xlc2.l1)
++ i(l.xpa.xlm1.l1) i(l.xpa.xout.xt1.lp1) i(l.xpa.xis.xt1.ls1)
 
 .control
 run
@@ -71,6 +72,28 @@ let icb_ret_drv_n_ma = 1000*icb_ret_drv_n_a
 let icb_ret_out_p_ma = 1000*icb_ret_out_p_a
 let icb_ret_out_n_ma = 1000*icb_ret_out_n_a
 print icb_ret_drv_p_ma icb_ret_drv_n_ma icb_ret_out_p_ma icb_ret_out_n_ma
+
+* p-side array currents at rest and at the top of the ramp
+* Read in the series branches that carry them: the CE collector current in
+* L_m, the CB collector current in the output primary's p half and the CE
+* base current in the interstage secondary's p half. The CB base current is
+* the drawn part of icb_ret_out_p above, so ibcb is its negative.
+meas tran ice_rest_a  avg i(l.xpa.xlm1.l1)       from=0.1n to=0.3n
+meas tran ice_drive_a avg i(l.xpa.xlm1.l1)       from=4.2n to=4.3n
+meas tran icb_rest_a  avg i(l.xpa.xout.xt1.lp1)  from=0.1n to=0.3n
+meas tran icb_drive_a avg i(l.xpa.xout.xt1.lp1)  from=4.2n to=4.3n
+meas tran ibce_rest_a  avg i(l.xpa.xis.xt1.ls1)  from=0.1n to=0.3n
+meas tran ibce_drive_a avg i(l.xpa.xis.xt1.ls1)  from=4.2n to=4.3n
+meas tran ibcb_rest_a  avg i(l.xpa.xlc1.l1)      from=0.1n to=0.3n
+let ice_rest_ma   = -1000*ice_rest_a
+let ice_drive_ma  = -1000*ice_drive_a
+let icb_rest_ma   = -1000*icb_rest_a
+let icb_drive_ma  = -1000*icb_drive_a
+let ibce_rest_ma  = -1000*ibce_rest_a
+let ibce_drive_ma = -1000*ibce_drive_a
+let ibcb_rest_ma  = -1000*ibcb_rest_a
+let ibcb_drive_ma = -1000*icb_ret_out_p_a
+print ice_rest_ma ice_drive_ma icb_rest_ma icb_drive_ma ibce_rest_ma ibce_drive_ma ibcb_rest_ma ibcb_drive_ma
 
 * waveforms for the post script
 let vs   = v(src)

@@ -47,12 +47,12 @@ XLd5  dcbg  0    karvo_coil l=15p
 Rcbp  cctap inp  1
 Rcbn  cctap inn  1
 
-* CE pair, p half as 9 + 1
-XQ1a  cepa  inp  0 0 npn13G2 Nx=1 m=9
+* CE pair, p half as 11 + 1
+XQ1a  cepa  inp  0 0 npn13G2 Nx=1 m=11
 XQ1b  cepb  inp  0 0 npn13G2 Nx=1 m=1 dtemp={rise}
-Vce9  cepa  cep  0
+Vcer  cepa  cep  0
 Vce1  cepb  cep  0
-XQ2   cen   inn  0 0 npn13G2 Nx=1 m=10
+XQ2   cen   inn  0 0 npn13G2 Nx=1 m=12
 XC4   cep   0    cap_cmim w=3.6e-6 l=3.6e-6
 XC5   cen   0    cap_cmim w=3.6e-6 l=3.6e-6
 
@@ -60,27 +60,25 @@ XC5   cen   0    cap_cmim w=3.6e-6 l=3.6e-6
 XLm1  cep   ebp  karvo_coil l={karvo_lm}
 XLm2  cen   ebn  karvo_coil l={karvo_lm}
 
-* CB pair, p half as 7 + 1
-XQ3a  copa  nbasep ebp 0 npn13G2 Nx=1 m=7
+* CB pair, p half as 11 + 1
+XQ3a  copa  nbasep ebp 0 npn13G2 Nx=1 m=11
 XQ3b  copb  nbasep ebp 0 npn13G2 Nx=1 m=1 dtemp={rise}
-Vcb9  cop   copa 0
+Vcbr  cop   copa 0
 Vcb1  cop   copb 0
-XQ4   con   nbasen ebn 0 npn13G2 Nx=1 m=8
+XQ4   con   nbasen ebn 0 npn13G2 Nx=1 m=12
 
 * CB base decoupling and feed
-XC1   nbasep ccbgp cap_cmim w=7.5e-6 l=7.5e-6
-XC2   nbasen ccbgn cap_cmim w=7.5e-6 l=7.5e-6
+XC1   nbasep ccbg  cap_cmim w=7.5e-6 l=7.5e-6
+XC2   nbasen ccbg  cap_cmim w=7.5e-6 l=7.5e-6
 XR9   cvcbp nbasep 0 rsil w=2e-6 l=7.3e-6 b=0 m=1
 XR10  cvcbn nbasen 0 rsil w=2e-6 l=7.3e-6 b=0 m=1
 XLc1  cvcbp vcb  karvo_coil l={karvo_core_join}
 XLc2  cvcbn vcb  karvo_coil l={karvo_core_join}
-XLc3  ccbgp ccbg karvo_coil l={karvo_core_join}
-XLc4  ccbgn ccbg karvo_coil l={karvo_core_join}
 XLc5  ccbg  0    karvo_coil l={karvo_core_strap}
 
 * bias mirror
 XQ5   ncol  nref  0     0 npn13G2 Nx=1 m=1
-XR5   ibo   ncol  0     rppd w=1e-6 l=2.0e-6 b=0 m=1
+XR5   ibo   ncol  0     rppd w=1e-6 l=2.4e-6 b=0 m=1
 XQ6   vcc   ibo   nhelp 0 npn13G2 Nx=1 m=1
 XR2   nhelp nref  0     rsil w=2e-6 l=2e-6 b=0 m=1
 XR3   nhelp 0     0     rppd w=1e-6 l=16e-6 b=0 m=1
@@ -96,22 +94,22 @@ Rccn  vcc   con  1
 * ==============================================================================
 * 40 ns is eight thermal time constants of a unit
 .tran 10p 40n
-.save i(Vce9) i(Vce1) i(Vcb9) i(Vcb1) v(vcb) v(cep) v(xq1b.t) v(xq1a.t) v(xq3b.t) v(xq3a.t)
+.save i(Vcer) i(Vce1) i(Vcbr) i(Vcb1) v(vcb) v(cep) v(xq1b.t) v(xq1a.t) v(xq3b.t) v(xq3a.t)
 
 .control
 set num_threads=1
 run
 
-meas tran ice9_a  avg i(Vce9) from=35n to=40n
+meas tran icer_a  avg i(Vcer) from=35n to=40n
 meas tran ice1_a  avg i(Vce1) from=35n to=40n
-meas tran icb9_a  avg i(Vcb9) from=35n to=40n
+meas tran icbr_a  avg i(Vcbr) from=35n to=40n
 meas tran icb1_a  avg i(Vcb1) from=35n to=40n
 meas tran vcb_v   avg v(vcb)  from=35n to=40n
 meas tran vce_ce_v avg v(cep) from=35n to=40n
 
-* hot unit against a neighbour, the rest of its array over 9 or 7
-let ce_ratio = 9*ice1_a/ice9_a
-let cb_ratio = 7*icb1_a/icb9_a
+* hot unit against a neighbour, the rest of its array over 11
+let ce_ratio = 11*ice1_a/icer_a
+let cb_ratio = 11*icb1_a/icbr_a
 let ce_hot_ma = -1000*ice1_a
 let cb_hot_ma = 1000*icb1_a
 print ce_ratio cb_ratio ce_hot_ma cb_hot_ma

@@ -48,18 +48,15 @@ XLd5 dcbg  gnd   karvo_coil l={lstrap}
 * Interstage and output stage
 * ==============================================================================
 Xis   dop don vcc cinp cinn cctap gnd karvo_interstage
-Xcore cinp cinn cctap cep cen ebp ebn cop con ibo enb cvcbp cvcbn ccbgp ccbgn vcc gnd
-+ karvo_core
+Xcore cinp cinn cctap cep cen ebp ebn cop con ibo enb cvcbp cvcbn ccbg vcc gnd karvo_core
 
 * middle-node inductance
 XLm1 cep ebp karvo_coil l={lm}
 XLm2 cen ebn karvo_coil l={lm}
 
-* CB base and decap joins to the centre line
+* CB base feeds to the centre line, and the decap strap to gnd
 XLc1 cvcbp vcb  karvo_coil l={lcore}
 XLc2 cvcbn vcb  karvo_coil l={lcore}
-XLc3 ccbgp ccbg karvo_coil l={lcore}
-XLc4 ccbgn ccbg karvo_coil l={lcore}
 XLc5 ccbg  gnd  karvo_coil l={lcore_strap}
 
 * ==============================================================================

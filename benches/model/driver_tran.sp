@@ -32,9 +32,9 @@ Xstage rfin cinp cinn iref en vcc 0 karvo_driver_stage
 * ==============================================================================
 * Analysis
 * ==============================================================================
-* trapezoidal, as in the compress deck, because gear damps the networks
+* trapezoidal at the compress deck's step, because gear damps the networks
 .option method=trap
-.tran 0.18p 4.3n 0 0.18p
+.tran 0.09p 4.3n 0 0.09p
 .save v(src) v(cinp) v(cinn) i(Vdd)
 
 .control

@@ -34,9 +34,9 @@ Xstage dop don outp outn iref en vcc 0 karvo_output_stage
 * ==============================================================================
 * Analysis
 * ==============================================================================
-* trapezoidal, as in the compress deck, because gear damps the networks
+* trapezoidal at the compress deck's step, because gear damps the networks
 .option method=trap
-.tran 0.18p 4.3n 0 0.18p
+.tran 0.09p 4.3n 0 0.09p
 .save v(xstage.cinp) v(xstage.cinn) v(outp) v(outn) i(Vdd)
 
 .control
