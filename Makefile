@@ -7,7 +7,7 @@ PYTHON  := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp compress lm dcpower startup driver cm kick cbdiv thermal vcbhold model
 
-.PHONY: all venv test pytest layout extracted layout-png signoff pending sim lm-sweep gmax-bound crossings am-pm im3 touchstone plots clean
+.PHONY: all venv test pytest layout extracted layout-png signoff pending sim lm-sweep gmax-bound crossings am-pm im3 core-current-density touchstone plots clean
 
 all: test
 
@@ -105,6 +105,20 @@ am-pm: venv extracted
 # two tones 100 MHz and 1 GHz apart at 170 GHz, from the same fit
 im3: venv extracted
 	$(PYTHON) -m karvo.records im3
+
+# ------------------------------------------------------------------------------
+# Current density of the drawn core
+# ------------------------------------------------------------------------------
+
+# The currents come from compress runs (signoff sim signoff/karvo.toml compress
+# --corner CORNER); list one folder a corner, the greatest magnitude counts.
+# The record is written even when a path is over its limit, a unit is far
+# from a tie or a figure is missing, and the target then fails.
+CORE_GDS     ?= build/layout/karvo_core.gds
+CURRENT_RUNS ?= build/signoff/karvo.sim.compress
+
+core-current-density: venv layout
+	$(PYTHON) -m karvo.current_density $(CORE_GDS) $(CURRENT_RUNS) --out doc/records/core_current_density.txt
 
 clean:
 	rm -rf build

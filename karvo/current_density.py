@@ -1,0 +1,1243 @@
+# ------------------------------------------------------------------------------
+# current_density.py
+# DC current density of the drawn core
+# ------------------------------------------------------------------------------
+
+import argparse
+import csv
+import datetime
+import math
+import re
+import sys
+from collections import Counter, defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+
+class DensityError(ValueError):
+    """The drawing or the currents cannot be judged."""
+
+
+# ------------------------------------------------------------------------------
+# Process
+# ------------------------------------------------------------------------------
+
+SPECIFICATION = "SG13G2 Process Specification Rev. 1.2, section 2.15 (11 years at 105 C)"
+
+METALS = [("Metal1", 8), ("Metal2", 10), ("Metal3", 30), ("Metal4", 50),
+          ("Metal5", 67), ("TopMetal1", 126), ("TopMetal2", 134)]
+
+# the via at index k joins METALS[k] to METALS[k + 1]
+VIAS = [("Via1", 19), ("Via2", 29), ("Via3", 49), ("Via4", 66),
+        ("TopVia1", 125), ("TopVia2", 133)]
+
+# mA per um of width; a line narrower than the second figure is rated at the third
+METAL_LIMITS = {"Metal1":    (1.0,  0.36, 0.36),
+                "Metal2":    (2.0,  0.30, 0.60),
+                "Metal3":    (2.0,  0.30, 0.60),
+                "Metal4":    (2.0,  0.30, 0.60),
+                "Metal5":    (2.0,  0.30, 0.60),
+                "TopMetal1": (15.0, 0.0,  0.0),
+                "TopMetal2": (16.0, 0.0,  0.0)}
+
+# mA a cut
+VIA_LIMITS = {"Via1":    0.4,
+              "Via2":    0.4,
+              "Via3":    0.4,
+              "Via4":    0.4,
+              "TopVia1": 1.4,
+              "TopVia2": 10.0}
+
+LABEL_TYPES = (25, 1)
+PIN_TYPE    = 2
+ACTIV       = (1, 0)
+CONT        = (6, 0)
+PSD         = (14, 0)
+NWELL       = (31, 0)
+DEVICE_TEXT = (63, 0)
+
+LATCH_UP_UM = 20.0
+
+DEVICES = {"npn13G2": "hbt", "npn13G2l": "hbt", "npn13G2v": "hbt",
+           "rsil": "resistor", "rppd": "resistor", "rhigh": "resistor",
+           "cmim": "capacitor", "rfcmim": "capacitor",
+           "nmos": "mos", "pmos": "mos", "nmosHV": "mos", "pmosHV": "mos",
+           "ptap1": "tie", "ntap1": "tie"}
+
+TERMINALS = {"C": "collector", "B": "base", "E": "emitter"}
+
+# ------------------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------------------
+
+# arrays named by their collector pins
+ARRAYS = {"cep": ("CE", "p"), "cen": ("CE", "n"), "outp": ("CB", "p"), "outn": ("CB", "n")}
+
+FIGURES = ("ice_rest_ma", "ice_drive_ma", "icb_rest_ma", "icb_drive_ma",
+           "ibce_rest_ma", "ibce_drive_ma", "ibcb_rest_ma", "ibcb_drive_ma")
+STATES = ("rest", "drive")
+
+# The helper's 16 um rppd pull-down draws about 0.2 mA; this is the whole
+# 2.5 V supply across its 4.2 kohm, so that the bound holds at any bias.
+PULL_DOWN_MA = 0.6
+
+
+def pin_source(name):
+    """The figure that a pin feeding the core carries, or None for a pin that takes current out."""
+    if re.fullmatch(r"ctap", name):
+        return "ctap"
+    if re.fullmatch(r"vcb[pn]?", name):
+        return "vcb"
+    if re.fullmatch(r"ib", name):
+        return "ib"
+    return None
+
+
+# ------------------------------------------------------------------------------
+# Geometry
+# ------------------------------------------------------------------------------
+
+def overlaps(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+def touches(a, b):
+    """Overlap or a shared edge of some length; a shared corner does not join."""
+    dx = min(a[2], b[2]) - max(a[0], b[0])
+    dy = min(a[3], b[3]) - max(a[1], b[1])
+    return dx >= 0 and dy >= 0 and (dx > 0 or dy > 0)
+
+
+def contains(box, point):
+    return box[0] <= point[0] <= box[2] and box[1] <= point[1] <= box[3]
+
+
+def encloses(outer, inner):
+    return outer[0] <= inner[0] and outer[1] <= inner[1] and outer[2] >= inner[2] and outer[3] >= inner[3]
+
+
+def intersection(a, b):
+    return (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
+
+
+def centre(box):
+    return ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
+
+
+def width(box):
+    return min(box[2] - box[0], box[3] - box[1])
+
+
+def distance(a, b):
+    dx = max(0, a[0] - b[2], b[0] - a[2])
+    dy = max(0, a[1] - b[3], b[1] - a[3])
+    return math.hypot(dx, dy)
+
+
+def boxes_of(polygon):
+    """A polygon as boxes; a sloped piece keeps only the box inside it."""
+    if polygon.is_box():
+        box = polygon.bbox()
+        return [(box.left, box.bottom, box.right, box.top)]
+    boxes = []
+    for piece in polygon.decompose_trapezoids():
+        if piece.is_box():
+            box = piece.bbox()
+            boxes.append((box.left, box.bottom, box.right, box.top))
+            continue
+        box = piece.bbox()
+        lefts, rights = defaultdict(list), defaultdict(list)
+        for point in piece.each_point():
+            lefts[point.y].append(point.x)
+        left = max(min(xs) for xs in lefts.values())
+        right = min(max(xs) for xs in lefts.values())
+        if right > left:
+            boxes.append((left, box.bottom, right, box.top))
+    return boxes
+
+
+class Grid:
+    """Boxes binned on a square grid, for neighbour queries."""
+
+    def __init__(self, size=4000):
+        self.size = size
+        self.bins = defaultdict(list)
+
+    def _keys(self, box):
+        for gx in range(box[0] // self.size, box[2] // self.size + 1):
+            for gy in range(box[1] // self.size, box[3] // self.size + 1):
+                yield gx, gy
+
+    def insert(self, box, item):
+        for key in self._keys(box):
+            self.bins[key].append(item)
+
+    def query(self, box):
+        found = []
+        seen = set()
+        for key in self._keys(box):
+            for item in self.bins.get(key, ()):
+                if id(item) not in seen:
+                    seen.add(id(item))
+                    found.append(item)
+        return found
+
+
+# ------------------------------------------------------------------------------
+# Reading the drawing
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Device:
+    kind: str
+    cell: str
+    origin: tuple
+    terminals: dict = field(default_factory=dict)
+    ports: list = field(default_factory=list)
+    rings: list = field(default_factory=list)
+    core: tuple = None
+    role: str = ""
+    side: str = ""
+    tie_um: float = None
+
+
+@dataclass
+class Drawing:
+    path: Path
+    top: str
+    dbu: float
+    metals: list
+    cuts: list
+    labels: list
+    devices: list
+    ties: list
+    contacts: list
+    tie_nets: list = None
+
+
+def device_kind(cell):
+    return DEVICES.get(re.sub(r"\$\d+$", "", cell.name))
+
+
+def read_drawing(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DensityError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise DensityError(f"{path}: cannot read ({error})") from None
+    tops = [cell for cell in layout.top_cells() if len(layout.top_cells()) == 1 or cell.name == path.stem]
+    if len(tops) != 1:
+        raise DensityError(f"{path}: {len(layout.top_cells())} top cells and none named {path.stem}")
+    top = tops[0]
+
+    def index(number, datatype):
+        found = layout.find_layer(number, datatype)
+        return None if found is None or found < 0 else found
+
+    metal_layers = [index(number, 0) for _, number in METALS]
+    cut_layers = [index(number, 0) for _, number in VIAS]
+    label_layers = [(level, index(number, datatype)) for level, (_, number) in enumerate(METALS)
+                    for datatype in LABEL_TYPES]
+    pin_layers = [index(number, PIN_TYPE) for _, number in METALS]
+
+    metals = [set() for _ in METALS]
+    cuts = [set() for _ in VIAS]
+    labels = []
+    devices = []
+
+    def polygons(cell, layer, trans):
+        if layer is None:
+            return
+        for shape in cell.shapes(layer).each():
+            if shape.is_box() or shape.is_polygon() or shape.is_path() or shape.is_simple_polygon():
+                yield shape.polygon.transformed(trans)
+
+    def walk(cell, trans):
+        kind = device_kind(cell)
+        if kind:
+            devices.append(read_device(layout, cell, kind, trans, metal_layers, pin_layers))
+            return
+        for level, layer in enumerate(metal_layers):
+            for polygon in polygons(cell, layer, trans):
+                metals[level].update(boxes_of(polygon))
+        for level, layer in enumerate(cut_layers):
+            for polygon in polygons(cell, layer, trans):
+                cuts[level].update(boxes_of(polygon))
+        for level, layer in label_layers:
+            if layer is None:
+                continue
+            for shape in cell.shapes(layer).each():
+                if shape.is_text():
+                    text = shape.text.transformed(trans)
+                    labels.append((text.string, level, (text.x, text.y)))
+        for instance in cell.each_inst():
+            child = layout.cell(instance.cell_index)
+            for placement in instance.cell_inst.each_cplx_trans():
+                walk(child, trans * placement)
+
+    walk(top, db.ICplxTrans())
+
+    # substrate ties: p+ active outside any well, contacted under Metal1
+    def region(number, datatype):
+        layer = index(number, datatype)
+        return db.Region() if layer is None else db.Region(top.begin_shapes_rec(layer))
+
+    activ, psd, nwell = region(*ACTIV), region(*PSD), region(*NWELL)
+    contact, metal1 = region(*CONT), region(METALS[0][1], 0)
+    tie_active = (activ & psd) - nwell
+    tie_contacts = contact & tie_active & metal1
+    ties = []
+    for polygon in tie_active.merged().interacting(tie_contacts).each():
+        inside = tie_contacts & db.Region(polygon)
+        boxes = [box for piece in inside.each() for box in boxes_of(piece)]
+        ties.append((boxes_of(polygon), boxes))
+
+    contacts = [box for polygon in contact.each() for box in boxes_of(polygon)]
+    return Drawing(path, top.name, layout.dbu, [sorted(level) for level in metals],
+                   [sorted(level) for level in cuts], labels, devices, ties, contacts)
+
+
+def read_device(layout, cell, kind, trans, metal_layers, pin_layers):
+    origin = trans.disp
+    device = Device(kind, cell.name, (origin.x, origin.y))
+
+    def each(layer):
+        if layer is None:
+            return
+        shapes = db.RecursiveShapeIterator(layout, cell, layer)
+        while not shapes.at_end():
+            yield shapes.shape(), trans * shapes.trans()
+            shapes.next()
+
+    if kind == "hbt":
+        text_layer = layout.find_layer(*DEVICE_TEXT)
+        marks = []
+        for shape, placement in each(text_layer):
+            if shape.is_text() and shape.text.string.upper() in TERMINALS:
+                text = shape.text.transformed(placement)
+                marks.append((shape.text.string.upper(), (text.x, text.y)))
+        pins = []
+        for level, layer in enumerate(pin_layers):
+            for shape, placement in each(layer):
+                if not shape.is_text() and shape.polygon is not None:
+                    pins.append((level, boxes_of(shape.polygon.transformed(placement))))
+        for letter, point in marks:
+            for level, boxes in pins:
+                if any(contains(box, point) for box in boxes):
+                    device.terminals[letter] = (level, boxes)
+                    break
+        missing = [TERMINALS[letter] for letter in TERMINALS if letter not in device.terminals]
+        if missing:
+            raise DensityError(f"{cell.name} at {origin}: no {', '.join(missing)} pin under its "
+                               f"terminal labels")
+        every = [box for _, boxes in device.terminals.values() for box in boxes]
+        device.core = (min(box[0] for box in every), min(box[1] for box in every),
+                       max(box[2] for box in every), max(box[3] for box in every))
+
+        activ = db.Region()
+        psd = db.Region()
+        for target, number in ((activ, ACTIV), (psd, PSD)):
+            for shape, placement in each(layout.find_layer(*number)):
+                if not shape.is_text() and shape.polygon is not None:
+                    target.insert(shape.polygon.transformed(placement))
+        device.rings = [box for polygon in (activ & psd).each() for box in boxes_of(polygon)]
+        return device
+
+    for level, layer in enumerate(metal_layers):
+        for shape, placement in each(layer):
+            if not shape.is_text() and shape.polygon is not None:
+                device.ports.append((level, boxes_of(shape.polygon.transformed(placement))))
+    return device
+
+
+# ------------------------------------------------------------------------------
+# Conductor graph
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Element:
+    kind: str
+    layer: str
+    size: int
+    box: tuple
+    net: int = None
+    composition: Counter = field(default_factory=Counter)
+    bound: bool = False
+
+
+@dataclass
+class Node:
+    kind: str
+    name: str = ""
+    device: int = None
+    letter: str = ""
+    box: tuple = None
+
+
+class Graph:
+    def __init__(self):
+        self.nodes = []
+        self.adjacency = []
+        self.edges = []
+
+    def node(self, kind="slice", **details):
+        self.nodes.append(Node(kind, **details))
+        self.adjacency.append([])
+        return len(self.nodes) - 1
+
+    def join(self, a, b, element=None):
+        edge = len(self.edges)
+        self.edges.append((a, b, element))
+        self.adjacency[a].append((b, edge))
+        self.adjacency[b].append((a, edge))
+        return edge
+
+
+def split(boxes):
+    """Boxes of one layer made disjoint, larger first, each rest cut across its own length."""
+    placed = Grid()
+    pieces = []
+    for box in sorted(set(boxes), key=lambda box: (-(box[2] - box[0]) * (box[3] - box[1]), box)):
+        near = [other for other in placed.query(box) if overlaps(box, other)]
+        placed.insert(box, box)
+        if not near:
+            pieces.append(box)
+            continue
+        rest = db.Region(db.Box(*box))
+        taken = db.Region()
+        for other in near:
+            taken.insert(db.Box(*other))
+        rest -= taken
+        across = db.Polygon.PO_vertical if box[2] - box[0] >= box[3] - box[1] else db.Polygon.PO_horizontal
+        for polygon in rest.each():
+            for piece in polygon.decompose_convex(across):
+                bbox = piece.bbox()
+                pieces.append((bbox.left, bbox.bottom, bbox.right, bbox.top))
+    return pieces
+
+
+def clusters(cuts):
+    """Cuts within twice their own size of each other form one via group."""
+    parent = list(range(len(cuts)))
+
+    def root(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    grid = Grid()
+    for i, cut in enumerate(cuts):
+        reach = 2 * width(cut)
+        grown = (cut[0] - reach, cut[1] - reach, cut[2] + reach, cut[3] + reach)
+        for j in grid.query(grown):
+            if touches(grown, cuts[j]):
+                parent[root(i)] = root(j)
+        grid.insert(cut, i)
+    groups = defaultdict(list)
+    for i, cut in enumerate(cuts):
+        groups[root(i)].append(cut)
+    return list(groups.values())
+
+
+class Conductors:
+    """Metal pieces sliced where anything joins them, via groups, device terminals and pins."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.graph = Graph()
+        self.elements = []
+        self.slices = []
+        self.boxes = []
+        self.grids = [Grid() for _ in METALS]
+        self.terminals = {}
+        self.footprints = {}
+        self.parts = {}
+
+        for level, boxes in enumerate(drawing.metals):
+            for box in split(boxes):
+                number = len(self.boxes)
+                self.boxes.append((level, box))
+                self.slices.append({})
+                self.grids[level].insert(box, ("metal", number, box))
+
+        for index, device in enumerate(drawing.devices):
+            if device.kind == "hbt":
+                for letter, (level, boxes) in device.terminals.items():
+                    node = self.graph.node("terminal", device=index, letter=letter, box=device.core)
+                    self.terminals[(index, letter)] = node
+                    for box in boxes:
+                        self.grids[level].insert(box, ("node", node, box))
+            else:
+                for level, boxes in device.ports:
+                    node = self.graph.node(device.kind, device=index, box=boxes[0])
+                    for box in boxes:
+                        self.grids[level].insert(box, ("node", node, box))
+
+        self._vias()
+        self._joints()
+        self._labels()
+        self._segments()
+
+    def _point(self, number, point):
+        """A point of a piece as (along, across) its long axis, clamped into it."""
+        _, box = self.boxes[number]
+        x = min(max(point[0], box[0]), box[2])
+        y = min(max(point[1], box[1]), box[3])
+        if box[2] - box[0] >= box[3] - box[1]:
+            along, across, ends, middle = x, y, (box[0], box[2]), (box[1] + box[3]) // 2
+        else:
+            along, across, ends, middle = y, x, (box[1], box[3]), (box[0] + box[2]) // 2
+
+        # an end of a piece is one node, or pieces that meet there side by
+        # side would seem to pass their current along it
+        return (along, middle if along in ends else across)
+
+    def _slice(self, number, point, footprint=0):
+        """The node of a piece at a point; footprint is how far along the piece the joint spreads."""
+        key = self._point(number, point)
+        slices = self.slices[number]
+        if key not in slices:
+            slices[key] = self.graph.node()
+        node = slices[key]
+        self.footprints[node] = max(self.footprints.get(node, 0), footprint)
+        return node
+
+    def _along(self, number, box):
+        """The extent of a box along a piece's long axis."""
+        low, high = self._point(number, box[:2]), self._point(number, box[2:])
+        return abs(high[0] - low[0])
+
+    def _vias(self):
+        for level, cuts in enumerate(self.drawing.cuts):
+            for group in clusters(cuts):
+                low, high = self.graph.node("via"), self.graph.node("via")
+                outline = (min(c[0] for c in group), min(c[1] for c in group),
+                           max(c[2] for c in group), max(c[3] for c in group))
+                element = len(self.elements)
+                self.elements.append(Element("via", VIAS[level][0], len(group), outline))
+                self.graph.join(low, high, element)
+                for side, metal in ((low, level), (high, level + 1)):
+                    self._land(group, side, metal)
+
+    def _land(self, group, side, metal):
+        # A compact group meets a piece at one point, and a group spread along
+        # a bus meets it at every cut, so that a strap over a whole bus stays
+        # in parallel with it and never looks like a single feed point.
+        on_metal = defaultdict(list)
+        on_nodes = set()
+        for cut in group:
+            for kind, number, box in self.grids[metal].query(cut):
+                if not overlaps(cut, box):
+                    continue
+                if kind == "metal":
+                    on_metal[number].append(cut)
+                else:
+                    on_nodes.add(number)
+        for number, cuts in on_metal.items():
+            _, box = self.boxes[number]
+            positions = [self._point(number, centre(cut))[0] for cut in cuts]
+            if max(positions) - min(positions) <= 2 * width(box):
+                points = [centre(cut) for cut in cuts]
+                mean = (sum(p[0] for p in points) // len(points), sum(p[1] for p in points) // len(points))
+                outline = (min(c[0] for c in cuts), min(c[1] for c in cuts),
+                           max(c[2] for c in cuts), max(c[3] for c in cuts))
+                self.graph.join(self._slice(number, mean, self._along(number, outline)), side)
+            else:
+                for cut in cuts:
+                    self.graph.join(self._slice(number, centre(cut), width(cut)), side)
+        for node in on_nodes:
+            self.graph.join(node, side)
+
+    def _joints(self):
+        for level, grid in enumerate(self.grids):
+            for number, (box_level, box) in enumerate(self.boxes):
+                if box_level != level:
+                    continue
+                for kind, other, other_box in grid.query(box):
+                    if kind == "metal" and other <= number:
+                        continue
+                    if not touches(box, other_box):
+                        continue
+                    shared = intersection(box, other_box)
+                    point = centre(shared)
+                    here = self._slice(number, point, self._along(number, shared))
+                    if kind == "metal":
+                        self.graph.join(here, self._slice(other, point, self._along(other, shared)))
+                    else:
+                        self.graph.join(here, other)
+
+    def _labels(self):
+        # a pin joins one piece, the widest under it, since pieces that
+        # overlap there are joined already
+        for name, level, point in self.drawing.labels:
+            pin = self.graph.node("pin", name=name, box=(point[0], point[1], point[0], point[1]))
+            under = [(kind == "metal", width(box), number, kind)
+                     for kind, number, box in self.grids[level].query((*point, *point))
+                     if contains(box, point)]
+            if not under:
+                x, y = (coordinate * self.drawing.dbu for coordinate in point)
+                raise DensityError(f"pin {name} on {METALS[level][0]} at ({x:.3f}, {y:.3f}) "
+                                   f"lies on no metal")
+            _, _, number, kind = max(under)
+            self.graph.join(self._slice(number, point) if kind == "metal" else number, pin)
+
+    def _segments(self):
+        # Points at one place along a piece are joined across it. The current
+        # then crosses the piece, through no less than the piece's width and
+        # no more than the shorter of the two joints' spreads along it.
+        for number, slices in enumerate(self.slices):
+            level, box = self.boxes[number]
+            short, long = width(box), max(box[2] - box[0], box[3] - box[1])
+            points = sorted(slices)
+            for a, b in zip(points, points[1:]):
+                if a[0] != b[0]:
+                    across = short
+                else:
+                    spread = min(self.footprints[slices[a]], self.footprints[slices[b]])
+                    across = min(long, max(short, spread))
+                self.graph.join(slices[a], slices[b], self._part(number, level, box, across))
+
+    def _part(self, number, level, box, across):
+        """The element of a piece at one width."""
+        key = (number, across)
+        if key not in self.parts:
+            self.parts[key] = len(self.elements)
+            self.elements.append(Element("metal", METALS[level][0], across, box))
+        return self.parts[key]
+
+    def nets(self):
+        """Connected groups of nodes, each as a list of node numbers."""
+        seen = [False] * len(self.graph.nodes)
+        groups = []
+        for start in range(len(self.graph.nodes)):
+            if seen[start]:
+                continue
+            seen[start] = True
+            members, stack = [], [start]
+            while stack:
+                node = stack.pop()
+                members.append(node)
+                for neighbour, _ in self.graph.adjacency[node]:
+                    if not seen[neighbour]:
+                        seen[neighbour] = True
+                        stack.append(neighbour)
+            groups.append(members)
+        return groups
+
+
+# ------------------------------------------------------------------------------
+# Bounds
+# ------------------------------------------------------------------------------
+
+def blocks(adjacency, root):
+    """Biconnected blocks reached from root, each as a list of edges (Tarjan)."""
+    order = {root: 0}
+    low = {root: 0}
+    stack = []
+    found = []
+    walk = [(root, None, iter(adjacency[root]))]
+    while walk:
+        node, via, neighbours = walk[-1]
+        advanced = False
+        for neighbour, edge in neighbours:
+            if edge == via:
+                continue
+            if neighbour not in order:
+                order[neighbour] = low[neighbour] = len(order)
+                stack.append(edge)
+                walk.append((neighbour, edge, iter(adjacency[neighbour])))
+                advanced = True
+                break
+            if order[neighbour] < order[node]:
+                stack.append(edge)
+                low[node] = min(low[node], order[neighbour])
+        if advanced:
+            continue
+        walk.pop()
+        if walk:
+            parent = walk[-1][0]
+            low[parent] = min(low[parent], low[node])
+            if low[node] >= order[parent]:
+                block = []
+                while True:
+                    edge = stack.pop()
+                    block.append(edge)
+                    if edge == via:
+                        break
+                found.append(block)
+    return found
+
+
+def bound_currents(graph, sink, sources):
+    """For every edge reached from sink, the sources whose way to the sink can pass it.
+
+    In a biconnected block any edge lies on some simple path between any two
+    of its vertices, so the sources that enter a block on their way to the
+    sink can all pass any edge of it. A block of one edge is a bridge and the
+    figure is exact; a longer block is a loop and the figure is a bound.
+    """
+    found = blocks(graph.adjacency, sink)
+    members = []
+    holders = defaultdict(list)
+    for number, block in enumerate(found):
+        vertices = set()
+        for edge in block:
+            a, b, _ = graph.edges[edge]
+            vertices.update((a, b))
+        members.append(vertices)
+        for vertex in vertices:
+            holders[vertex].append(number)
+
+    parent = {}
+    order = []
+    seen = {sink}
+    queue = [sink]
+    while queue:
+        vertex = queue.pop()
+        for number in holders[vertex]:
+            if number in parent:
+                continue
+            parent[number] = vertex
+            order.append(number)
+            for other in members[number]:
+                if other not in seen:
+                    seen.add(other)
+                    queue.append(other)
+
+    below = defaultdict(Counter)
+    for vertex, composition in sources.items():
+        below[vertex] += composition
+    result = {}
+    for number in reversed(order):
+        total = Counter()
+        for vertex in members[number]:
+            if vertex != parent[number]:
+                total += below[vertex]
+        below[parent[number]] += total
+        for edge in found[number]:
+            result[edge] = (total, len(found[number]) > 1)
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Paths of the core
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Net:
+    name: str
+    side: str
+    nodes: list
+    pins: list
+    sources: Counter = field(default_factory=Counter)
+    exits: list = field(default_factory=list)
+
+
+@dataclass
+class Analysis:
+    drawing: Drawing
+    elements: list
+    nets: list
+    units: dict
+    problems: list
+    off_path: int
+
+
+def analyse(path):
+    drawing = read_drawing(path)
+    hbts = [index for index, device in enumerate(drawing.devices) if device.kind == "hbt"]
+    if not hbts:
+        raise DensityError(f"{drawing.path}: no npn13G2 device, so no path to judge")
+    conductors = Conductors(drawing)
+    graph = conductors.graph
+    devices = drawing.devices
+
+    # nets named by their pins
+    net_of = {}
+    nets = []
+    for members in conductors.nets():
+        names = sorted({graph.nodes[node].name for node in members if graph.nodes[node].kind == "pin"})
+        net = Net("/".join(names), "", members, names)
+        for node in members:
+            net_of[node] = len(nets)
+        nets.append(net)
+
+    # arrays by their collector pins
+    units = Counter()
+    for index in hbts:
+        device = devices[index]
+        collector = nets[net_of[conductors.terminals[(index, "C")]]]
+        for name in collector.pins:
+            if name in ARRAYS:
+                device.role, device.side = ARRAYS[name]
+        if not device.role:
+            device.role = "mirror"
+        units[(device.role, device.side)] += 1
+
+    # pins without a side of their own take it from the mirrored pair
+    names = {net.name for net in nets}
+    for net in nets:
+        if net.name[-1:] in ("p", "n") and net.name[:-1] + {"p": "n", "n": "p"}[net.name[-1]] in names:
+            net.side = net.name[-1]
+
+    # sources and exits of every net
+    for net in nets:
+        feeds = [node for node in net.nodes
+                 if graph.nodes[node].kind == "pin" and pin_source(graph.nodes[node].name)]
+        labelled = bool(net.pins)
+        for node in net.nodes:
+            detail = graph.nodes[node]
+            if detail.kind == "terminal":
+                device = devices[detail.device]
+                net.sources[node] = Counter({(device.role, detail.letter, device.side): 1})
+            elif detail.kind == "pin":
+                figure = pin_source(detail.name)
+                if figure:
+                    net.sources[node] = Counter({("pin", figure, ""): 1})
+                else:
+                    net.exits.append(node)
+            elif detail.kind == "resistor":
+                if feeds or not labelled:
+                    net.exits.append(node)
+                else:
+                    net.sources[node] = Counter({("resistor", "", ""): 1})
+
+        if not net.name:
+            terminals = sorted({(devices[graph.nodes[node].device].role,
+                                 graph.nodes[node].letter, devices[graph.nodes[node].device].side)
+                                for node in net.nodes if graph.nodes[node].kind == "terminal"})
+            if terminals:
+                role, letter, side = terminals[0]
+                net.name = f"{role.lower()}_{TERMINALS[letter]}{side}"
+                net.side = side
+            else:
+                x, y = (coordinate * drawing.dbu for coordinate in centre(graph.nodes[net.nodes[0]].box
+                                                                      or (0, 0, 0, 0)))
+                net.name = f"net@({x:.1f},{y:.1f})"
+
+    taken = Counter(net.name for net in nets)
+    for net in nets:
+        if taken[net.name] > 1:
+            x, y = (coordinate * drawing.dbu for coordinate in
+                    centre(next(graph.nodes[node].box for node in net.nodes if graph.nodes[node].box)))
+            net.name = f"{net.name}@({x:.1f},{y:.1f})"
+
+    # bounds, each net from a sink joined to all its exits
+    problems = []
+    for number, net in enumerate(nets):
+        if not net.sources:
+            continue
+        if not net.exits:
+            kinds = Counter(key[:2] for composition in net.sources.values() for key in composition)
+            words = ", ".join(f"{count} {role} {letter}" for (role, letter), count in sorted(kinds.items()))
+            problems.append(f"net {net.name}: {words} reach no pin or resistor")
+            continue
+        sink = graph.node("sink")
+        for node in net.exits:
+            graph.join(sink, node)
+        for edge, (composition, loop) in bound_currents(graph, sink, net.sources).items():
+            element = graph.edges[edge][2]
+            if element is None or not composition:
+                continue
+            target = conductors.elements[element]
+            target.net = number
+            target.composition |= composition
+            target.bound = target.bound or loop
+
+    on_path = [element for element in conductors.elements if element.composition]
+    off_path = len(conductors.elements) - len(on_path)
+    measure_ties(drawing, conductors, nets, net_of)
+    return Analysis(drawing, on_path, nets, dict(units), problems, off_path)
+
+
+def measure_ties(drawing, conductors, nets, net_of):
+    """Each HBT's distance to the nearest contacted tie joined to a pinned net."""
+    drawing.tie_nets = []
+    for _, contacts in drawing.ties:
+        names = set()
+        for contact in contacts:
+            for kind, number, box in conductors.grids[0].query(contact):
+                if not overlaps(contact, box):
+                    continue
+                nodes = list(conductors.slices[number].values()) if kind == "metal" else [number]
+                names.update(nets[net_of[node]].name for node in nodes[:1] if nets[net_of[node]].pins)
+        drawing.tie_nets.append(sorted(names))
+
+    for device in drawing.devices:
+        if device.kind != "hbt":
+            continue
+        for number, (boxes, _) in enumerate(drawing.ties):
+            if not drawing.tie_nets[number]:
+                continue
+            gap = min(distance(device.core, box) for box in boxes) * drawing.dbu
+            if device.tie_um is None or gap < device.tie_um:
+                device.tie_um = gap
+
+
+# ------------------------------------------------------------------------------
+# Currents from the compress runs
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Figures:
+    values: dict
+    by_corner: dict
+    runs: list
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DensityError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise DensityError(f"{where}: '{text}' is not a finite number")
+    return value
+
+
+def read_run(folder):
+    """The figures of one run folder by corner, from spec/values.csv and the deck logs."""
+    folder = Path(folder)
+    values_path = folder / "spec" / "values.csv"
+    if not values_path.is_file():
+        raise DensityError(f"{values_path}: no such file")
+    found = defaultdict(dict)
+    with open(values_path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        missing = {"row", "where", "value"} - set(reader.fieldnames or ())
+        if missing:
+            raise DensityError(f"{values_path}: header lacks {', '.join(sorted(missing))}")
+        for line, row in enumerate(reader, start=2):
+            if None in row or any(value is None for value in row.values()):
+                raise DensityError(f"{values_path}: line {line} does not match the header")
+            if row["row"] in FIGURES:
+                where = row["where"].strip()
+                if not where:
+                    raise DensityError(f"{values_path}: line {line} names no corner")
+                found[where][row["row"]] = _number(row["value"], f"{values_path} line {line}")
+
+    pattern = re.compile(r"^\s*(" + "|".join(FIGURES) + r")\s*=\s*(\S+)")
+    for log in sorted(folder.glob("spec/*/*/run.log")):
+        corner = log.parent.name
+        for line, text in enumerate(log.read_text(errors="replace").splitlines(), start=1):
+            match = pattern.match(text)
+            if match:
+                found[corner][match.group(1)] = _number(match.group(2), f"{log} line {line}")
+
+    missing = [name for name in FIGURES if not any(name in corner for corner in found.values())]
+    if missing:
+        raise DensityError(f"{folder}: no {', '.join(missing)} in spec/values.csv or the run logs")
+    return dict(found)
+
+
+def read_runs(folders):
+    if not folders:
+        raise DensityError("no run folder given")
+    by_corner = {}
+    for folder in folders:
+        for corner, figures in read_run(folder).items():
+            by_corner[(str(folder), corner)] = figures
+    values = {name: max(abs(figures[name]) for figures in by_corner.values() if name in figures)
+              for name in FIGURES}
+    return Figures(values, by_corner, [str(folder) for folder in folders])
+
+
+def beta(figures):
+    """The least CE current gain at rest over the corners that give both currents."""
+    ratios = [abs(f["ice_rest_ma"]) / abs(f["ibce_rest_ma"]) for f in figures.by_corner.values()
+              if "ice_rest_ma" in f and f.get("ibce_rest_ma")]
+    if not ratios:
+        raise DensityError("no corner gives both ice_rest_ma and a nonzero ibce_rest_ma")
+    return min(ratios)
+
+
+class Currents:
+    """Current of each kind of source, per unit, at rest and under drive."""
+
+    def __init__(self, figures, units):
+        self.figures = figures.values
+        self.beta = beta(figures)
+        self.units = units
+        ce = [count for (role, _), count in units.items() if role == "CE"]
+        if not ce:
+            raise DensityError("no CE unit found, so the mirror's reference has no figure")
+        self.ce_least = min(ce)
+
+    def figure(self, name, state):
+        return self.figures[f"{name}_{state}_ma"]
+
+    def mirror(self, state):
+        return max(self.figure("ice", state) / self.ce_least,
+                   2 * self.figure("ibce", state) + PULL_DOWN_MA)
+
+    def of(self, key, state):
+        role, letter, side = key
+        if role in ("CE", "CB"):
+            collector = self.figure("ice" if role == "CE" else "icb", state)
+            base = self.figure("ibce" if role == "CE" else "ibcb", state)
+            share = {"C": collector, "B": base, "E": collector + base}[letter]
+            return share / self.units[(role, side)]
+        if role == "mirror":
+            return self.mirror(state) / (self.beta if letter == "B" else 1.0)
+        if role == "resistor":
+            return self.mirror(state)
+        if role == "pin":
+            return {"ctap": 2 * self.figure("ibce", state),
+                    "vcb":  self.figure("ibcb", state),
+                    "ib":   self.figure("ice", state) / self.ce_least}[letter]
+        raise DensityError(f"no current for a source of kind {key}")
+
+    def total(self, composition, state):
+        return sum(count * self.of(key, state) for key, count in composition.items())
+
+
+BOUND_SOURCES = ("mirror", "resistor")
+
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Line:
+    net: str
+    layer: str
+    kind: str
+    size: float
+    count: int
+    sources: str
+    at: tuple
+    bound: bool
+    rest: float = None
+    drive: float = None
+    limit: float = None
+
+    @property
+    def worst(self):
+        return None if self.rest is None else max(self.rest, self.drive)
+
+    @property
+    def over(self):
+        return self.worst is not None and self.worst > self.limit
+
+
+def limit(element, dbu):
+    if element.kind == "via":
+        return VIA_LIMITS[element.layer] * element.size
+    per_um, narrow_below, narrow = METAL_LIMITS[element.layer]
+    size = element.size * dbu
+    return narrow if size < narrow_below else per_um * size
+
+
+def describe(composition):
+    kinds = Counter()
+    for (role, letter, _), count in composition.items():
+        if role == "pin":
+            kinds[f"pin {letter}"] += count
+        elif role == "resistor":
+            kinds["resistor end"] += count
+        else:
+            kinds[f"{role} {TERMINALS[letter]}"] += count
+    return ", ".join(f"{count} {kind}" for kind, count in sorted(kinds.items()))
+
+
+LAYER_ORDER = {name: rank for rank, name in
+               enumerate(name for pair in zip([m for m, _ in METALS], [v for v, _ in VIAS] + [""])
+                         for name in pair if name)}
+
+
+def table(analysis, currents=None):
+    """Lines of the record, identical elements of both halves on one line."""
+    dbu = analysis.drawing.dbu
+    nets = analysis.nets
+    groups = {}
+    for element in analysis.elements:
+        net = nets[element.net]
+        shape = tuple(sorted(((role, letter, analysis.units.get((role, side), 0)), count)
+                             for (role, letter, side), count in element.composition.items()))
+        stem = net.name[:-1] if net.side else net.name
+        bound = element.bound or any(key[0] in BOUND_SOURCES for key in element.composition)
+        key = (stem, element.layer, element.kind, element.size, shape, bound)
+        if key not in groups:
+            size = element.size if element.kind == "via" else round(element.size * dbu, 4)
+            x, y = centre(element.box)
+            groups[key] = (Line(net.name, element.layer, element.kind, size, 0,
+                                describe(element.composition), (x * dbu, y * dbu), bound), set())
+            if currents:
+                line = groups[key][0]
+                line.rest = currents.total(element.composition, "rest")
+                line.drive = currents.total(element.composition, "drive")
+            groups[key][0].limit = limit(element, dbu)
+        line, names = groups[key]
+        line.count += 1
+        names.add(net.name)
+    lines = []
+    for line, names in groups.values():
+        line.net = ",".join(sorted(names))
+        lines.append(line)
+    lines.sort(key=lambda line: (line.net, LAYER_ORDER[line.layer],
+                                 -(line.worst or 0.0), line.size))
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+
+def columns(rows):
+    widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
+    return ["  ".join(cell.ljust(widths[i]) for i, cell in enumerate(row)).rstrip() for row in rows]
+
+
+def fmt(value, digits=3):
+    return "-" if value is None else f"{value:.{digits}f}"
+
+
+def record(command, gds, analysis, figures, currents, error):
+    today = datetime.date.today().isoformat()
+    text = ["Core current density",
+            "",
+            f"command   {command}",
+            f"drawing   {gds}",
+            f"date      {today}",
+            f"limits    {SPECIFICATION}"]
+    if figures:
+        text.append(f"currents  greatest magnitude over {len(figures.by_corner)} corner runs:")
+        text += [f"          {run}: {', '.join(sorted(c for r, c in figures.by_corner if r == run))}"
+                 for run in figures.runs]
+    failures = []
+    if error:
+        text += ["", f"error: {error}"]
+        failures.append(str(error))
+
+    if analysis is None:
+        return text + ["", f"verdict: FAIL, {'; '.join(failures)}"], False
+
+    units = ", ".join(f"{role} {side or '-'} {count}" for (role, side), count in sorted(analysis.units.items()))
+    text += ["", f"top cell  {analysis.drawing.top}, units found: {units}"]
+
+    if figures:
+        text += ["", "Figures (mA, one array of one side)"]
+        text += columns([[f"  {name}", fmt(figures.values[name])] for name in FIGURES])
+    if currents:
+        text += ["",
+                 "Sources",
+                 "  CE and CB units: array current over the units found on the array's collector pin;",
+                 "  emitter = collector + |base|.",
+                 f"  mirror units: the greater of one CE unit's current (the reference) and both CE base",
+                 f"  currents with the helper's pull-down bound of {PULL_DOWN_MA} mA; a mirror base is that over",
+                 f"  the least CE gain at rest, {currents.beta:.0f}. A bound.",
+                 "  resistor end into a pinned net: the mirror bound. A bound.",
+                 "  pin ctap: both CE base currents; pins vcb: one CB base current; pin ib: one CE unit's",
+                 "  current (the mirror reference).",
+                 "  off clamps, ties and capacitor plates carry no DC."]
+
+    lines = table(analysis, currents)
+    rows = [["net", "layer", "n", "width_um/cuts", "rest_ma", "drive_ma", "limit_ma", "margin_ma",
+             "", "sources", "at_um"]]
+    for line in lines:
+        margin = None if line.worst is None else line.limit - line.worst
+        size = f"{line.size} cuts" if line.kind == "via" else f"{line.size:g}"
+        flags = ("bound" if line.bound else "") + (" OVER" if line.over else "")
+        rows.append([line.net, line.layer, str(line.count), size, fmt(line.rest), fmt(line.drive),
+                     fmt(line.limit), fmt(margin), flags.strip(), line.sources,
+                     f"({line.at[0]:.2f}, {line.at[1]:.2f})"])
+    text += ["",
+             "DC paths: each element carries what its sources can pass on their way out. A 'bound' line",
+             "lies on a loop of the net (a stitched bus, a strap in parallel, a net with several pins) or",
+             "carries a bias bound, and may carry less; every other line is exact. Elements off any DC",
+             f"path (stubs, plates, dead ends): {analysis.off_path}, not listed.",
+             ""]
+    text += columns(rows)
+    over = [line for line in lines if line.over]
+    if currents:
+        if over:
+            failures.append(f"{len(over)} of {len(lines)} lines over the limit")
+    if not lines:
+        failures.append("no element on a DC path")
+    for problem in analysis.problems:
+        failures.append(problem)
+    if analysis.problems:
+        text += ["", "Nets that cannot be judged"] + [f"  {problem}" for problem in analysis.problems]
+    idle = sorted(net.name for net in analysis.nets if not net.sources and net.pins)
+    text += ["", f"Pinned nets with no DC source: {', '.join(idle) or 'none'}"]
+
+    # latch-up
+    drawing = analysis.drawing
+    hbts = [device for device in drawing.devices if device.kind == "hbt"]
+    rings = sum(1 for device in hbts
+                if any(overlaps(ring, contact) for ring in device.rings for contact in drawing.contacts))
+    text += ["", f"Substrate ties (LU.b, {LATCH_UP_UM:g} um), measured from an HBT's terminal bars to the "
+                 f"active of a contacted p+ tie joined to a pinned net"]
+    if drawing.ties:
+        for number, (boxes, contacts) in enumerate(drawing.ties):
+            x, y = (c * drawing.dbu for c in centre(boxes[0]))
+            joined = ", ".join(drawing.tie_nets[number]) or "no net"
+            text.append(f"  tie {number + 1} at ({x:.2f}, {y:.2f}): {len(contacts)} contacts, {joined}")
+    else:
+        text.append("  no contacted tie in the drawing")
+    text.append(f"  HBT substrate rings contacted: {rings} of {len(hbts)}")
+    rows = [["  unit", "at_um", "tie_um", ""]]
+    order = sorted(hbts, key=lambda device: (device.role, device.side, abs(device.origin[0]), device.origin[1]))
+    for device in order:
+        x, y = (c * drawing.dbu for c in device.origin)
+        gap = device.tie_um
+        rows.append([f"  {device.role} {device.side}".rstrip(), f"({x:.2f}, {y:.2f})",
+                     "none" if gap is None else f"{gap:.2f}",
+                     "FAR" if gap is None or gap > LATCH_UP_UM else ""])
+    text += columns(rows)
+    far = [device for device in hbts if device.tie_um is None or device.tie_um > LATCH_UP_UM]
+    worst = max(hbts, key=lambda device: math.inf if device.tie_um is None else device.tie_um)
+    x, y = (c * drawing.dbu for c in worst.origin)
+    text.append(f"  worst: {worst.role} {worst.side} at ({x:.2f}, {y:.2f}), "
+                + ("no tie" if worst.tie_um is None else f"{worst.tie_um:.2f} um"))
+    if far:
+        failures.append(f"{len(far)} of {len(hbts)} HBTs farther than {LATCH_UP_UM:g} um from a tie")
+
+    if currents is None and not error:
+        failures.append("no currents")
+    verdict = "PASS" if not failures else "FAIL, " + "; ".join(failures)
+    text += ["", f"verdict: {verdict}"]
+    return text, not failures
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m karvo.current_density",
+                                     description="Judge every DC path of the drawn core against the "
+                                                 "process's current-density limits, and its HBTs' "
+                                                 "distance to a substrate tie.")
+    parser.add_argument("gds", type=Path)
+    parser.add_argument("runs", nargs="+", type=Path, help="compress run folders")
+    parser.add_argument("--out", type=Path, default=Path("doc/records/core_current_density.txt"))
+    args = parser.parse_args(argv)
+    command = " ".join(["python -m karvo.current_density"] + (sys.argv[1:] if argv is None else argv))
+
+    analysis = figures = currents = None
+    error = None
+    try:
+        analysis = analyse(args.gds)
+        figures = read_runs(args.runs)
+        currents = Currents(figures, analysis.units)
+    except DensityError as problem:
+        error = problem
+
+    text, passed = record(command, args.gds, analysis, figures, currents, error)
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text("\n".join(text) + "\n")
+    print("\n".join(text))
+    print(f"wrote {args.out}")
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

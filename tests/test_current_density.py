@@ -1,0 +1,232 @@
+# ------------------------------------------------------------------------------
+# test_current_density.py
+# Paths, currents and tie distances from a small drawing
+# ------------------------------------------------------------------------------
+
+import shutil
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from karvo import current_density as density
+
+CASE = Path(__file__).parent / "cases" / "core_currents"
+
+UNIT_XS = (0.0, 10.0)
+TIE_X   = 26.0
+
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+
+def box(cell, layout, layer, x1, y1, x2, y2):
+    cell.shapes(layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+
+
+def cuts(cell, layout, xs, y1, y2, layer=(19, 0)):
+    for x in xs:
+        box(cell, layout, layer, x - 0.095, y1, x + 0.095, y2)
+
+
+def draw(path, units=True):
+    """Two units on a collector bus of two widths, a base bus, an emitter strip and a tie."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("core")
+
+    # a stand-in for the kit's cell: terminal pins under the kit's terminal labels
+    if units:
+        npn = layout.create_cell("npn13G2")
+        for layer, x1, y1, x2, y2, letter, y in (((8, 2), -1.0, 1.0, 1.0, 1.24, "C", 1.12),
+                                                 ((8, 2), -1.0, -1.24, 1.0, -1.0, "B", -1.12),
+                                                 ((10, 2), -0.9, -0.5, 0.9, 0.5, "E", 0.0)):
+            box(npn, layout, layer, x1, y1, x2, y2)
+            box(npn, layout, (layer[0], 0), x1, y1, x2, y2)
+            npn.shapes(layout.layer(63, 0)).insert(db.DText(letter, 0.0, y))
+        for x in UNIT_XS:
+            top.insert(db.DCellInstArray(npn.cell_index(), db.DTrans(x, 0.0)))
+
+    # collectors: two Via1 on the first unit, three on the second
+    cuts(top, layout, (-0.24, 0.24), 1.025, 1.215)
+    cuts(top, layout, (9.52, 10.0, 10.48), 1.025, 1.215)
+    for x in UNIT_XS:
+        box(top, layout, (10, 0), x - 1.0, 1.0, x + 1.0, 2.0)
+    box(top, layout, (10, 0), -1.0, 2.0, 8.0, 3.0)
+    box(top, layout, (10, 0), 8.0, 2.0, 20.0, 3.2)
+    top.shapes(layout.layer(10, 25)).insert(db.DText("cep", 19.5, 2.6))
+
+    # bases
+    for x in UNIT_XS:
+        cuts(top, layout, (x,), -1.215, -1.025)
+        box(top, layout, (10, 0), x - 1.0, -2.0, x + 1.0, -1.0)
+    box(top, layout, (10, 0), -1.0, -3.0, 20.0, -2.0)
+    top.shapes(layout.layer(10, 25)).insert(db.DText("inp", 19.5, -2.5))
+
+    # emitters, and a tie under the strip's far end
+    box(top, layout, (10, 0), -1.0, -0.5, 27.5, 0.5)
+    top.shapes(layout.layer(10, 25)).insert(db.DText("gnd", 19.5, 0.0))
+    box(top, layout, (1, 0), TIE_X, -0.5, TIE_X + 1.0, 0.5)
+    box(top, layout, (14, 0), TIE_X - 0.1, -0.6, TIE_X + 1.1, 0.6)
+    box(top, layout, (6, 0), TIE_X + 0.42, -0.08, TIE_X + 0.58, 0.08)
+    box(top, layout, (8, 0), TIE_X + 0.1, -0.4, TIE_X + 0.9, 0.4)
+    cuts(top, layout, (TIE_X + 0.5,), -0.095, 0.095)
+
+    layout.write(str(path))
+    return path
+
+
+@pytest.fixture
+def drawing(tmp_path):
+    return draw(tmp_path / "core.gds")
+
+
+@pytest.fixture
+def run(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASE, folder)
+    return folder
+
+
+def element(analysis, layer, **where):
+    """The one element on a layer whose outline or cut count is given."""
+    dbu = analysis.drawing.dbu
+    found = [item for item in analysis.elements if item.layer == layer
+             and ("box" not in where or item.box == tuple(round(v / dbu) for v in where["box"]))
+             and ("cuts" not in where or item.size == where["cuts"])]
+    assert len(found) == 1, f"{len(found)} elements on {layer} match {where}"
+    return found[0]
+
+
+# ------------------------------------------------------------------------------
+# Geometry and currents
+# ------------------------------------------------------------------------------
+
+def test_widths_cuts_and_currents(drawing, run):
+    analysis = density.analyse(drawing)
+    currents = density.Currents(density.read_runs([run]), analysis.units)
+    assert analysis.units == {("CE", "p"): 2}
+
+    two = element(analysis, "Via1", cuts=2)
+    three = element(analysis, "Via1", cuts=3)
+    for via in (two, three):
+        assert currents.total(via.composition, "rest") == pytest.approx(3.2 / 2)
+        assert currents.total(via.composition, "drive") == pytest.approx(4.0 / 2)
+        assert not via.bound
+    assert density.limit(two, analysis.drawing.dbu) == pytest.approx(0.8)
+    assert density.limit(three, analysis.drawing.dbu) == pytest.approx(1.2)
+
+    narrow = element(analysis, "Metal2", box=(-1.0, 2.0, 8.0, 3.0))
+    wide = element(analysis, "Metal2", box=(8.0, 2.0, 20.0, 3.2))
+    assert narrow.size * analysis.drawing.dbu == pytest.approx(1.0)
+    assert wide.size * analysis.drawing.dbu == pytest.approx(1.2)
+    assert density.limit(wide, analysis.drawing.dbu) == pytest.approx(2.4)
+    assert currents.total(wide.composition, "rest") == pytest.approx(3.2)
+
+    strip = element(analysis, "Metal2", box=(-1.0, -0.5, 27.5, 0.5))
+    assert currents.total(strip.composition, "rest") == pytest.approx(3.2 + 0.016)
+
+
+def test_shared_segment_doubles(drawing, run):
+    analysis = density.analyse(drawing)
+    currents = density.Currents(density.read_runs([run]), analysis.units)
+    narrow = element(analysis, "Metal2", box=(-1.0, 2.0, 8.0, 3.0))
+    wide = element(analysis, "Metal2", box=(8.0, 2.0, 20.0, 3.2))
+    for state in density.STATES:
+        assert currents.total(wide.composition, state) == pytest.approx(
+            2 * currents.total(narrow.composition, state))
+
+
+def test_identical_units_share_a_line(drawing, run):
+    analysis = density.analyse(drawing)
+    currents = density.Currents(density.read_runs([run]), analysis.units)
+    bases = [line for line in density.table(analysis, currents)
+             if line.net == "inp" and line.layer == "Via1"]
+    assert [line.count for line in bases] == [2]
+    assert bases[0].size == 1
+    assert bases[0].rest == pytest.approx(0.016 / 2)
+
+
+def test_tie_distances(drawing):
+    analysis = density.analyse(drawing)
+    units = sorted((device for device in analysis.drawing.devices if device.kind == "hbt"),
+                   key=lambda device: device.origin[0])
+    assert [unit.tie_um for unit in units] == pytest.approx([TIE_X - 1.0, TIE_X - 11.0])
+    assert analysis.drawing.tie_nets == [["gnd"]]
+
+
+def test_record_fails_on_a_far_unit(drawing, run, tmp_path):
+    record = tmp_path / "record.txt"
+    status = density.main([str(drawing), str(run), "--out", str(record)])
+    text = record.read_text()
+    assert status == 1
+    assert "worst: CE p at (0.00, 0.00), 25.00 um" in text
+    assert "1 of 2 HBTs farther than 20 um from a tie" in text
+    assert text.splitlines()[-1].startswith("verdict: FAIL")
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def test_greatest_magnitude_over_corners(run):
+    figures = density.read_runs([run])
+    assert figures.values["ice_rest_ma"] == pytest.approx(3.2)
+    assert figures.values["ibcb_drive_ma"] == pytest.approx(0.06)
+
+
+def test_log_figures_count(run):
+    log = run / "spec" / "compress" / "fast_cold" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("ice_rest_ma = 4.5\nice_drive_ma          =  5.0e+00\n")
+    figures = density.read_runs([run])
+    assert figures.values["ice_rest_ma"] == pytest.approx(4.5)
+    assert figures.values["ice_drive_ma"] == pytest.approx(5.0)
+
+
+def test_missing_figure_fails(run):
+    path = run / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("icb_drive_ma")))
+    with pytest.raises(density.DensityError, match="icb_drive_ma"):
+        density.read_runs([run])
+
+
+def test_missing_values_file_fails(run):
+    (run / "spec" / "values.csv").unlink()
+    with pytest.raises(density.DensityError, match="values.csv: no such file"):
+        density.read_runs([run])
+
+
+def test_garbled_values_fail(run):
+    path = run / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("ice_drive_ma,tt,4.0", "ice_drive_ma,tt,4.0x"))
+    with pytest.raises(density.DensityError, match="'4.0x' is not a number"):
+        density.read_runs([run])
+
+
+def test_garbled_log_fails(run):
+    log = run / "spec" / "compress" / "tt" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("icb_rest_ma = nan\n")
+    with pytest.raises(density.DensityError, match="not a finite number"):
+        density.read_runs([run])
+
+
+# ------------------------------------------------------------------------------
+# Drawings that cannot pass
+# ------------------------------------------------------------------------------
+
+def test_no_hbt_fails(tmp_path, run):
+    path = draw(tmp_path / "empty.gds", units=False)
+    with pytest.raises(density.DensityError, match="no npn13G2 device"):
+        density.analyse(path)
+    record = tmp_path / "record.txt"
+    assert density.main([str(path), str(run), "--out", str(record)]) == 1
+    assert "verdict: FAIL" in record.read_text()
+
+
+def test_missing_drawing_fails(tmp_path, run):
+    with pytest.raises(density.DensityError, match="no such file"):
+        density.analyse(tmp_path / "absent.gds")
