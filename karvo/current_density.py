@@ -1099,16 +1099,23 @@ def fmt(value, digits=3):
     return "-" if value is None else f"{value:.{digits}f}"
 
 
-def record(command, gds, analysis, figures, currents, error):
+def written(path):
+    if not Path(path).is_file():
+        return "missing"
+    stamp = datetime.datetime.fromtimestamp(Path(path).stat().st_mtime, datetime.timezone.utc)
+    return "written " + stamp.strftime("%Y-%m-%d %H:%M UTC")
+
+
+def record(command, gds, runs, analysis, figures, currents, error):
     today = datetime.date.today().isoformat()
     text = ["Core current density",
             "",
             f"command   {command}",
-            f"drawing   {gds}",
+            f"drawing   {gds} ({written(gds)})",
             f"date      {today}",
-            f"limits    {SPECIFICATION}"]
+            f"limits    {SPECIFICATION}",
+            "currents  greatest magnitude over the corners of " + ", ".join(str(run) for run in runs)]
     if figures:
-        text.append(f"currents  greatest magnitude over {len(figures.by_corner)} corner runs:")
         text += [f"          {run}: {', '.join(sorted(c for r, c in figures.by_corner if r == run))}"
                  for run in figures.runs]
     failures = []
@@ -1231,7 +1238,7 @@ def main(argv=None):
     except DensityError as problem:
         error = problem
 
-    text, passed = record(command, args.gds, analysis, figures, currents, error)
+    text, passed = record(command, args.gds, args.runs, analysis, figures, currents, error)
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text("\n".join(text) + "\n")
     print("\n".join(text))
