@@ -50,6 +50,11 @@ VIA_LIMITS = {"Via1":    0.4,
               "TopVia1": 1.4,
               "TopVia2": 10.0}
 
+# the kit's least drawn width of each metal, um; a narrower piece is what is
+# left where two drawn boxes overlap, not a line
+LEAST_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2,
+               "TopMetal1": 1.64, "TopMetal2": 2.0}
+
 LABEL_TYPES = (25, 1)
 PIN_TYPE    = 2
 ACTIV       = (1, 0)
@@ -398,12 +403,24 @@ class Graph:
         return edge
 
 
-def split(boxes):
-    """Boxes of one layer made disjoint, larger first, each rest cut across its own length."""
+def split(boxes, reserved=()):
+    """Boxes of one layer made disjoint, larger first, each rest cut across its own length.
+
+    Reserved boxes (device terminals) are taken out of a box that lies mostly
+    on them; a line that only crosses one keeps its length.
+    """
+    def area(box):
+        return (box[2] - box[0]) * (box[3] - box[1])
+
     placed = Grid()
+    kept = Grid()
+    for box in reserved:
+        kept.insert(box, box)
     pieces = []
-    for box in sorted(set(boxes), key=lambda box: (-(box[2] - box[0]) * (box[3] - box[1]), box)):
+    for box in sorted(set(boxes), key=lambda box: (-area(box), box)):
         near = [other for other in placed.query(box) if overlaps(box, other)]
+        near += [other for other in kept.query(box)
+                 if overlaps(box, other) and 2 * area(intersection(box, other)) >= area(box)]
         placed.insert(box, box)
         if not near:
             pieces.append(box)
@@ -459,8 +476,15 @@ class Conductors:
         self.footprints = {}
         self.parts = {}
 
+        # metal drawn over a unit's terminal bar is part of the bar, which the
+        # kit rates with the device
+        terminals = defaultdict(list)
+        for device in drawing.devices:
+            for level, boxes in device.terminals.values():
+                terminals[level] += boxes
+
         for level, boxes in enumerate(drawing.metals):
-            for box in split(boxes):
+            for box in split(boxes, terminals[level]):
                 number = len(self.boxes)
                 self.boxes.append((level, box))
                 self.slices.append({})
@@ -479,9 +503,10 @@ class Conductors:
                     for box in boxes:
                         self.grids[level].insert(box, ("node", node, box))
 
-        self._vias()
+        self.anchors = defaultdict(list)
         self._joints()
         self._labels()
+        self._vias()
         self._segments()
 
     def _point(self, number, point):
@@ -498,9 +523,14 @@ class Conductors:
         # side would seem to pass their current along it
         return (along, middle if along in ends else across)
 
-    def _slice(self, number, point, footprint=0):
-        """The node of a piece at a point; footprint is how far along the piece the joint spreads."""
+    def _slice(self, number, point, footprint=0, anchor=False):
+        """The node of a piece at a point; footprint is how far along the piece the joint spreads.
+
+        An anchor is a joint to anything but a via: a piece or terminal, or a pin.
+        """
         key = self._point(number, point)
+        if anchor:
+            self.anchors[number].append(key[0])
         slices = self.slices[number]
         if key not in slices:
             slices[key] = self.graph.node()
@@ -526,9 +556,10 @@ class Conductors:
                     self._land(group, side, metal)
 
     def _land(self, group, side, metal):
-        # A compact group meets a piece at one point, and a group spread along
-        # a bus meets it at every cut, so that a strap over a whole bus stays
-        # in parallel with it and never looks like a single feed point.
+        # A group meets a piece at its centre, unless it is spread along the
+        # piece around other joints, as a strap over a bus that units feed:
+        # then it meets the piece at every cut, so that the strap stays in
+        # parallel with the bus and never looks like a single feed point.
         on_metal = defaultdict(list)
         on_nodes = set()
         for cut in group:
@@ -542,7 +573,9 @@ class Conductors:
         for number, cuts in on_metal.items():
             _, box = self.boxes[number]
             positions = [self._point(number, centre(cut))[0] for cut in cuts]
-            if max(positions) - min(positions) <= 2 * width(box):
+            low, high = min(positions), max(positions)
+            inside = any(low < anchor < high for anchor in self.anchors[number])
+            if high - low <= 2 * width(box) or not inside:
                 points = [centre(cut) for cut in cuts]
                 mean = (sum(p[0] for p in points) // len(points), sum(p[1] for p in points) // len(points))
                 outline = (min(c[0] for c in cuts), min(c[1] for c in cuts),
@@ -566,9 +599,10 @@ class Conductors:
                         continue
                     shared = intersection(box, other_box)
                     point = centre(shared)
-                    here = self._slice(number, point, self._along(number, shared))
+                    here = self._slice(number, point, self._along(number, shared), anchor=True)
                     if kind == "metal":
-                        self.graph.join(here, self._slice(other, point, self._along(other, shared)))
+                        self.graph.join(here, self._slice(other, point, self._along(other, shared),
+                                                          anchor=True))
                     else:
                         self.graph.join(here, other)
 
@@ -585,7 +619,7 @@ class Conductors:
                 raise DensityError(f"pin {name} on {METALS[level][0]} at ({x:.3f}, {y:.3f}) "
                                    f"lies on no metal")
             _, _, number, kind = max(under)
-            self.graph.join(self._slice(number, point) if kind == "metal" else number, pin)
+            self.graph.join(self._slice(number, point, anchor=True) if kind == "metal" else number, pin)
 
     def _segments(self):
         # Points at one place along a piece are joined across it. The current
@@ -595,6 +629,10 @@ class Conductors:
             level, box = self.boxes[number]
             short, long = width(box), max(box[2] - box[0], box[3] - box[1])
             points = sorted(slices)
+            if short * self.drawing.dbu < LEAST_WIDTH[METALS[level][0]] - 1e-9:
+                for a, b in zip(points, points[1:]):
+                    self.graph.join(slices[a], slices[b])
+                continue
             for a, b in zip(points, points[1:]):
                 if a[0] != b[0]:
                     across = short

@@ -30,7 +30,7 @@ def cuts(cell, layout, xs, y1, y2, layer=(19, 0)):
         box(cell, layout, layer, x - 0.095, y1, x + 0.095, y2)
 
 
-def draw(path, units=True):
+def draw(path, units=True, bar_strap=False):
     """Two units on a collector bus of two widths, a base bus, an emitter strip and a tie."""
     layout = db.Layout()
     layout.dbu = 0.001
@@ -49,6 +49,8 @@ def draw(path, units=True):
             top.insert(db.DCellInstArray(npn.cell_index(), db.DTrans(x, 0.0)))
 
     # collectors: two Via1 on the first unit, three on the second
+    if bar_strap:
+        box(top, layout, (8, 0), -1.0, 1.0, 1.0, 1.24)
     cuts(top, layout, (-0.24, 0.24), 1.025, 1.215)
     cuts(top, layout, (9.52, 10.0, 10.48), 1.025, 1.215)
     for x in UNIT_XS:
@@ -136,6 +138,12 @@ def test_shared_segment_doubles(drawing, run):
     for state in density.STATES:
         assert currents.total(wide.composition, state) == pytest.approx(
             2 * currents.total(narrow.composition, state))
+
+
+def test_metal_over_a_terminal_bar_is_the_bar(tmp_path, run):
+    analysis = density.analyse(draw(tmp_path / "strap.gds", bar_strap=True))
+    assert not [item for item in analysis.elements if item.layer == "Metal1"]
+    assert element(analysis, "Via1", cuts=2).composition == {("CE", "C", "p"): 1}
 
 
 def test_identical_units_share_a_line(drawing, run):
