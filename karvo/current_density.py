@@ -14,6 +14,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
+import numpy as np
+from scipy import sparse
+from scipy.sparse import linalg
 
 
 class DensityError(ValueError):
@@ -49,6 +52,28 @@ VIA_LIMITS = {"Via1":    0.4,
               "Via4":    0.4,
               "TopVia1": 1.4,
               "TopVia2": 10.0}
+
+# SG13G2 Process Specification Rev. 1.2, section 2.13, typical
+SHEET_OHMS = {"Metal1":    0.110,
+              "Metal2":    0.088,
+              "Metal3":    0.088,
+              "Metal4":    0.088,
+              "Metal5":    0.088,
+              "TopMetal1": 0.018,
+              "TopMetal2": 0.011}
+
+# ohm a cut, same section
+CUT_OHMS = {"Via1":    9.0,
+            "Via2":    9.0,
+            "Via3":    9.0,
+            "Via4":    9.0,
+            "TopVia1": 2.2,
+            "TopVia2": 1.1}
+
+# a piece this wide and no longer than twice its width is meshed as a plate,
+# on cells of about the second figure
+PLATE_UM      = 2.0
+PLATE_CELL_UM = 0.25
 
 # the kit's least drawn width of each metal, um; a narrower piece is what is
 # left where two drawn boxes overlap, not a line
@@ -372,7 +397,9 @@ class Element:
     box: tuple
     net: int = None
     composition: Counter = field(default_factory=Counter)
-    bound: bool = False
+    loop: bool = False
+    current: dict = field(default_factory=dict)
+    at: tuple = None
 
 
 @dataclass
@@ -382,6 +409,16 @@ class Node:
     device: int = None
     letter: str = ""
     box: tuple = None
+
+
+@dataclass
+class Edge:
+    a: int
+    b: int
+    element: int = None
+    ohms: float = 0.0
+    scale: float = 1.0
+    where: tuple = None
 
 
 class Graph:
@@ -395,17 +432,30 @@ class Graph:
         self.adjacency.append([])
         return len(self.nodes) - 1
 
-    def join(self, a, b, element=None):
+    def join(self, a, b, element=None, ohms=0.0, scale=1.0, where=None):
+        """An edge; one without ohms is a joint, and joins its ends into one node of the solve."""
         edge = len(self.edges)
-        self.edges.append((a, b, element))
+        self.edges.append(Edge(a, b, element, ohms, scale, where))
         self.adjacency[a].append((b, edge))
         self.adjacency[b].append((a, edge))
         return edge
 
 
-def split(boxes, reserved=()):
-    """Boxes of one layer made disjoint, larger first, each rest cut across its own length.
+def horizontal(box):
+    return box[2] - box[0] >= box[3] - box[1]
 
+
+def size(box):
+    return max(box[2] - box[0], box[3] - box[1])
+
+
+def split(boxes, reserved=()):
+    """Boxes of one layer made disjoint, wider first, each rest cut across its own length.
+
+    Where a line runs through a junction with wider metal, the junction is the
+    wider metal's, so the line is rated only where it is a line. Every piece
+    keeps the axis of the drawn box it was cut from, so that the end of a line
+    left beside a wider box is still rated across the line.
     Reserved boxes (device terminals) are taken out of a box that lies mostly
     on them; a line that only crosses one keeps its length.
     """
@@ -417,24 +467,24 @@ def split(boxes, reserved=()):
     for box in reserved:
         kept.insert(box, box)
     pieces = []
-    for box in sorted(set(boxes), key=lambda box: (-area(box), box)):
+    for box in sorted(set(boxes), key=lambda box: (-width(box), -area(box), box)):
         near = [other for other in placed.query(box) if overlaps(box, other)]
         near += [other for other in kept.query(box)
                  if overlaps(box, other) and 2 * area(intersection(box, other)) >= area(box)]
         placed.insert(box, box)
         if not near:
-            pieces.append(box)
+            pieces.append((box, horizontal(box)))
             continue
         rest = db.Region(db.Box(*box))
         taken = db.Region()
         for other in near:
             taken.insert(db.Box(*other))
         rest -= taken
-        across = db.Polygon.PO_vertical if box[2] - box[0] >= box[3] - box[1] else db.Polygon.PO_horizontal
+        across = db.Polygon.PO_vertical if horizontal(box) else db.Polygon.PO_horizontal
         for polygon in rest.each():
             for piece in polygon.decompose_convex(across):
                 bbox = piece.bbox()
-                pieces.append((bbox.left, bbox.bottom, bbox.right, bbox.top))
+                pieces.append(((bbox.left, bbox.bottom, bbox.right, bbox.top), horizontal(box)))
     return pieces
 
 
@@ -463,7 +513,11 @@ def clusters(cuts):
 
 
 class Conductors:
-    """Metal pieces sliced where anything joins them, via groups, device terminals and pins."""
+    """Metal pieces sliced where anything joins them, via cuts, device terminals and pins.
+
+    Each piece is a line along its drawn axis: a resistor from one joint to the
+    next, of the piece's sheet resistance times length over width.
+    """
 
     def __init__(self, drawing):
         self.drawing = drawing
@@ -484,9 +538,9 @@ class Conductors:
                 terminals[level] += boxes
 
         for level, boxes in enumerate(drawing.metals):
-            for box in split(boxes, terminals[level]):
+            for box, along_x in split(boxes, terminals[level]):
                 number = len(self.boxes)
-                self.boxes.append((level, box))
+                self.boxes.append((level, box, along_x))
                 self.slices.append({})
                 self.grids[level].insert(box, ("metal", number, box))
 
@@ -503,18 +557,46 @@ class Conductors:
                     for box in boxes:
                         self.grids[level].insert(box, ("node", node, box))
 
-        self.anchors = defaultdict(list)
         self._joints()
         self._labels()
         self._vias()
         self._segments()
 
+    def extent(self, number):
+        """A piece's width and length, across and along its drawn axis."""
+        _, box, along_x = self.boxes[number]
+        dx, dy = box[2] - box[0], box[3] - box[1]
+        return (dy, dx) if along_x else (dx, dy)
+
+    def plate(self, number):
+        across, along = self.extent(number)
+        return across * self.drawing.dbu >= PLATE_UM and 2 * across >= along
+
+    def _cells(self, number, box):
+        """The plate's grid cells that a box touches, as (i, j)."""
+        _, piece, _ = self.boxes[number]
+        step = self._step(number)
+        columns = max(1, round((piece[2] - piece[0]) / step))
+        rows = max(1, round((piece[3] - piece[1]) / step))
+
+        def span(low, high, start, end, count):
+            pitch = (end - start) / count
+            first = min(count - 1, max(0, int((low - start) // pitch)))
+            last = min(count - 1, max(0, int(math.ceil((high - start) / pitch)) - 1))
+            return range(first, max(first, last) + 1)
+
+        return [(i, j) for i in span(box[0], box[2], piece[0], piece[2], columns)
+                for j in span(box[1], box[3], piece[1], piece[3], rows)]
+
+    def _step(self, number):
+        return max(1, min(round(PLATE_CELL_UM / self.drawing.dbu), self.extent(number)[0] // 4))
+
     def _point(self, number, point):
-        """A point of a piece as (along, across) its long axis, clamped into it."""
-        _, box = self.boxes[number]
+        """A point of a piece as (along, across) its axis, clamped into it."""
+        _, box, along_x = self.boxes[number]
         x = min(max(point[0], box[0]), box[2])
         y = min(max(point[1], box[1]), box[3])
-        if box[2] - box[0] >= box[3] - box[1]:
+        if along_x:
             along, across, ends, middle = x, y, (box[0], box[2]), (box[1] + box[3]) // 2
         else:
             along, across, ends, middle = y, x, (box[1], box[3]), (box[0] + box[2]) // 2
@@ -523,73 +605,81 @@ class Conductors:
         # side would seem to pass their current along it
         return (along, middle if along in ends else across)
 
-    def _slice(self, number, point, footprint=0, anchor=False):
-        """The node of a piece at a point; footprint is how far along the piece the joint spreads.
+    def _slice(self, number, point, footprint=0, touched=None, middle=False):
+        """The node of a piece at a point; footprint is the size of the joint there.
 
-        An anchor is a joint to anything but a via: a piece or terminal, or a pin.
+        On a plate the joint takes every cell that the touched box meets. A
+        joint in the middle spans the line, as a compact via group does.
         """
-        key = self._point(number, point)
-        if anchor:
-            self.anchors[number].append(key[0])
         slices = self.slices[number]
+        if self.plate(number):
+            cells = self._cells(number, touched or (*point, *point))
+            for cell in cells:
+                if cell not in slices:
+                    slices[cell] = self.graph.node()
+            if len(cells) == 1:
+                return slices[cells[0]]
+            node = self.graph.node()
+            for cell in cells:
+                self.graph.join(node, slices[cell])
+            return node
+        key = self._point(number, point)
+        if middle:
+            _, box, along_x = self.boxes[number]
+            key = (key[0], (box[1] + box[3]) // 2 if along_x else (box[0] + box[2]) // 2)
         if key not in slices:
             slices[key] = self.graph.node()
         node = slices[key]
         self.footprints[node] = max(self.footprints.get(node, 0), footprint)
         return node
 
-    def _along(self, number, box):
-        """The extent of a box along a piece's long axis."""
-        low, high = self._point(number, box[:2]), self._point(number, box[2:])
-        return abs(high[0] - low[0])
-
     def _vias(self):
+        # A group spread along a line over more than twice its width, or on a
+        # plate, lands cut by cut, so that a row of cuts along a bus shares its
+        # current with the bus as the resistances decide; a compact group lands
+        # at its centre. Cuts that land on the same nodes are one resistor of
+        # their parallel cuts.
         for level, cuts in enumerate(self.drawing.cuts):
+            name = VIAS[level][0]
             for group in clusters(cuts):
-                low, high = self.graph.node("via"), self.graph.node("via")
                 outline = (min(c[0] for c in group), min(c[1] for c in group),
                            max(c[2] for c in group), max(c[3] for c in group))
                 element = len(self.elements)
-                self.elements.append(Element("via", VIAS[level][0], len(group), outline))
-                self.graph.join(low, high, element)
-                for side, metal in ((low, level), (high, level + 1)):
-                    self._land(group, side, metal)
+                self.elements.append(Element("via", name, len(group), outline))
+                parallel = defaultdict(list)
+                for cut in group:
+                    low = self._landing(cut, outline, level)
+                    high = self._landing(cut, outline, level + 1)
+                    if low and high:
+                        parallel[(low, high)].append(cut)
+                for (low, high), together in parallel.items():
+                    a, b = self.graph.node("via"), self.graph.node("via")
+                    for node in low:
+                        self.graph.join(a, node)
+                    for node in high:
+                        self.graph.join(b, node)
+                    where = (min(c[0] for c in together), min(c[1] for c in together),
+                             max(c[2] for c in together), max(c[3] for c in together))
+                    self.graph.join(a, b, element, CUT_OHMS[name] / len(together),
+                                    len(group) / len(together), where)
 
-    def _land(self, group, side, metal):
-        # A group meets a piece at its centre, unless it is spread along the
-        # piece around other joints, as a strap over a bus that units feed:
-        # then it meets the piece at every cut, so that the strap stays in
-        # parallel with the bus and never looks like a single feed point.
-        on_metal = defaultdict(list)
-        on_nodes = set()
-        for cut in group:
-            for kind, number, box in self.grids[metal].query(cut):
-                if not overlaps(cut, box):
-                    continue
-                if kind == "metal":
-                    on_metal[number].append(cut)
-                else:
-                    on_nodes.add(number)
-        for number, cuts in on_metal.items():
-            _, box = self.boxes[number]
-            positions = [self._point(number, centre(cut))[0] for cut in cuts]
-            low, high = min(positions), max(positions)
-            inside = any(low < anchor < high for anchor in self.anchors[number])
-            if high - low <= 2 * width(box) or not inside:
-                points = [centre(cut) for cut in cuts]
-                mean = (sum(p[0] for p in points) // len(points), sum(p[1] for p in points) // len(points))
-                outline = (min(c[0] for c in cuts), min(c[1] for c in cuts),
-                           max(c[2] for c in cuts), max(c[3] for c in cuts))
-                self.graph.join(self._slice(number, mean, self._along(number, outline)), side)
+    def _landing(self, cut, outline, metal):
+        nodes = set()
+        for kind, number, box in self.grids[metal].query(cut):
+            if not overlaps(cut, box):
+                continue
+            if kind == "node":
+                nodes.add(number)
+            elif self.plate(number) or size(intersection(outline, box)) > 2 * self.extent(number)[0]:
+                nodes.add(self._slice(number, centre(cut), size(cut), cut))
             else:
-                for cut in cuts:
-                    self.graph.join(self._slice(number, centre(cut), width(cut)), side)
-        for node in on_nodes:
-            self.graph.join(node, side)
+                shared = intersection(outline, box)
+                nodes.add(self._slice(number, centre(shared), size(shared), middle=True))
+        return tuple(sorted(nodes))
 
     def _joints(self):
         for level, grid in enumerate(self.grids):
-            for number, (box_level, box) in enumerate(self.boxes):
+            for number, (box_level, box, _) in enumerate(self.boxes):
                 if box_level != level:
                     continue
                 for kind, other, other_box in grid.query(box):
@@ -599,10 +689,9 @@ class Conductors:
                         continue
                     shared = intersection(box, other_box)
                     point = centre(shared)
-                    here = self._slice(number, point, self._along(number, shared), anchor=True)
+                    here = self._slice(number, point, size(shared), shared)
                     if kind == "metal":
-                        self.graph.join(here, self._slice(other, point, self._along(other, shared),
-                                                          anchor=True))
+                        self.graph.join(here, self._slice(other, point, size(shared), shared))
                     else:
                         self.graph.join(here, other)
 
@@ -618,28 +707,75 @@ class Conductors:
                 x, y = (coordinate * self.drawing.dbu for coordinate in point)
                 raise DensityError(f"pin {name} on {METALS[level][0]} at ({x:.3f}, {y:.3f}) "
                                    f"lies on no metal")
+            # a label says nothing of where the outside conductor lands, so a
+            # pin on a plate takes the whole plate
             _, _, number, kind = max(under)
-            self.graph.join(self._slice(number, point, anchor=True) if kind == "metal" else number, pin)
+            if kind == "metal":
+                touched = self.boxes[number][1] if self.plate(number) else None
+                self.graph.join(self._slice(number, point, touched=touched), pin)
+            else:
+                self.graph.join(number, pin)
 
     def _segments(self):
         # Points at one place along a piece are joined across it. The current
         # then crosses the piece, through no less than the piece's width and
-        # no more than the shorter of the two joints' spreads along it.
+        # no more than the shorter of the two joints' footprints.
+        dbu = self.drawing.dbu
         for number, slices in enumerate(self.slices):
-            level, box = self.boxes[number]
-            short, long = width(box), max(box[2] - box[0], box[3] - box[1])
+            level, box, along_x = self.boxes[number]
+            name = METALS[level][0]
+            short, long = self.extent(number)
+            if self.plate(number):
+                self._mesh(number, level, box, slices)
+                continue
             points = sorted(slices)
-            if short * self.drawing.dbu < LEAST_WIDTH[METALS[level][0]] - 1e-9:
+            if short * dbu < LEAST_WIDTH[name] - 1e-9:
                 for a, b in zip(points, points[1:]):
                     self.graph.join(slices[a], slices[b])
                 continue
             for a, b in zip(points, points[1:]):
                 if a[0] != b[0]:
+                    length = b[0] - a[0]
                     across = short
                 else:
-                    spread = min(self.footprints[slices[a]], self.footprints[slices[b]])
-                    across = min(long, max(short, spread))
-                self.graph.join(slices[a], slices[b], self._part(number, level, box, across))
+                    spreads = [self.footprints[slices[a]], self.footprints[slices[b]]]
+                    length = abs(b[1] - a[1])
+                    across = min(long, max(short, min(spreads)))
+                ohms = SHEET_OHMS[name] * length / across
+                if along_x:
+                    where = (a[0], min(a[1], b[1]), b[0], max(a[1], b[1]))
+                else:
+                    where = (min(a[1], b[1]), a[0], max(a[1], b[1]), b[0])
+                self.graph.join(slices[a], slices[b], self._part(number, level, box, across), ohms,
+                                where=where)
+
+    def _mesh(self, number, level, box, slices):
+        # A plate is a grid of square cells, each joined to its neighbours,
+        # since a line model would let a joint's current use the whole width
+        # at once. A link's current per um of cell is scaled to the plate's
+        # width, so the plate's line gives its densest link.
+        name = METALS[level][0]
+        width_across = self.extent(number)[0]
+        step = self._step(number)
+        columns = max(1, round((box[2] - box[0]) / step))
+        rows = max(1, round((box[3] - box[1]) / step))
+        pitch_x, pitch_y = (box[2] - box[0]) / columns, (box[3] - box[1]) / rows
+        element = self._part(number, level, box, width_across)
+        for i in range(columns):
+            for j in range(rows):
+                if (i, j) not in slices:
+                    slices[(i, j)] = self.graph.node()
+        for i in range(columns):
+            for j in range(rows):
+                x, y = box[0] + i * pitch_x, box[1] + j * pitch_y
+                if i + 1 < columns:
+                    self.graph.join(slices[(i, j)], slices[(i + 1, j)], element,
+                                    SHEET_OHMS[name] * pitch_x / pitch_y, width_across / pitch_y,
+                                    (round(x), round(y), round(x + 2 * pitch_x), round(y + pitch_y)))
+                if j + 1 < rows:
+                    self.graph.join(slices[(i, j)], slices[(i, j + 1)], element,
+                                    SHEET_OHMS[name] * pitch_y / pitch_x, width_across / pitch_x,
+                                    (round(x), round(y), round(x + pitch_x), round(y + 2 * pitch_y)))
 
     def _part(self, number, level, box, across):
         """The element of a piece at one width."""
@@ -670,7 +806,7 @@ class Conductors:
 
 
 # ------------------------------------------------------------------------------
-# Bounds
+# Sources of each path
 # ------------------------------------------------------------------------------
 
 def blocks(adjacency, root):
@@ -712,13 +848,14 @@ def blocks(adjacency, root):
     return found
 
 
-def bound_currents(graph, sink, sources):
+def reaching_sources(graph, sink, sources):
     """For every edge reached from sink, the sources whose way to the sink can pass it.
 
     In a biconnected block any edge lies on some simple path between any two
     of its vertices, so the sources that enter a block on their way to the
-    sink can all pass any edge of it. A block of one edge is a bridge and the
-    figure is exact; a longer block is a loop and the figure is a bound.
+    sink can all pass any edge of it. A block of one edge is a bridge, whose
+    current is the sum of those sources whatever the resistances; a longer
+    block is a loop, whose currents only the solve gives.
     """
     found = blocks(graph.adjacency, sink)
     members = []
@@ -726,8 +863,7 @@ def bound_currents(graph, sink, sources):
     for number, block in enumerate(found):
         vertices = set()
         for edge in block:
-            a, b, _ = graph.edges[edge]
-            vertices.update((a, b))
+            vertices.update((graph.edges[edge].a, graph.edges[edge].b))
         members.append(vertices)
         for vertex in vertices:
             holders[vertex].append(number)
@@ -775,11 +911,13 @@ class Net:
     pins: list
     sources: Counter = field(default_factory=Counter)
     exits: list = field(default_factory=list)
+    sink: int = None
 
 
 @dataclass
 class Analysis:
     drawing: Drawing
+    conductors: Conductors
     elements: list
     nets: list
     units: dict
@@ -866,7 +1004,7 @@ def analyse(path):
                     centre(next(graph.nodes[node].box for node in net.nodes if graph.nodes[node].box)))
             net.name = f"{net.name}@({x:.1f},{y:.1f})"
 
-    # bounds, each net from a sink joined to all its exits
+    # sources of each path, each net from a sink joined to all its exits
     problems = []
     for number, net in enumerate(nets):
         if not net.sources:
@@ -874,24 +1012,118 @@ def analyse(path):
         if not net.exits:
             kinds = Counter(key[:2] for composition in net.sources.values() for key in composition)
             words = ", ".join(f"{count} {role} {letter}" for (role, letter), count in sorted(kinds.items()))
-            problems.append(f"net {net.name}: {words} reach no pin or resistor")
+            problems.append(f"net {net.name} has no pin: {words} reach no pin or resistor")
             continue
-        sink = graph.node("sink")
+        net.sink = graph.node("sink")
         for node in net.exits:
-            graph.join(sink, node)
-        for edge, (composition, loop) in bound_currents(graph, sink, net.sources).items():
-            element = graph.edges[edge][2]
+            graph.join(net.sink, node)
+        for edge, (composition, loop) in reaching_sources(graph, net.sink, net.sources).items():
+            element = graph.edges[edge].element
             if element is None or not composition:
                 continue
             target = conductors.elements[element]
             target.net = number
             target.composition |= composition
-            target.bound = target.bound or loop
+            target.loop = target.loop or loop
 
     on_path = [element for element in conductors.elements if element.composition]
     off_path = len(conductors.elements) - len(on_path)
     measure_ties(drawing, conductors, nets, net_of)
-    return Analysis(drawing, on_path, nets, dict(units), problems, off_path)
+    return Analysis(drawing, conductors, on_path, nets, dict(units), problems, off_path)
+
+
+# ------------------------------------------------------------------------------
+# DC solve
+# ------------------------------------------------------------------------------
+
+def solve(analysis, currents):
+    """Each element's current at rest and under drive, from a nodal solve of every net.
+
+    The net's exits are one node at 0 V. Every source drives its magnitude
+    toward them, so that sources of opposite sign on one net never cancel. A
+    metal element carries the most of any of its links; a via group its
+    busiest cut times its cuts, as the limit is a cut's.
+    """
+    graph = analysis.conductors.graph
+    elements = analysis.conductors.elements
+    for net in analysis.nets:
+        if net.sink is None:
+            continue
+
+        # joints merged into nodes, the sink's node at 0 V
+        nodes = net.nodes + [net.sink]
+        index = {node: i for i, node in enumerate(nodes)}
+        parent = list(range(len(nodes)))
+
+        def root(i):
+            while parent[i] != i:
+                parent[i] = parent[parent[i]]
+                i = parent[i]
+            return i
+
+        edges = sorted({edge for node in nodes for _, edge in graph.adjacency[node]})
+        for edge in edges:
+            joint = graph.edges[edge]
+            if not joint.ohms:
+                parent[root(index[joint.a])] = root(index[joint.b])
+        ground = root(index[net.sink])
+        columns = {}
+        for i in range(len(nodes)):
+            if root(i) != ground:
+                columns.setdefault(root(i), len(columns))
+
+        def column(node):
+            return columns.get(root(index[node]))
+
+        # conductance matrix and loads
+        rows, cols, values = [], [], []
+        links = []
+        for edge in edges:
+            link = graph.edges[edge]
+            a, b = column(link.a), column(link.b)
+            if not link.ohms:
+                continue
+            if a == b:
+                for state in STATES:
+                    elements[link.element].current.setdefault(state, 0.0)
+                continue
+            conductance = 1.0 / link.ohms
+            links.append((a, b, conductance, link))
+            for i, j, value in ((a, a, conductance), (b, b, conductance),
+                                (a, b, -conductance), (b, a, -conductance)):
+                if i is not None and j is not None:
+                    rows.append(i)
+                    cols.append(j)
+                    values.append(value)
+        load = np.zeros((len(columns), len(STATES)))
+        for node, composition in net.sources.items():
+            if column(node) is not None:
+                for k, state in enumerate(STATES):
+                    load[column(node), k] += currents.total(composition, state)
+        if not columns:
+            continue
+        matrix = sparse.csc_matrix((values, (rows, cols)), shape=(len(columns), len(columns)))
+        try:
+            volts = linalg.splu(matrix).solve(load)
+        except RuntimeError:
+            raise DensityError(f"net {net.name}: a source has no resistive path to a pin") from None
+        if not np.all(np.isfinite(volts)):
+            raise DensityError(f"net {net.name}: the solve gave no finite voltage")
+
+        for a, b, conductance, link in links:
+            high = volts[a] if a is not None else 0.0
+            low = volts[b] if b is not None else 0.0
+            flow = np.abs(high - low) * conductance * link.scale
+            element = elements[link.element]
+            if max(flow) > max(element.current.values(), default=-1.0):
+                element.at = centre(link.where)
+            for k, state in enumerate(STATES):
+                element.current[state] = max(element.current.get(state, 0.0), float(flow[k]))
+
+    unsolved = [element for element in analysis.elements if not element.current]
+    if unsolved:
+        raise DensityError(f"{len(unsolved)} elements on a DC path have no solved current, the first "
+                           f"on {unsolved[0].layer} in net {analysis.nets[unsolved[0].net].name}")
 
 
 def measure_ties(drawing, conductors, nets, net_of):
@@ -1035,9 +1267,6 @@ class Currents:
         return sum(count * self.of(key, state) for key, count in composition.items())
 
 
-BOUND_SOURCES = ("mirror", "resistor")
-
-
 # ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
@@ -1051,7 +1280,7 @@ class Line:
     count: int
     sources: str
     at: tuple
-    bound: bool
+    mode: str
     rest: float = None
     drive: float = None
     limit: float = None
@@ -1090,8 +1319,8 @@ LAYER_ORDER = {name: rank for rank, name in
                          for name in pair if name)}
 
 
-def table(analysis, currents=None):
-    """Lines of the record, identical elements of both halves on one line."""
+def table(analysis):
+    """Lines of the record: like elements of both halves on one line, at the busiest of them."""
     dbu = analysis.drawing.dbu
     nets = analysis.nets
     groups = {}
@@ -1100,21 +1329,22 @@ def table(analysis, currents=None):
         shape = tuple(sorted(((role, letter, analysis.units.get((role, side), 0)), count)
                              for (role, letter, side), count in element.composition.items()))
         stem = net.name[:-1] if net.side else net.name
-        bound = element.bound or any(key[0] in BOUND_SOURCES for key in element.composition)
-        key = (stem, element.layer, element.kind, element.size, shape, bound)
+        mode = "solved" if element.loop else "exact"
+        key = (stem, element.layer, element.kind, element.size, shape, mode)
+        size = element.size if element.kind == "via" else round(element.size * dbu, 4)
+        x, y = element.at or centre(element.box)
+        line = Line(net.name, element.layer, element.kind, size, 1, describe(element.composition),
+                    (x * dbu, y * dbu), mode, element.current.get("rest"), element.current.get("drive"),
+                    limit(element, dbu))
         if key not in groups:
-            size = element.size if element.kind == "via" else round(element.size * dbu, 4)
-            x, y = centre(element.box)
-            groups[key] = (Line(net.name, element.layer, element.kind, size, 0,
-                                describe(element.composition), (x * dbu, y * dbu), bound), set())
-            if currents:
-                line = groups[key][0]
-                line.rest = currents.total(element.composition, "rest")
-                line.drive = currents.total(element.composition, "drive")
-            groups[key][0].limit = limit(element, dbu)
-        line, names = groups[key]
-        line.count += 1
+            groups[key] = (line, {net.name})
+            continue
+        kept, names = groups[key]
         names.add(net.name)
+        if (line.worst or 0.0) > (kept.worst or 0.0):
+            line.count = kept.count
+            groups[key] = (line, names)
+        groups[key][0].count += 1
     lines = []
     for line, names in groups.values():
         line.net = ",".join(sorted(names))
@@ -1181,23 +1411,28 @@ def record(command, gds, runs, analysis, figures, currents, error):
                  "  resistor end into a pinned net: the mirror bound. A bound.",
                  "  pin ctap: both CE base currents; pins vcb: one CB base current; pin ib: one CE unit's",
                  "  current (the mirror reference).",
-                 "  off clamps, ties and capacitor plates carry no DC."]
+                 "  off clamps, ties and capacitor plates carry no DC.",
+                 "  Each source drives its magnitude toward the net's pins, which are one node at 0 V."]
 
-    lines = table(analysis, currents)
+    lines = table(analysis)
     rows = [["net", "layer", "n", "width_um/cuts", "rest_ma", "drive_ma", "limit_ma", "margin_ma",
              "", "sources", "at_um"]]
     for line in lines:
         margin = None if line.worst is None else line.limit - line.worst
         size = f"{line.size} cuts" if line.kind == "via" else f"{line.size:g}"
-        flags = ("bound" if line.bound else "") + (" OVER" if line.over else "")
+        flags = line.mode + (" OVER" if line.over else "")
         rows.append([line.net, line.layer, str(line.count), size, fmt(line.rest), fmt(line.drive),
                      fmt(line.limit), fmt(margin), flags.strip(), line.sources,
                      f"({line.at[0]:.2f}, {line.at[1]:.2f})"])
     text += ["",
-             "DC paths: each element carries what its sources can pass on their way out. A 'bound' line",
-             "lies on a loop of the net (a stitched bus, a strap in parallel, a net with several pins) or",
-             "carries a bias bound, and may carry less; every other line is exact. Elements off any DC",
-             f"path (stubs, plates, dead ends): {analysis.off_path}, not listed.",
+             "DC paths: a resistive solve of each net, metal at its typical sheet resistance along its",
+             "drawn axis and each via cut at its typical resistance (SG13G2 Process Specification",
+             "Rev. 1.2, section 2.13). An 'exact' line is a bridge of its net and carries the sum of its",
+             "sources whatever the resistances; a 'solved' line lies on a loop (a stitched bus, a strap in",
+             "parallel, a net with several pins) and carries the solved share. A metal line gives its",
+             "busiest link, a via line its busiest cut times its cuts. Like elements share a line, which",
+             "gives the busiest of them and where it is. Elements off any DC path (stubs, plates, dead",
+             f"ends): {analysis.off_path}, not listed.",
              ""]
     text += columns(rows)
     over = [line for line in lines if line.over]
@@ -1273,6 +1508,7 @@ def main(argv=None):
         analysis = analyse(args.gds)
         figures = read_runs(args.runs)
         currents = Currents(figures, analysis.units)
+        solve(analysis, currents)
     except DensityError as problem:
         error = problem
 

@@ -79,6 +79,37 @@ def draw(path, units=True, bar_strap=False):
     return path
 
 
+def draw_straps(path, emitter_pin=True):
+    """One unit whose collector leaves by two straps of unequal width, each to its own pin."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("core")
+    npn = layout.create_cell("npn13G2")
+    for layer, x1, y1, x2, y2, letter, y in (((8, 2), -1.0, 1.0, 1.0, 1.24, "C", 1.12),
+                                             ((8, 2), -1.0, -1.24, 1.0, -1.0, "B", -1.12),
+                                             ((10, 2), -0.9, -0.5, 0.9, 0.5, "E", 0.0)):
+        box(npn, layout, layer, x1, y1, x2, y2)
+        box(npn, layout, (layer[0], 0), x1, y1, x2, y2)
+        npn.shapes(layout.layer(63, 0)).insert(db.DText(letter, 0.0, y))
+    top.insert(db.DCellInstArray(npn.cell_index(), db.DTrans(0.0, 0.0)))
+
+    # collector straps, 0.5 and 1.0 um wide and equally long
+    box(top, layout, (8, 0), -0.9, 1.0, -0.4, 11.0)
+    box(top, layout, (8, 0), 0.0, 1.0, 1.0, 11.0)
+    for x in (-0.65, 0.5):
+        top.shapes(layout.layer(8, 25)).insert(db.DText("cep", x, 10.9))
+
+    # base and emitter
+    box(top, layout, (8, 0), -0.5, -6.0, 0.5, -1.0)
+    top.shapes(layout.layer(8, 25)).insert(db.DText("inp", 0.0, -5.9))
+    box(top, layout, (10, 0), -0.5, -0.3, 6.0, 0.3)
+    if emitter_pin:
+        top.shapes(layout.layer(10, 25)).insert(db.DText("gnd", 5.9, 0.0))
+
+    layout.write(str(path))
+    return path
+
+
 @pytest.fixture
 def drawing(tmp_path):
     return draw(tmp_path / "core.gds")
@@ -89,6 +120,12 @@ def run(tmp_path):
     folder = tmp_path / "run"
     shutil.copytree(CASE, folder)
     return folder
+
+
+def solved(path, run):
+    analysis = density.analyse(path)
+    density.solve(analysis, density.Currents(density.read_runs([run]), analysis.units))
+    return analysis
 
 
 def element(analysis, layer, **where):
@@ -106,16 +143,15 @@ def element(analysis, layer, **where):
 # ------------------------------------------------------------------------------
 
 def test_widths_cuts_and_currents(drawing, run):
-    analysis = density.analyse(drawing)
-    currents = density.Currents(density.read_runs([run]), analysis.units)
+    analysis = solved(drawing, run)
     assert analysis.units == {("CE", "p"): 2}
 
     two = element(analysis, "Via1", cuts=2)
     three = element(analysis, "Via1", cuts=3)
     for via in (two, three):
-        assert currents.total(via.composition, "rest") == pytest.approx(3.2 / 2)
-        assert currents.total(via.composition, "drive") == pytest.approx(4.0 / 2)
-        assert not via.bound
+        assert via.current["rest"] == pytest.approx(3.2 / 2)
+        assert via.current["drive"] == pytest.approx(4.0 / 2)
+        assert not via.loop
     assert density.limit(two, analysis.drawing.dbu) == pytest.approx(0.8)
     assert density.limit(three, analysis.drawing.dbu) == pytest.approx(1.2)
 
@@ -124,20 +160,39 @@ def test_widths_cuts_and_currents(drawing, run):
     assert narrow.size * analysis.drawing.dbu == pytest.approx(1.0)
     assert wide.size * analysis.drawing.dbu == pytest.approx(1.2)
     assert density.limit(wide, analysis.drawing.dbu) == pytest.approx(2.4)
-    assert currents.total(wide.composition, "rest") == pytest.approx(3.2)
+    assert wide.current["rest"] == pytest.approx(3.2)
 
     strip = element(analysis, "Metal2", box=(-1.0, -0.5, 27.5, 0.5))
-    assert currents.total(strip.composition, "rest") == pytest.approx(3.2 + 0.016)
+    assert strip.current["rest"] == pytest.approx(3.2 + 0.016)
 
 
 def test_shared_segment_doubles(drawing, run):
-    analysis = density.analyse(drawing)
-    currents = density.Currents(density.read_runs([run]), analysis.units)
+    analysis = solved(drawing, run)
     narrow = element(analysis, "Metal2", box=(-1.0, 2.0, 8.0, 3.0))
     wide = element(analysis, "Metal2", box=(8.0, 2.0, 20.0, 3.2))
     for state in density.STATES:
-        assert currents.total(wide.composition, state) == pytest.approx(
-            2 * currents.total(narrow.composition, state))
+        assert wide.current[state] == pytest.approx(2 * narrow.current[state])
+        assert not wide.loop and not narrow.loop
+
+
+def test_parallel_straps_split_by_conductance(tmp_path, run):
+    analysis = solved(draw_straps(tmp_path / "straps.gds"), run)
+    narrow = element(analysis, "Metal1", box=(-0.9, 1.0, -0.4, 11.0))
+    wide = element(analysis, "Metal1", box=(0.0, 1.0, 1.0, 11.0))
+    assert narrow.loop and wide.loop
+    for state, collector in (("rest", 3.2), ("drive", 4.0)):
+        assert narrow.current[state] == pytest.approx(collector / 3)
+        assert wide.current[state] == pytest.approx(2 * collector / 3)
+
+
+def test_net_without_a_pin_fails(tmp_path, run):
+    path = draw_straps(tmp_path / "open.gds", emitter_pin=False)
+    analysis = density.analyse(path)
+    assert analysis.problems == ["net ce_emitterp has no pin: 1 CE E reach no pin or resistor"]
+    record = tmp_path / "record.txt"
+    assert density.main([str(path), str(run), "--out", str(record)]) == 1
+    verdict = record.read_text().splitlines()[-1]
+    assert verdict.startswith("verdict: FAIL") and "net ce_emitterp has no pin" in verdict
 
 
 def test_metal_over_a_terminal_bar_is_the_bar(tmp_path, run):
@@ -147,9 +202,8 @@ def test_metal_over_a_terminal_bar_is_the_bar(tmp_path, run):
 
 
 def test_identical_units_share_a_line(drawing, run):
-    analysis = density.analyse(drawing)
-    currents = density.Currents(density.read_runs([run]), analysis.units)
-    bases = [line for line in density.table(analysis, currents)
+    analysis = solved(drawing, run)
+    bases = [line for line in density.table(analysis)
              if line.net == "inp" and line.layer == "Via1"]
     assert [line.count for line in bases] == [2]
     assert bases[0].size == 1
