@@ -16,7 +16,7 @@ Lbond supply bond  0.6n
 Rbond bond   vcc   0.2
 
 * mirror reference as karvo_ref sources it, CB bases at the regulator's level
-Iib   vcc    ib    1.5m
+Iib   vcc    ib    1.25m
 Vcb   vcb    0     1.8
 Venb  enb    0     0
 
@@ -37,7 +37,7 @@ Rlmn  ebn    cen   0.5
 Rop   vcc    outp  1
 Ron   vcc    outn  1
 
-Xcore inp inn ctap cep cen ebp ebn outp outn ib enb vcb vcb 0 0 vcc 0 karvo_core
+Xcore inp inn ctap cep cen ebp ebn outp outn ib enb vcb vcb 0 vcc 0 karvo_core
 
 * ------------------------------------------------------------------------------
 * Transient and figure

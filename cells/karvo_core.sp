@@ -5,39 +5,37 @@
 *
 * The middle nodes leave the cell as cep/cen (CE collectors) and ebp/ebn
 * (CB emitters), so that L_m stays a lumped coil outside the drawn core. Each
-* half has its own CB base feed (vcbp, vcbn) and decap return (cbgndp,
-* cbgndn), so that the path between the mirrored halves is a lumped coil at
-* the level above and shows in differential simulations.
+* half has its own CB base feed (vcbp, vcbn); the two decaps' bottom plates
+* are joined in the cell and leave as cbgnd, whose strap to gnd is a lumped
+* coil at the level above.
 
 .subckt karvo_core inp inn ctap cep cen ebp ebn outp outn ib enb vcbp vcbn
-+ cbgndp cbgndn vcc gnd
++ cbgnd vcc gnd
 
 * ==============================================================================
 * Common-emitter pair
 * ==============================================================================
-* 10 units a side at 1.5 mA each. 2 mA, nearer the peak of fmax, gave 0.3 dB
-* more gain but peak PAE 4.5 %, because the stage draws more current under
-* drive anyway; emitters straight to gnd, because emitter resistance costs
-* gain at 170 GHz
-XQ1 cep inp gnd gnd npn13G2 Nx=1 m=10
-XQ2 cen inn gnd gnd npn13G2 Nx=1 m=10
+* 12 units a side at 1.25 mA, so that the 1.9 mA of a unit under full drive
+* stays within the five Via1 of its collector bar; emitters straight to gnd,
+* because emitter resistance costs gain at 170 GHz
+XQ1 cep inp gnd gnd npn13G2 Nx=1 m=12
+XQ2 cen inn gnd gnd npn13G2 Nx=1 m=12
 
 * middle-node capacitors
-* 19 fF of MIM on each CE collector brings the formula's L_m from 44 to 28 pH
-* on the schematic (20.9 pH on the extracted core). With the 8-unit CB pair
-* this gave the most Gmax at the formula's L_m at tt and slow_hot; 40 fF
-* shortened the coil further but cost more gain than the shorter swing saved
+* 19 fF of MIM on each CE collector, from the first cut (10 CE and 8 CB
+* units), where it gave the most Gmax at the formula's L_m at tt and
+* slow_hot; 40 fF shortened the coil further but cost more gain than the
+* shorter swing saved. Not yet re-centred for 12 units a side
 XC4 cep gnd cap_cmim w=3.6e-6 l=3.6e-6
 XC5 cen gnd cap_cmim w=3.6e-6 l=3.6e-6
 
 * ==============================================================================
 * Common-base pair
 * ==============================================================================
-* 8 units a side, 1.9 mA each; fewer units than the CE pair leave less
-* collector capacitance on the output and raised the stage's Gmax by 0.3 dB
-* at tt and 0.4 dB at slow_hot over 10 units
-XQ3 outp nbasep ebp gnd npn13G2 Nx=1 m=8
-XQ4 outn nbasen ebn gnd npn13G2 Nx=1 m=8
+* 12 units a side, as the CE pair: at 1.9 mA under drive a CB unit's
+* collector also needs its five Via1
+XQ3 outp nbasep ebp gnd npn13G2 Nx=1 m=12
+XQ4 outn nbasen ebn gnd npn13G2 Nx=1 m=12
 
 * CB base decoupling
 * 85.6 fF placed against each base, so that with the 10.3 pH of the drawn
@@ -45,8 +43,8 @@ XQ4 outn nbasen ebn gnd npn13G2 Nx=1 m=8
 * plate) it is series-resonant at 170 GHz; a 1 pF decap left that path
 * inductive there, which lowered the gain by 1 dB and made the tied stage
 * unstable
-XC1 nbasep cbgndp cap_cmim w=7.5e-6 l=7.5e-6
-XC2 nbasen cbgndn cap_cmim w=7.5e-6 l=7.5e-6
+XC1 nbasep cbgnd cap_cmim w=7.5e-6 l=7.5e-6
+XC2 nbasen cbgnd cap_cmim w=7.5e-6 l=7.5e-6
 
 * CB base feed
 * 30 ohm of rsil between the decap and the vcb line, so the decap and the
@@ -58,12 +56,13 @@ XR10 vcbn nbasen gnd rsil w=2e-6 l=7.3e-6 b=0 m=1
 * ==============================================================================
 * Bias mirror
 * ==============================================================================
-* reference unit at ibo = 1.5 mA, the CE units' own current density; the
+* reference unit at ibo = 1.25 mA, the CE units' own current density; the
 * rppd in its collector drops about 0.8 V, so it also sits at the CE's VCE
-* of 0.9 V and self-heats as they do, which keeps the 20:1 ratio over
-* temperature
+* of 0.9 V and self-heats as they do, which keeps the 12:1 ratio over
+* temperature. The rppd is 1.1 um wide, because the process specification
+* allows 1.2 mA per um of its width
 XQ5 ncol nref gnd   gnd npn13G2 Nx=1 m=1
-XR5 ib   ncol gnd   rppd w=1e-6 l=2.0e-6 b=0 m=1
+XR5 ib   ncol gnd   rppd w=1.1e-6 l=2.64e-6 b=0 m=1
 XQ6 vcc  ib   nhelp gnd npn13G2 Nx=1 m=1
 XR2 nhelp nref gnd  rsil w=2e-6 l=2e-6 b=0 m=1
 
@@ -81,6 +80,7 @@ XC3 ctap gnd cap_cmim w=20e-6 l=20e-6
 * ctap pulls the CE bases to gnd with en low, so no device floats near BVCEO;
 * ib is clamped too, because with no path but the helper's base it held its
 * power-up charge and kept the helper on against the ctap clamp
+XD1 gnd enb dantenna l=0.78e-6 w=0.78e-6
 XM1 ctap enb gnd gnd sg13_hv_nmos w=10e-6 l=0.45e-6 ng=2 as=3.4e-12 ad=1.9e-12
 + ps=14.6e-6 pd=7.6e-6
 XM2 ib   enb gnd gnd sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12

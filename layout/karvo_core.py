@@ -10,71 +10,123 @@ import klayout.db as db
 # ==============================================================================
 # Sizes shared with cells/karvo_core.sp
 # ==============================================================================
-CE_UNITS = 10    # XQ1, XQ2 m: 1.5 mA a unit
-CB_UNITS = 8     # XQ3, XQ4 m: 1.9 mA a unit
-CE_MIM   = 3.6   # XC4, XC5 side, um: 19 fF on each CE collector
-CB_DECAP = 7.5   # XC1, XC2 side, um: 85.6 fF beside each CB base
+UNITS      = 12     # XQ1 to XQ4 m: 1.25 mA a unit at rest
+ROWS       = 2      # rows a device, so that pins stay put as units are added
+CE_MIM     = 3.6    # XC4, XC5 side, um: 19 fF on each CE collector
+CB_DECAP   = 7.5    # XC1, XC2 side, um: 85.6 fF beside each CB base
+CTAP_DECAP = 20.0   # XC3 side, um
 
-# the kit's npn13G2 cell carries a substrate ring, so the rings abut
-PITCH   = 6.7    # unit pitch along a row, um
-ROW_GAP = 7.1    # rows of one device, clear of the pSD space
-INNER   = 14.0   # centre line to the innermost unit, um
-CB_ROW  = 16.0   # lower CE row to lower CB row, um
+# ==============================================================================
+# Floorplan, um
+# ==============================================================================
+# Each half is drawn in a row frame: x along its rows, y away from the centre
+# line. The top cell turns the p half so that the rows run north, and mirrors
+# it for the n half, so pin spacing across the centre line does not grow with
+# the unit count.
+PITCH    = 6.7     # unit pitch along a row; the kit cell's pSD rings abut
+MID_GAP  = 3.5     # extra space at mid-row for the cep, ebp and outp taps
+CE_PAIR  = 7.1     # CE rows face each other across their base bus
+CB_PAIR  = 7.56    # CB rows face each other across their collector bus
+BUS_EDGE = 2.78    # row centre to its collector bus, 2 um beyond the emitter strip
+BUS      = 2.0     # collector bus width on TopMetal1
+
+CE_ROW_A = 9.28                      # flipped, collectors towards the centre line
+CE_ROW_B = CE_ROW_A + CE_PAIR
+CB_ROW_1 = 26.5                      # collectors away from the CE rows
+CB_ROW_2 = CB_ROW_1 + CB_PAIR        # flipped
+
+PER_ROW = UNITS // ROWS
+UNIT_X  = [i * PITCH + (MID_GAP if i >= PER_ROW // 2 else 0.0) for i in range(PER_ROW)]
+MID     = (UNIT_X[PER_ROW // 2 - 1] + UNIT_X[PER_ROW // 2]) / 2
+FIRST, LAST = UNIT_X[0], UNIT_X[-1]
+
+SOUTH_BAR = (FIRST - 8.5, FIRST - 4.5)   # gnd on TopMetal2 across the south end
+NORTH_BAR = (LAST + 4.5, LAST + 8.5)
+STRAP_X   = (LAST + 10.5, LAST + 14.5)   # cbgnd back to the centre line
+INP_PAD   = (FIRST - 15.0, FIRST - 11.0)
 
 OUTPUT = "build/layout/karvo_core.gds"
 KIT    = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 
+if UNITS % ROWS or PER_ROW % 2:
+    raise ValueError(f"{UNITS} units do not fold into {ROWS} rows with a middle tap")
+
 # ==============================================================================
 # Layers and vias
 # ==============================================================================
-POLY, CONT, TGO = (5, 0), (6, 0), (44, 0)
-METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
-M1, M2, M3, M4, M5, TM1 = range(6)
+ACTIV, POLY, CONT, PSD, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (44, 0)
+METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
+M1, M2, M3, M4, M5, TM1, TM2 = range(7)
 GRID = 0.005
 
-# cut layer, size, pitch and enclosure below each metal above M1
+# cut layer, size, pitch and enclosure below each metal above Metal1
 VIAS = [((19, 0), 0.19, 0.48, 0.05), ((29, 0), 0.19, 0.48, 0.05),
         ((49, 0), 0.19, 0.48, 0.05), ((66, 0), 0.19, 0.48, 0.05),
-        ((125, 0), 0.42, 0.84, 0.42)]
+        ((125, 0), 0.42, 0.84, 0.42), ((133, 0), 0.9, 1.96, 0.5)]
+
+# no-fill datatype of each layer that chip fill would add
+NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
 
 layout = db.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 
-
-def box(cell, layer, x1, y1, x2, y2):
-    cell.shapes(layout.layer(*layer)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+IDENTITY = db.DTrans()
 
 
-def metal(cell, level, x1, y1, x2, y2):
-    box(cell, METALS[level], x1, y1, x2, y2)
+def snap(value):
+    return round(value / GRID) * GRID
 
 
-def cuts(cell, level, x1, y1, x2, y2):
+def box(cell, layer, x1, y1, x2, y2, trans=IDENTITY):
+    shape = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    cell.shapes(layout.layer(*layer)).insert(shape.transformed(trans))
+
+
+def metal(cell, level, x1, y1, x2, y2, trans=IDENTITY):
+    box(cell, METALS[level], x1, y1, x2, y2, trans)
+
+
+def cuts(cell, level, x1, y1, x2, y2, trans=IDENTITY):
     """Fill a box with the vias from metal level-1 up to level."""
     layer, size, pitch, margin = VIAS[level - 1]
     x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
     columns = max(1, int((x2 - x1 - 2 * margin - size) / pitch + 1e-6) + 1)
     rows = max(1, int((y2 - y1 - 2 * margin - size) / pitch + 1e-6) + 1)
-    left = round((x1 + x2 - (columns - 1) * pitch - size) / 2 / GRID) * GRID
-    bottom = round((y1 + y2 - (rows - 1) * pitch - size) / 2 / GRID) * GRID
+    left = snap((x1 + x2 - (columns - 1) * pitch - size) / 2)
+    bottom = snap((y1 + y2 - (rows - 1) * pitch - size) / 2)
     for column in range(columns):
         for row in range(rows):
             x, y = left + column * pitch, bottom + row * pitch
-            box(cell, layer, x, y, x + size, y + size)
+            box(cell, layer, x, y, x + size, y + size, trans)
+    return columns * rows
 
 
-def stack(cell, low, high, x1, y1, x2, y2):
+def line_of_cuts(cell, level, count, x, y1, y2, trans=IDENTITY, along_y=False):
+    """count vias at their least pitch, centred on x between y1 and y2."""
+    layer, size, _, _ = VIAS[level - 1]
+    pitch = size + (0.22 if level <= M5 else 0.42 if level == TM1 else 1.06)
+    start = x - ((count - 1) * pitch + size) / 2
+    for index in range(count):
+        a = snap(start + index * pitch)
+        if along_y:
+            box(cell, layer, y1, a, y2, a + size, trans)
+        else:
+            box(cell, layer, a, y1, a + size, y2, trans)
+
+
+def stack(cell, low, high, x1, y1, x2, y2, trans=IDENTITY):
     """Metal from level low to high over one box, with vias between."""
     for level in range(low, high + 1):
-        metal(cell, level, x1, y1, x2, y2)
+        metal(cell, level, x1, y1, x2, y2, trans)
         if level > low:
-            cuts(cell, level, x1, y1, x2, y2)
+            cuts(cell, level, x1, y1, x2, y2, trans)
 
 
-def label(cell, level, text, x, y):
+def label(cell, level, text, x, y, trans=IDENTITY):
     number, _ = METALS[level]
-    cell.shapes(layout.layer(number, 25)).insert(db.DText(text, x, y))
+    point = trans * db.DPoint(x, y)
+    cell.shapes(layout.layer(number, 25)).insert(db.DText(text, point.x, point.y))
 
 
 def place(cell, child, x, y, rotation=0, mirror=False):
@@ -96,150 +148,391 @@ npn.copy_tree(kit.cell("npn13G2"))
 # one PCell at a time, parameters as strings
 ce_mim = pcell("cmim", w=f"{CE_MIM}u", l=f"{CE_MIM}u")
 cb_decap = pcell("cmim", w=f"{CB_DECAP}u", l=f"{CB_DECAP}u")
-ctap_decap = pcell("cmim", w="20u", l="20u")
+ctap_decap = pcell("cmim", w=f"{CTAP_DECAP}u", l=f"{CTAP_DECAP}u")
 cb_feed = pcell("rsil", w="2u", l="7.3u", b=0)
-ref_load = pcell("rppd", w="1u", l="2u", b=0)
+ref_load = pcell("rppd", w="1.1u", l="2.64u", b=0)
 ref_ballast = pcell("rsil", w="2u", l="2u", b=0)
 pull_down = pcell("rppd", w="1u", l="16u", b=0)
 ctap_ballast = pcell("rsil", w="4u", l="2.5u", b=0)
 ctap_clamp = pcell("nmosHV", w="10u", l="0.45u", ng=2)
 ib_clamp = pcell("nmosHV", w="2u", l="0.45u", ng=1)
 tap = pcell("ptap1", w="1u", l="1u")
+antenna = pcell("dantenna", w="0.78u", l="0.78u")
 
 # ==============================================================================
-# One half of the output cascode, drawn left of the centre line
+# One array unit, in its own frame: base bar below, collector bar above
+# ==============================================================================
+# unit frame: emitter at the origin, collector bar at v = 1.13, base bar at
+# v = -1.14; orientation -1 flips v, so a row can face either way
+RING_OUT = (-3.15, -3.13, 3.15, 3.58)
+devices = []
+RING_IN  = (-2.65, -2.63, 2.65, 3.08)
+
+
+class Unit:
+    def __init__(self, cell, x, y, orientation):
+        self.cell, self.x, self.y, self.o = cell, x, y, orientation
+
+    def box(self, layer, u1, v1, u2, v2):
+        box(self.cell, layer, self.x + u1, self.y + self.o * v1, self.x + u2, self.y + self.o * v2)
+
+    def metal(self, level, u1, v1, u2, v2):
+        self.box(METALS[level], u1, v1, u2, v2)
+
+    def cut_row(self, level, count, v1, v2, centre=0.0):
+        layer, size, _, _ = VIAS[level - 1]
+        pitch = size + (0.22 if level <= M5 else 0.42)
+        start = centre - ((count - 1) * pitch + size) / 2
+        for index in range(count):
+            u = start + index * pitch
+            self.box(layer, u, v1, u + size, v2)
+
+    def cut_grid(self, level, columns, rows, v_bottom):
+        layer, size, _, _ = VIAS[level - 1]
+        left = -((columns - 1) * 0.41 + size) / 2
+        for column in range(columns):
+            for row in range(rows):
+                u, v = left + column * 0.41, v_bottom + row * 0.41
+                self.box(layer, u, v, u + size, v + size)
+
+
+def draw_unit(cell, x, y, orientation, bus_cuts):
+    """A kit npn13G2 with five Via1 on each bar, its emitter up to Metal5 and
+    its collector up to its bus on TopMetal1."""
+    place(cell, npn, x, y, mirror=orientation < 0)
+    unit = Unit(cell, x, y, orientation)
+    devices.append(db.DBox(x - 3.35, y - 3.78, x + 3.35, y + 3.78))
+
+    # collector: the bar is lengthened by 0.04 um a side, which five Via1
+    # need at the least pitch with their end enclosure
+    unit.metal(M1, -0.965, 1.01, 0.965, 1.25)
+    unit.cut_row(M2, 5, 1.035, 1.225)
+    unit.metal(M2, -0.965, 1.03, 0.965, 3.93)
+    if bus_cuts:
+        unit.cut_row(M3, 5, 3.685, 3.875)
+        unit.metal(M3, -0.965, 3.635, 0.965, 3.925)
+        unit.cut_row(M4, 5, 3.685, 3.875)
+        unit.metal(M4, -0.965, 3.635, 0.965, 3.925)
+        unit.cut_row(M5, 5, 3.685, 3.875)
+        unit.metal(M5, -0.965, 3.635, 0.965, 3.925)
+        unit.metal(M5, -0.73, 3.47, 0.73, 4.09)
+        unit.cut_row(TM1, 2, 3.57, 3.99)
+
+    # base: five Via1 to a Metal2 tongue out to the base bus
+    unit.cut_row(M2, 5, -1.235, -1.045)
+    unit.metal(M2, -0.965, -1.75, 0.965, -1.04)
+
+    # emitter: the kit's Metal2 pad up to the row's strip, cuts kept in the
+    # pad's lower part, away from the collector tongue
+    for level in (M3, M4, M5):
+        unit.cut_grid(level, 4, 3, -0.735)
+
+    # contacted substrate ring; the Metal1 ring is strapped to gnd
+    x1, y1, x2, y2 = RING_OUT
+    i1, j1, i2, j2 = RING_IN
+    for u1, v1, u2, v2 in ((x1, y1, x2, j1), (x1, j2, x2, y2), (x1, y1, i1, y2), (i2, y1, x2, y2)):
+        unit.metal(M1, u1, v1, u2, v2)
+    for step in range(11):
+        u = -2.5 + step * 0.5
+        for v in ((y1 + j1) / 2, (j2 + y2) / 2):
+            unit.box(CONT, u - 0.08, v - 0.08, u + 0.08, v + 0.08)
+    for step in range(12):
+        v = -2.5 + step * 0.5
+        for u in ((x1 + i1) / 2, (i2 + x2) / 2):
+            unit.box(CONT, u - 0.08, v - 0.08, u + 0.08, v + 0.08)
+    return unit
+
+
+def emitter_strip(cell, y, orientation, x1, x2):
+    """The row's emitter strip on Metal3 to Metal5 over the units' pads."""
+    low, high = sorted((y - orientation * 0.785, y + orientation * 0.33))
+    for level in (M3, M4, M5):
+        metal(cell, level, x1, low, x2, high)
+    return low, high
+
+
+def collector_bus(cell, y, orientation):
+    low, high = sorted((y + orientation * BUS_EDGE, y + orientation * (BUS_EDGE + BUS)))
+    metal(cell, TM1, FIRST - 1.2, low, LAST + 1.2, high)
+    return low, high
+
+
+# ==============================================================================
+# One half of the output cascode, in its row frame
 # ==============================================================================
 half = layout.create_cell("karvo_core_half")
+south, north = FIRST - 0.965 - 0.3, LAST + 0.965 + 0.3
 
+# ------------------------------------------------------------------------------
+# Common-emitter rows, base bus between them, collectors outside
+# ------------------------------------------------------------------------------
+ce_rows = ((CE_ROW_A, -1), (CE_ROW_B, 1))
+ce_strips, cep_buses = [], []
+for y, orientation in ce_rows:
+    for x in UNIT_X:
+        draw_unit(half, x, y, orientation, bus_cuts=True)
+    ce_strips.append(emitter_strip(half, y, orientation, SOUTH_BAR[0] + 0.5, NORTH_BAR[1] - 0.5))
+    cep_buses.append(collector_bus(half, y, orientation))
 
-def span(y, orientation, low, high):
-    return sorted((y + orientation * low, y + orientation * high))
+    # gnd stitched to the strip at every unit, through TopMetal1 to TopMetal2
+    for x in UNIT_X:
+        v = y - orientation * 0.445
+        line_of_cuts(half, TM1, 2, x, v - 0.21, v + 0.21)
+        metal(half, TM1, x - 1.05, v - 0.95, x + 1.05, v + 0.95)
+        box(half, VIAS[TM2 - 1][0], x - 0.45, v - 0.45, x + 0.45, v + 0.45)
 
+    # the substrate rings meet the strip between neighbours
+    for left, right in zip(UNIT_X, UNIT_X[1:]):
+        if right - left > PITCH + 0.01:
+            continue
+        gap = (left + right) / 2
+        low, high = sorted((y - orientation * 0.5, y + orientation * 0.3))
+        metal(half, M1, left + 2.65, low, right - 2.65, high)
+        v = y - orientation * 0.2
+        box(half, VIAS[0][0], gap - 0.095, v - 0.095, gap + 0.095, v + 0.095)
+        metal(half, M2, gap - 0.3, v - 0.2, gap + 0.3, v + 0.2)
+        box(half, VIAS[1][0], gap - 0.095, v - 0.095, gap + 0.095, v + 0.095)
 
-def unit_block(count, y, outward, inward):
-    """Two rows of units outward from the centre line around a shared base
-    bus. The lower row is flipped, so both collector buses lie outside."""
-    if count % 2:
-        raise ValueError(f"{count} units do not split into two rows")
-    per_row = count // 2
-    xs = [-(INNER + index * PITCH) for index in range(per_row)]
-    outer, inner = xs[-1] - 0.975, xs[0] + 0.975
-    rows = ((y, -1), (y + ROW_GAP, 1))
-    for centre, orientation in rows:
-        for x in xs:
-            place(half, npn, x, centre, mirror=orientation < 0)
-            for half_width, low, high, draw in ((0.9, -1.26, -1.02, cuts), (0.85, 1.01, 1.25, cuts),
-                                                (0.925, -1.75, -1.04, metal), (0.925, 1.03, 1.75, metal)):
-                bottom, top_edge = span(centre, orientation, low, high)
-                draw(half, M2, x - half_width, bottom, x + half_width, top_edge)
+# gnd on TopMetal2 over each CE row, open at mid-row for the cep strap
+ce_grounds = []
+for (y, orientation) in ce_rows:
+    v = y - orientation * 0.445
+    low, high = v - 1.5, v + 1.5
+    ce_grounds.append((low, high))
+    metal(half, TM2, SOUTH_BAR[0], low, UNIT_X[PER_ROW // 2 - 1] + 0.95, high)
+    metal(half, TM2, UNIT_X[PER_ROW // 2] - 0.95, low, NORTH_BAR[1], high)
 
-        # buses kept 1 um off the emitter strip, which would otherwise couple
-        # the CB emitter to its collector along the whole row
-        low, high = span(centre, orientation, 1.75, 3.4)
-        stack(half, M2, M3, outer - 4.8, low, inner, high)
-        stack(half, M3, M5, outer - 4.8, low, outer - 3.0, high)
-        stack(half, M2, M4, outer - 2.2 - outward, centre - 0.785, inner + inward, centre + 0.77)
-    metal(half, M2, outer, y + 1.75, inner, y + ROW_GAP - 1.75)
+# emitter strips grounded at both ends through the end bars
+for (low, high), (y, orientation) in zip(ce_strips, ce_rows):
+    v = y - orientation * 0.445
+    for x1, x2 in (SOUTH_BAR, NORTH_BAR):
+        cuts(half, M4, x1 + 0.5, low, x2 - 0.5, high)
+        cuts(half, M5, x1 + 0.5, low, x2 - 0.5, high)
+        metal(half, TM1, x1 + 0.5, v - 0.95, x2 - 0.5, v + 0.95)
+        line_of_cuts(half, TM1, 3, (x1 + x2) / 2, v - 0.21, v + 0.21)
+        cuts(half, TM2, x1 + 0.5, v - 0.95, x2 - 0.5, v + 0.95)
 
-    # collectors joined on Metal5, emitters on Metal4, beyond the outer units
-    metal(half, M5, outer - 4.8, y - 3.4, outer - 3.0, y + ROW_GAP + 3.4)
-    metal(half, M4, outer - 2.2, y - 0.785, outer - 0.6, y + ROW_GAP + 0.77)
-    return outer, inner
+# shared base bus, Metal2 to Metal4, out to the inp pad beyond the south bar
+base_low, base_high = CE_ROW_A + 1.75, CE_ROW_B - 1.75
+stack(half, M2, M4, INP_PAD[0], base_low, north, base_high)
+stack(half, M4, TM2, INP_PAD[0], base_low, INP_PAD[1], base_high)
 
+# cep: the two buses joined at mid-row on TopMetal2, the pin at the upper one
+cep_low, cep_high = cep_buses[0][0], cep_buses[1][1]
+metal(half, TM2, MID - 2.0, cep_low, MID + 2.0, cep_high)
+for low, high in cep_buses:
+    line_of_cuts(half, TM2, 2, MID, (low + high) / 2 - 0.45, (low + high) / 2 + 0.45)
 
-# common-emitter pair of rows, emitters on gnd strips that cross the centre line
-ce_outer, ce_inner = unit_block(CE_UNITS, 0.0, 9.4, INNER - 0.975)
-ce_top = ROW_GAP + 2.575
+# CE collector MIM at mid-row, its top plate on the inner cep bus and its
+# bottom plate tied to the inner emitter strip on Metal5
+mim_y = cep_buses[0][0] - CE_MIM + 0.03
+place(half, ce_mim, MID - CE_MIM / 2, mim_y)
+metal(half, TM1, MID - CE_MIM / 2 + 0.54, mim_y + 0.54, MID + CE_MIM / 2 - 0.54, cep_buses[0][1])
+metal(half, M5, MID - 1.0, mim_y + CE_MIM + 0.4, MID + 1.0, ce_strips[0][0] + 0.1)
 
-# CE collector MIM at the outer end, next to the cep pin
-side = CE_MIM + 1.2
-stack(half, M5, TM1, ce_outer - 4.8, ce_top - 0.825, ce_outer - 3.0, ce_top + 0.825)
-mim_right = ce_outer - 5.6
-place(half, ce_mim, mim_right - side + 0.6, ce_top - CE_MIM / 2)
-metal(half, TM1, mim_right - side / 2, ce_top - 0.825, ce_outer - 3.0, ce_top + 0.825)
-stack(half, M4, M5, mim_right - side + 0.6, ROW_GAP - 0.785, mim_right - 0.6, ROW_GAP + 0.77)
+# ------------------------------------------------------------------------------
+# Common-base rows, collector bus between them, bases outside
+# ------------------------------------------------------------------------------
+cb_rows = ((CB_ROW_1, 1), (CB_ROW_2, -1))
+cb_strips = []
+for y, orientation in cb_rows:
+    for x in UNIT_X:
+        draw_unit(half, x, y, orientation, bus_cuts=False)
+    cb_strips.append(emitter_strip(half, y, orientation, south, north))
 
-# common-base pair of rows
-cb_outer, cb_inner = unit_block(CB_UNITS, CB_ROW, 0.0, 0.0)
+    # base bus outside the row
+    low, high = sorted((y - orientation * 1.75, y - orientation * 3.4))
+    metal(half, M2, south, low, north, high)
 
-# CB decap beside the inner end of the base bus, its plate towards the centre line
-base_bottom, base_top = CB_ROW + 1.75, CB_ROW + ROW_GAP - 1.75
-decap_y = (base_bottom + base_top) / 2 - CB_DECAP / 2
-place(half, cb_decap, -1.6 - CB_DECAP, decap_y)
-metal(half, M2, cb_inner, base_bottom, -8.95, base_top)
-metal(half, TM1, -12.4, base_bottom, -1.6 - CB_DECAP / 2, base_top)
+# both rows' collectors share one stack up to the bus: ten cuts a level for
+# the two units and four TopVia1
+outp_low, outp_high = collector_bus(half, CB_ROW_1, 1)
+joint = CB_ROW_1 + CB_PAIR / 2
+for x in UNIT_X:
+    for level in (M3, M4, M5):
+        for v in (joint - 0.315, joint + 0.125):
+            line_of_cuts(half, level, 5, x, v, v + 0.19)
+        metal(half, level, x - 0.965, joint - 0.365, x + 0.965, joint + 0.365)
+    metal(half, M5, x - 1.57, joint - 0.365, x + 1.57, joint + 0.365)
+    line_of_cuts(half, TM1, 4, x, joint - 0.21, joint + 0.21)
 
-# CB base feed from vcb, below the decap
-feed_y = CB_ROW - 5.0
-place(half, cb_feed, -1.7, feed_y, rotation=1)
-metal(half, M2, -9.45, feed_y, -8.95, base_bottom)
-cuts(half, M2, -9.33, feed_y + 0.1, -9.07, feed_y + 1.9)
-metal(half, M2, -1.75, feed_y + 0.5, -1.25, feed_y + 1.5)
-cuts(half, M2, -1.63, feed_y + 0.5, -1.37, feed_y + 1.5)
+# the substrate rings of both rows joined on Metal1, tied at the end bars
+ring_low, ring_high = CB_ROW_1 - 3.13, CB_ROW_2 + 3.13
+for v1, v2 in ((CB_ROW_1 - 3.13, CB_ROW_1 - 2.63), (CB_ROW_1 + 3.08, CB_ROW_2 - 3.08),
+               (CB_ROW_2 + 2.63, CB_ROW_2 + 3.13)):
+    metal(half, M1, FIRST - 3.15, v1, LAST + 3.15, v2)
+for x1, x2 in (SOUTH_BAR, NORTH_BAR):
+    inner = FIRST - 3.15 if x2 < FIRST else LAST + 3.15
+    metal(half, M1, min(inner, x1 + 0.5), ring_low, max(inner, x2 - 0.5), ring_high)
+    stack(half, M1, M5, x1 + 0.5, joint - 1.0, x2 - 0.5, joint + 1.0)
+    stack(half, M5, TM2, x1 + 0.5, joint - 1.0, x2 - 0.5, joint + 1.0)
+
+# ebp: row 2 joins row 1 at mid-row on Metal3 and Metal4, which pass under
+# the outp bus; Metal5 stays out from under it
+strip_1, strip_2 = cb_strips
+for level in (M3, M4):
+    metal(half, level, MID - 1.6, strip_1[0], MID + 1.6, strip_2[1])
+cuts(half, M4, MID - 1.6, strip_2[0], MID + 1.6, strip_2[1])
+cuts(half, M5, MID - 1.6, strip_2[0], MID + 1.6, strip_2[1])
+
+# ebp up to its pin beside cep: a Metal3 to Metal5 block under the pad takes
+# every unit's current, then twenty TopVia1 and four TopVia2
+ebp_tm1 = (cep_high + 1.64, outp_low - 1.64)
+for level in (M3, M4, M5):
+    metal(half, level, MID - 2.0, ebp_tm1[0] + 0.32, MID + 2.0, strip_1[1])
+    if level > M3:
+        cuts(half, level, MID - 2.0, ebp_tm1[0] + 0.32, MID + 2.0, strip_1[1])
+metal(half, M5, MID - 2.0, ebp_tm1[0] + 0.32, MID + 2.0, ebp_tm1[1] - 0.49)
+metal(half, TM1, MID - 2.4, ebp_tm1[0], MID + 2.4, ebp_tm1[1])
+cuts(half, TM1, MID - 2.4, ebp_tm1[0], MID + 2.4, ebp_tm1[1] - 0.12)
+ebp_pad = (cep_high + 2.0, outp_low - 2.0)
+metal(half, TM2, MID - 2.4, ebp_pad[0], MID + 2.4, ebp_pad[1])
+cuts(half, TM2, MID - 2.4, ebp_pad[0], MID + 2.4, ebp_pad[1])
+
+# outp pin at mid-row on the bus, opposite ebp
+metal(half, TM2, MID - 2.91, outp_low, MID + 2.91, outp_high)
+line_of_cuts(half, TM2, 3, MID, (outp_low + outp_high) / 2 - 0.45, (outp_low + outp_high) / 2 + 0.45)
+
+# grounded shield on TopMetal1 between the cep bus and the CB rows, open
+# where ebp comes up
+shield = (cep_high + 1.64, cep_high + 3.64)
+for x1, x2 in ((SOUTH_BAR[0] + 0.5, MID - 4.05), (MID + 4.05, NORTH_BAR[1] - 0.5)):
+    metal(half, TM1, x1, shield[0], x2, shield[1])
+for x1, x2 in (SOUTH_BAR, NORTH_BAR):
+    cuts(half, TM2, x1 + 0.5, shield[0], x2 - 0.5, shield[1])
+
+# ------------------------------------------------------------------------------
+# CB base decap and feed, beside the outer base bus at mid-row
+# ------------------------------------------------------------------------------
+# the bases of both rows meet at mid-row on Metal2
+base_1 = sorted((CB_ROW_1 - 1.75, CB_ROW_1 - 3.4))
+base_2 = sorted((CB_ROW_2 + 1.75, CB_ROW_2 + 3.4))
+metal(half, M2, MID - 1.0, base_1[0], MID + 1.0, base_2[1])
+
+# base up to TopMetal1 beside the decap; the TopVia1 of each half are drawn
+# in the top cell
+stack(half, M2, M5, MID - 3.0, base_2[0], MID + 3.0, base_2[1])
+decap_y = base_2[1] + 1.54
+place(half, cb_decap, MID - CB_DECAP / 2, decap_y)
+base_tm1 = (base_2[0] - 0.41, decap_y)
+metal(half, TM1, MID - CB_DECAP / 2, base_tm1[0], MID + CB_DECAP / 2, base_tm1[1])
+
+# vcb feed beside the decap, along the row
+feed_x, feed_y = MID + CB_DECAP / 2 + 1.3, decap_y
+place(half, cb_feed, feed_x, feed_y)
+devices.append(db.DBox(feed_x - 0.2, feed_y - 0.55, feed_x + 2.2, feed_y + 7.85))
+metal(half, M2, feed_x + 0.02, base_2[1] - 0.5, feed_x + 1.98, feed_y - 0.07)
+cuts(half, M2, feed_x + 0.02, feed_y - 0.33, feed_x + 1.98, feed_y - 0.07)
+vcb_pad = (feed_x + 0.02, feed_y + 7.37, feed_x + 1.98, feed_y + 8.2)
+metal(half, M2, *vcb_pad)
+metal(half, M1, *vcb_pad)
+cuts(half, M2, *vcb_pad)
+
+# cbgnd: the decap's bottom plate up to TopMetal2, north and back to the
+# centre line, where the two halves' plates meet
+plate_top = decap_y + CB_DECAP + 0.6
+strap_y = (decap_y + CB_DECAP + 0.03 + 1.64, decap_y + CB_DECAP + 0.03 + 5.64)
+metal(half, M5, MID - 3.0, plate_top - 0.1, MID + 3.0, strap_y[1] - 0.32)
+metal(half, TM1, MID - 3.0, strap_y[0], MID + 3.0, strap_y[1])
+cuts(half, TM1, MID - 3.0, strap_y[0], MID + 3.0, strap_y[1])
+cuts(half, TM2, MID - 3.0, strap_y[0], MID + 3.0, strap_y[1])
+metal(half, TM2, MID - 3.0, strap_y[0], STRAP_X[1], strap_y[1])
+metal(half, TM2, STRAP_X[0], 0.0, STRAP_X[1], strap_y[1])
+
+# ------------------------------------------------------------------------------
+# End bars: gnd on TopMetal2 from the centre line across both blocks
+# ------------------------------------------------------------------------------
+bar_top = ring_high
+for x1, x2 in (SOUTH_BAR, NORTH_BAR):
+    metal(half, TM2, x1, 0.0, x2, bar_top)
 
 # ==============================================================================
-# Top cell: both halves, mirrored about the centre line
+# Top cell: both halves, the p half west of the centre line
 # ==============================================================================
 top = layout.create_cell("karvo_core")
-place(top, half, 0, 0)
-place(top, half, 0, 0, rotation=2, mirror=True)
+SIDES = (("p", db.DTrans(1, False, 0, 0)), ("n", db.DTrans(1, True, 0, 0)))
+for suffix, trans in SIDES:
+    top.insert(db.DCellInstArray(half.cell_index(), trans))
 
-for sign, suffix in ((-1, "p"), (1, "n")):
-    label(top, M2, "in" + suffix, sign * (INNER + 2.0), ROW_GAP / 2)
-    label(top, M3, "ce" + suffix, sign * -(ce_outer - 3.9), ce_top)
-    label(top, M3, "eb" + suffix, sign * -(cb_outer - 1.4), CB_ROW + ROW_GAP)
-    label(top, M3, "out" + suffix, sign * -(cb_outer - 3.9), CB_ROW + ROW_GAP + 2.575)
-    label(top, M2, "vcb" + suffix, sign * 1.5, feed_y + 1.0)
-    label(top, M5, "cbgnd" + suffix, sign * (1.6 + CB_DECAP / 2), decap_y + CB_DECAP / 2)
-label(top, M3, "gnd", 0.0, 0.0)
+# CB base up to its decap's top plate, one array a side
+for suffix, trans in SIDES:
+    cuts(top, TM1, MID - 3.0, base_2[0] - 0.32, MID + 3.0, base_2[1] + 0.32, trans)
 
-# CB base up to its decap's top plate, one stack a side
-for sign in (-1, 1):
-    left, right = sorted((sign * 12.4, sign * 10.7))
-    stack(top, M2, M5, left, base_bottom, right, base_top)
-    metal(top, TM1, left, base_bottom, right, base_top)
-    cuts(top, TM1, left, base_bottom, right, base_top)
+for suffix, trans in SIDES:
+    label(top, TM2, "in" + suffix, sum(INP_PAD) / 2, (base_low + base_high) / 2, trans)
+    label(top, TM2, "ce" + suffix, MID, (cep_buses[1][0] + cep_buses[1][1]) / 2, trans)
+    label(top, TM2, "eb" + suffix, MID, sum(ebp_pad) / 2, trans)
+    label(top, TM2, "out" + suffix, MID, (outp_low + outp_high) / 2, trans)
+    label(top, M2, "vcb" + suffix, feed_x + 1.0, feed_y + 7.8, trans)
+label(top, TM2, "cbgnd", 0.0, sum(STRAP_X) / 2)
+label(top, TM2, "gnd", 0.0, sum(SOUTH_BAR) / 2)
 
 # ==============================================================================
-# Bias mirror, centre-tap decap and off clamps, below the CE rows
+# Bias mirror, centre-tap decap and off clamps, south of the arrays
 # ==============================================================================
-TRACKS = {"gnd": -15.0, "nref": -15.8, "ncol": -16.6, "ib": -17.4,
-          "vcc": -18.2, "nhelp": -19.0, "ctap": -19.8, "enb": -20.6}
+BIAS_Y = -26.0
+TRACKS = {"gnd": -31.0, "nref": -32.8, "ncol": -34.6, "ib": -36.4,
+          "vcc": -38.2, "nhelp": -40.0, "ctap": -41.8, "enb": -43.6}
+TRACK  = 1.0
 taps = {net: [] for net in TRACKS}
 
 
-def drop(net, x, y, level=M1, shift=0.0):
-    """Pad on a terminal and an M3 line to the net's M2 track."""
-    if level == M1:
-        metal(top, M1, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-        cuts(top, M2, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    if level <= M2:
-        metal(top, M2, x - 0.15, y + shift - 0.25, x + 0.15, y + shift + 0.25)
-        cuts(top, M3, x - 0.15, y + shift - 0.25, x + 0.15, y + shift + 0.25)
+def drop(net, x, y, width=0.5, level=M3):
+    """A Metal3 line from a pad at (x, y) to the net's Metal2 track."""
     track = TRACKS[net]
-    metal(top, M3, x - 0.15, min(y, track) - 0.25, x + 0.15, max(y, track) + 0.25)
-    metal(top, M2, x - 0.15, track - 0.2, x + 0.15, track + 0.2)
-    cuts(top, M3, x - 0.15, track - 0.2, x + 0.15, track + 0.2)
+    metal(top, M3, x - width / 2, min(y, track) - TRACK / 2, x + width / 2, max(y, track) + TRACK / 2)
+    cuts(top, M3, x - width / 2, track - TRACK / 2, x + width / 2, track + TRACK / 2)
     taps[net].append(x)
 
 
 def transistor(x, y, collector, base, emitter):
     place(top, npn, x, y)
-    # pads on the bars keep the wide-metal space to the emitter
-    drop(base, x - 0.6, y - 1.14, shift=-0.105)
-    drop(emitter, x, y, level=M2)
-    drop(collector, x + 0.6, y + 1.13, shift=0.105)
+
+    # collector: five Via1 on the lengthened bar, five Via2, 1 um line
+    metal(top, M1, x - 0.965, y + 1.01, x + 0.965, y + 1.25)
+    line_of_cuts(top, M2, 5, x, y + 1.035, y + 1.225)
+    metal(top, M2, x - 0.965, y + 1.03, x + 0.965, y + 2.3)
+    line_of_cuts(top, M3, 5, x, y + 1.7, y + 1.89)
+    metal(top, M3, x - 0.965, y + 1.3, x + 2.5, y + 2.3)
+    drop(collector, x + 2.0, y + 2.3, width=1.0)
+
+    # emitter: the kit's pad, twelve Via2, 1.2 um line
+    for column in range(4):
+        for row in range(3):
+            u, v = -0.71 + column * 0.41, -0.735 + row * 0.41
+            box(top, VIAS[1][0], x + u, y + v, x + u + 0.19, y + v + 0.19)
+    metal(top, M3, x - 0.925, y - 0.785, x + 0.925, y + 0.77)
+    drop(emitter, x, y - 0.785, width=1.2)
+
+    # base: two Via1 and a Metal2 tongue west of the emitter line
+    line_of_cuts(top, M2, 2, x - 0.61, y - 1.235, y - 1.045)
+    metal(top, M2, x - 1.85, y - 1.24, x - 0.255, y - 1.04)
+    box(top, VIAS[1][0], x - 1.75, y - 1.235, x - 1.56, y - 1.045)
+    drop(base, x - 1.55, y - 1.04, width=0.5)
 
 
-def resistor(cell, x, y, width, length, bottom, top_net, end):
-    """A vertical resistor PCell; its terminals drop to their tracks side by side."""
+def terminal(x, y, width, outward, net, line_x, line_width, pad=1.2):
+    """A resistor terminal's Metal1 lengthened outward, with Via1 and Via2 to
+    a Metal3 line down to the net's track."""
+    y2 = y + outward * pad
+    metal(top, M1, x, y, x + width, y2)
+    metal(top, M2, x, y, x + width, y2)
+    cuts(top, M2, x, y, x + width, y2)
+    cuts(top, M3, x, y, x + width, y2)
+    metal(top, M3, min(x, line_x - line_width / 2), min(y, y2), max(x + width, line_x + line_width / 2), max(y, y2))
+    drop(net, line_x, min(y, y2), width=line_width)
+
+
+def resistor(cell, x, y, width, length, bottom, top_net, end, line_width=0.5):
+    """A vertical resistor; its bottom drops straight down, its top beside it."""
     place(top, cell, x, y)
-    drop(bottom, x + width / 2 - 0.3, y - end)
-    drop(top_net, x + width / 2 + 0.3, y + length + end)
+    terminal(x + 0.02, y - end, width - 0.04, -1, bottom, x + width / 2, line_width)
+    terminal(x + 0.02, y + length + end, width - 0.04, 1, top_net,
+             x + width + 0.4 + line_width / 2, line_width)
 
 
 def clamp(x, y, width, fingers, drain, gate_x):
-    """HV nMOS with a poly bar over its gates, contacted left of the device."""
+    """HV nMOS with a poly bar over its gates, contacted west of the device."""
     place(top, ctap_clamp if fingers == 2 else ib_clamp, x, y)
     right = x + 0.34 + (fingers - 1) * 0.83 + 0.45
     box(top, POLY, gate_x - 0.15, y + width + 0.18, right, y + width + 0.54)
@@ -248,50 +541,103 @@ def clamp(x, y, width, fingers, drain, gate_x):
     # thick oxide over the gate contact too
     box(top, TGO, gate_x - 0.6, y - 0.52, x + 0.27 + fingers * 0.83 + 0.4, y + width + 0.9)
     metal(top, M1, gate_x - 0.18, y + width + 0.21, gate_x + 0.18, y + width + 0.51)
+    pad(gate_x, y + width + 0.36)
     drop("enb", gate_x, y + width + 0.36)
+    pad(x + 0.98, y + width / 2)
     drop(drain, x + 0.98, y + width / 2)
 
     # sources joined below the device
     metal(top, M1, x + 0.07, y - 0.5, x + 0.23 + fingers * 0.83, y - 0.2)
     for finger in range(0, fingers + 1, 2):
         metal(top, M1, x + 0.07 + finger * 0.83, y - 0.5, x + 0.23 + finger * 0.83, y)
+    pad(x + 0.15 + (fingers - 1) * 1.66, y - 0.35)
     drop("gnd", x + 0.15 + (fingers - 1) * 1.66, y - 0.35)
 
 
-transistor(-16.0, -10.0, "ncol", "nref", "gnd")
-resistor(ref_load, -11.0, -11.0, 1.0, 2.0, "ncol", "ib", 0.28)
-transistor(-5.0, -10.0, "vcc", "ib", "nhelp")
-resistor(ref_ballast, 1.0, -11.0, 2.0, 2.0, "nref", "nhelp", 0.2)
-resistor(ctap_ballast, 5.0, -11.0, 4.0, 2.5, "nhelp", "ctap", 0.2)
-clamp(12.0, -13.0, 5.0, 2, "ctap", 11.75)
-clamp(17.5, -11.0, 2.0, 1, "ib", 16.1)
+def pad(x, y):
+    """Metal1 to Metal3 on one point, for a line that carries no DC."""
+    metal(top, M1, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    cuts(top, M2, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    metal(top, M2, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+    cuts(top, M3, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
 
-# helper pull-down, lying below the tracks
-place(top, pull_down, 8.0, -24.5, rotation=1)
-drop("gnd", 8.28, -24.0)
-drop("nhelp", -8.28, -24.0)
 
-# substrate ties
-for x in (-22.0, 21.0):
-    place(top, tap, x - 0.5, -10.5)
-    drop("gnd", x, -10.0)
+transistor(-16.0, BIAS_Y, "ncol", "nref", "gnd")
+resistor(ref_load, -10.5, BIAS_Y - 1.5, 1.1, 2.64, "ncol", "ib", 0.28, line_width=1.0)
+transistor(-3.0, BIAS_Y, "vcc", "ib", "nhelp")
+resistor(ref_ballast, 3.0, BIAS_Y - 1.0, 2.0, 2.0, "nref", "nhelp", 0.2)
+resistor(ctap_ballast, 7.5, BIAS_Y - 1.25, 4.0, 2.5, "nhelp", "ctap", 0.2)
+clamp(15.0, BIAS_Y - 3.0, 5.0, 2, "ctap", 14.75)
+clamp(20.5, BIAS_Y - 1.0, 2.0, 1, "ib", 19.1)
 
-# centre-tap decap, plate on gnd
-place(top, ctap_decap, -10.0, -49.0)
-stack(top, M2, TM1, 12.1, -40.0, 13.86, -38.2)
-metal(top, TM1, 5.0, -40.0, 13.86, -38.2)
-stack(top, M2, M5, 9.0, -30.0, 9.9, -29.1)
-drop("ctap", 12.98, -39.1, level=M3)
-drop("gnd", 9.6, -29.5, level=M3)
+# antenna diode on the clamps' gates; Metal1 0.05 um beyond the PCell's
+place(top, antenna, 23.5, BIAS_Y - 1.0)
+metal(top, M1, 23.59, BIAS_Y - 0.91, 24.19, BIAS_Y - 0.31)
+pad(23.89, BIAS_Y - 0.61)
+drop("enb", 23.89, BIAS_Y - 0.61)
 
-# CE emitters to the bias gnd track
-metal(top, M3, -0.3, TRACKS["gnd"] - 0.25, 0.3, 0.77)
-cuts(top, M3, -0.3, TRACKS["gnd"] - 0.2, 0.3, TRACKS["gnd"] + 0.2)
+# helper pull-down, lying below the tracks; its gnd line takes a column
+# that no other line crosses the tracks in
+pull_x = 13.28
+place(top, pull_down, pull_x, TRACKS["enb"] - 4.5, rotation=1)
+pad(pull_x + 0.28, TRACKS["enb"] - 4.0)
+drop("gnd", pull_x + 0.28, TRACKS["enb"] - 4.0)
+
+# on the helper's emitter line, with the same cuts at the track
+pad(pull_x - 16.28, TRACKS["enb"] - 4.0)
+drop("nhelp", pull_x - 16.28, TRACKS["enb"] - 4.0, width=1.2)
+
+# substrate ties within 20 um of every bias device
+for x in (-22.0, 25.5):
+    place(top, tap, x - 0.5, BIAS_Y + 1.5)
+    pad(x, BIAS_Y + 2.0)
+    drop("gnd", x, BIAS_Y + 2.0)
+
+# centre-tap decap, bottom plate on gnd
+ctap_y = TRACKS["enb"] - 30.0
+place(top, ctap_decap, -CTAP_DECAP / 2, ctap_y)
+ctap_top = ctap_y + CTAP_DECAP
+stack(top, M3, TM1, 16.0, ctap_top - 10.0, 18.0, ctap_top - 8.0)
+metal(top, TM1, 5.0, ctap_top - 10.0, 18.0, ctap_top - 8.0)
+drop("ctap", 17.0, ctap_top - 9.0)
+metal(top, M5, -12.75, ctap_top - 1.0, -CTAP_DECAP / 2, ctap_top + 0.5)
+stack(top, M3, M5, -12.75, ctap_top - 1.0, -11.25, ctap_top + 0.5)
+drop("gnd", -12.0, ctap_top - 0.25, width=1.0)
 
 for net, xs in taps.items():
-    metal(top, M2, min(xs) - 0.5, TRACKS[net] - 0.2, max(xs) + 0.5, TRACKS[net] + 0.2)
-    if net in ("ib", "vcc", "ctap", "enb"):
+    metal(top, M2, min(xs) - 1.0, TRACKS[net] - TRACK / 2, max(xs) + 1.0, TRACKS[net] + TRACK / 2)
+    if net in ("ib", "ctap", "enb"):
         label(top, M2, net, min(xs), TRACKS[net])
+
+# bias gnd up to the south bar at the centre line
+gnd_x = 1.5
+metal(top, M3, gnd_x - 1.0, TRACKS["gnd"] - TRACK / 2, gnd_x + 1.0, SOUTH_BAR[1] - 0.5)
+cuts(top, M3, gnd_x - 1.0, TRACKS["gnd"] - TRACK / 2, gnd_x + 1.0, TRACKS["gnd"] + TRACK / 2)
+stack(top, M3, TM2, gnd_x - 1.5, SOUTH_BAR[0] + 0.5, gnd_x + 1.5, SOUTH_BAR[1] - 0.5)
+taps["gnd"].append(gnd_x)
+
+# vcc pin on TopMetal2, west of every line
+vcc_x = -27.0
+metal(top, M2, vcc_x, TRACKS["vcc"] - TRACK / 2, min(taps["vcc"]), TRACKS["vcc"] + TRACK / 2)
+stack(top, M2, TM2, vcc_x - 2.0, TRACKS["vcc"] - 1.0, vcc_x + 2.0, TRACKS["vcc"] + 1.0)
+label(top, TM2, "vcc", vcc_x, TRACKS["vcc"])
+
+# ==============================================================================
+# No fill over the cascode
+# ==============================================================================
+# Magic reads the Activ and GatPoly no-fill layers as obstructions that
+# overwrite an HBT's inner layers and an rsil's body, so those two leave the
+# devices out; chip fill keeps its own distance from drawn devices
+cascode, units = db.Region(), db.Region()
+for suffix, trans in SIDES:
+    area = db.DBox(INP_PAD[0] - 0.5, 0.0, STRAP_X[1] + 0.5, strap_y[1] + 0.5).transformed(trans)
+    cascode.insert(area.to_itype(layout.dbu))
+    for device in devices:
+        units.insert(device.transformed(trans).to_itype(layout.dbu))
+cascode.merge()
+for layer in NOFILL:
+    shapes = cascode - units if layer[0] in (1, 5) else cascode
+    top.shapes(layout.layer(*layer)).insert(shapes)
 
 # ==============================================================================
 # Output
