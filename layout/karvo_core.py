@@ -293,14 +293,11 @@ for y, orientation in ce_rows:
         metal(half, M2, gap - 0.3, v - 0.2, gap + 0.3, v + 0.2)
         box(half, VIAS[1][0], gap - 0.095, v - 0.095, gap + 0.095, v + 0.095)
 
-# gnd on TopMetal2 over each CE row, open at mid-row for the cep strap
-ce_grounds = []
-for (y, orientation) in ce_rows:
-    v = y - orientation * 0.445
-    low, high = v - 1.5, v + 1.5
-    ce_grounds.append((low, high))
-    metal(half, TM2, SOUTH_BAR[0], low, UNIT_X[PER_ROW // 2 - 1] + 0.95, high)
-    metal(half, TM2, UNIT_X[PER_ROW // 2] - 0.95, low, NORTH_BAR[1], high)
+# gnd on TopMetal2 over both CE rows and across the centre line, where it
+# joins the other half's emitters, open at mid-row for the cep strap
+ground_high = CE_ROW_B - 0.445 + 1.5
+metal(half, TM2, SOUTH_BAR[0], 0.0, UNIT_X[PER_ROW // 2 - 1] + 0.95, ground_high)
+metal(half, TM2, UNIT_X[PER_ROW // 2] - 0.95, 0.0, NORTH_BAR[1], ground_high)
 
 # emitter strips grounded at both ends through the end bars
 for (low, high), (y, orientation) in zip(ce_strips, ce_rows):
@@ -371,9 +368,9 @@ for x1, x2 in (SOUTH_BAR, NORTH_BAR):
 # the outp bus; Metal5 stays out from under it
 strip_1, strip_2 = cb_strips
 for level in (M3, M4):
-    metal(half, level, MID - 1.6, strip_1[0], MID + 1.6, strip_2[1])
-cuts(half, M4, MID - 1.6, strip_2[0], MID + 1.6, strip_2[1])
-cuts(half, M5, MID - 1.6, strip_2[0], MID + 1.6, strip_2[1])
+    metal(half, level, MID - 2.0, strip_1[0], MID + 2.0, strip_2[1])
+cuts(half, M4, MID - 2.0, strip_2[0], MID + 2.0, strip_2[1])
+cuts(half, M5, MID - 2.0, strip_2[0], MID + 2.0, strip_2[1])
 
 # ebp up to its pin beside cep: a Metal3 to Metal5 block under the pad takes
 # every unit's current, then twenty TopVia1 and four TopVia2
