@@ -42,7 +42,9 @@ FIRST, LAST = UNIT_X[0], UNIT_X[-1]
 
 SOUTH_BAR = (FIRST - 8.5, FIRST - 4.5)   # gnd on TopMetal2 across the south end
 NORTH_BAR = (LAST + 4.5, LAST + 8.5)
-STRAP_X   = (LAST + 10.5, LAST + 14.5)   # cbgnd back to the centre line
+BASE_X    = (LAST + 9.7, LAST + 13.7)    # CB bases north to their decap
+DECAP_Y   = 1.6                          # decap plates 2 um from the other half's
+CBGND_X   = (LAST + 19.6, LAST + 23.6)
 INP_PAD   = (FIRST - 15.0, FIRST - 11.0)
 
 OUTPUT = "build/layout/karvo_core.gds"
@@ -399,42 +401,41 @@ for x1, x2 in (SOUTH_BAR, NORTH_BAR):
     cuts(half, TM2, x1 + 0.5, shield[0], x2 - 0.5, shield[1])
 
 # ------------------------------------------------------------------------------
-# CB base decap and feed, beside the outer base bus at mid-row
+# CB base decap and feed, north of the rows beside the centre line
 # ------------------------------------------------------------------------------
-# the bases of both rows meet at mid-row on Metal2
+# The decap sits where its bottom plate meets the other half's in 2 um, since
+# differential base current flows from plate to plate; a decap beside the CB
+# rows would have put about 100 pH of strap in that loop. The bases reach it
+# from the north ends of both base buses on TopMetal1.
 base_1 = sorted((CB_ROW_1 - 1.75, CB_ROW_1 - 3.4))
 base_2 = sorted((CB_ROW_2 + 1.75, CB_ROW_2 + 3.4))
-metal(half, M2, MID - 1.0, base_1[0], MID + 1.0, base_2[1])
+for low, high in (base_1, base_2):
+    metal(half, M2, north, low, BASE_X[1], high)
+    stack(half, M2, M5, BASE_X[0], low, BASE_X[1], high)
 
-# base up to TopMetal1 beside the decap; the TopVia1 of each half are drawn
-# in the top cell
-stack(half, M2, M5, MID - 3.0, base_2[0], MID + 3.0, base_2[1])
-decap_y = base_2[1] + 1.54
-place(half, cb_decap, MID - CB_DECAP / 2, decap_y)
-base_tm1 = (base_2[0] - 0.41, decap_y)
-metal(half, TM1, MID - CB_DECAP / 2, base_tm1[0], MID + CB_DECAP / 2, base_tm1[1])
+# one TopMetal1 line from both buses to the top plate; the TopVia1 of each
+# half are drawn in the top cell
+place(half, cb_decap, BASE_X[0] + 0.03, DECAP_Y)
+metal(half, TM1, BASE_X[0], DECAP_Y + 1.0, BASE_X[1], base_2[1] + 0.32)
 
-# vcb feed beside the decap, along the row
-feed_x, feed_y = MID + CB_DECAP / 2 + 1.3, decap_y
+# the two bottom plates joined on Metal5 across the centre line, and up to
+# the cbgnd pad north of them
+plate_east = BASE_X[0] + 0.03 + CB_DECAP + 0.6
+metal(half, M5, BASE_X[0] + 0.5, 0.0, plate_east - 0.5, DECAP_Y - 0.6)
+metal(half, M5, plate_east - 0.5, 0.0, CBGND_X[1], 3.0)
+stack(half, M5, TM2, CBGND_X[0], 0.0, CBGND_X[1], 3.0)
+
+# vcb feed along the inner base bus
+feed_x, feed_y = plate_east - 1.8, base_1[1] + 1.25
+metal(half, M2, BASE_X[1], base_1[0], feed_x + 2.0, base_1[1])
 place(half, cb_feed, feed_x, feed_y)
 devices.append(db.DBox(feed_x - 0.2, feed_y - 0.55, feed_x + 2.2, feed_y + 7.85))
-metal(half, M2, feed_x + 0.02, base_2[1] - 0.5, feed_x + 1.98, feed_y - 0.07)
+metal(half, M2, feed_x + 0.02, base_1[1] - 0.5, feed_x + 1.98, feed_y - 0.07)
 cuts(half, M2, feed_x + 0.02, feed_y - 0.33, feed_x + 1.98, feed_y - 0.07)
 vcb_pad = (feed_x + 0.02, feed_y + 7.37, feed_x + 1.98, feed_y + 8.2)
 metal(half, M2, *vcb_pad)
 metal(half, M1, *vcb_pad)
 cuts(half, M2, *vcb_pad)
-
-# cbgnd: the decap's bottom plate up to TopMetal2, north and back to the
-# centre line, where the two halves' plates meet
-plate_top = decap_y + CB_DECAP + 0.6
-strap_y = (decap_y + CB_DECAP + 0.03 + 1.64, decap_y + CB_DECAP + 0.03 + 5.64)
-metal(half, M5, MID - 3.0, plate_top - 0.1, MID + 3.0, strap_y[1] - 0.32)
-metal(half, TM1, MID - 3.0, strap_y[0], MID + 3.0, strap_y[1])
-cuts(half, TM1, MID - 3.0, strap_y[0], MID + 3.0, strap_y[1])
-cuts(half, TM2, MID - 3.0, strap_y[0], MID + 3.0, strap_y[1])
-metal(half, TM2, MID - 3.0, strap_y[0], STRAP_X[1], strap_y[1])
-metal(half, TM2, STRAP_X[0], 0.0, STRAP_X[1], strap_y[1])
 
 # ------------------------------------------------------------------------------
 # End bars: gnd on TopMetal2 from the centre line across both blocks
@@ -451,9 +452,10 @@ SIDES = (("p", db.DTrans(1, False, 0, 0)), ("n", db.DTrans(1, True, 0, 0)))
 for suffix, trans in SIDES:
     top.insert(db.DCellInstArray(half.cell_index(), trans))
 
-# CB base up to its decap's top plate, one array a side
+# CB base up to its decap's top plate, one pair of arrays a side
 for suffix, trans in SIDES:
-    cuts(top, TM1, MID - 3.0, base_2[0] - 0.32, MID + 3.0, base_2[1] + 0.32, trans)
+    for low, high in (base_1, base_2):
+        cuts(top, TM1, BASE_X[0], low - 0.32, BASE_X[1], high + 0.32, trans)
 
 for suffix, trans in SIDES:
     label(top, TM2, "in" + suffix, sum(INP_PAD) / 2, (base_low + base_high) / 2, trans)
@@ -461,7 +463,7 @@ for suffix, trans in SIDES:
     label(top, TM2, "eb" + suffix, MID, sum(ebp_pad) / 2, trans)
     label(top, TM2, "out" + suffix, MID, (outp_low + outp_high) / 2, trans)
     label(top, M2, "vcb" + suffix, feed_x + 1.0, feed_y + 7.8, trans)
-label(top, TM2, "cbgnd", 0.0, sum(STRAP_X) / 2)
+label(top, TM2, "cbgnd", 0.0, sum(CBGND_X) / 2)
 label(top, TM2, "gnd", 0.0, sum(SOUTH_BAR) / 2)
 
 # ==============================================================================
@@ -627,7 +629,7 @@ label(top, TM2, "vcc", vcc_x, TRACKS["vcc"])
 # devices out; chip fill keeps its own distance from drawn devices
 cascode, units = db.Region(), db.Region()
 for suffix, trans in SIDES:
-    area = db.DBox(INP_PAD[0] - 0.5, 0.0, STRAP_X[1] + 0.5, strap_y[1] + 0.5).transformed(trans)
+    area = db.DBox(INP_PAD[0] - 0.5, 0.0, CBGND_X[1] + 0.5, bar_top + 0.5).transformed(trans)
     cascode.insert(area.to_itype(layout.dbu))
     for device in devices:
         units.insert(device.transformed(trans).to_itype(layout.dbu))
