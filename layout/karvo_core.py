@@ -13,7 +13,7 @@ import klayout.db as db
 UNITS      = 12     # XQ1 to XQ4 m: 1.25 mA a unit at rest
 ROWS       = 2      # rows a device, so that pins stay put as units are added
 CE_MIM     = 3.6    # XC4, XC5 side, um: 19 fF on each CE collector
-CB_DECAP   = 7.5    # XC1, XC2 side, um: 85.6 fF beside each CB base
+CB_DECAP   = 7.5    # XC1, XC2 side, um: 85.6 fF on each CB base
 CTAP_DECAP = 20.0   # XC3 side, um
 
 # ==============================================================================
@@ -56,7 +56,7 @@ if UNITS % ROWS or PER_ROW % 2:
 # ==============================================================================
 # Layers and vias
 # ==============================================================================
-ACTIV, POLY, CONT, PSD, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (44, 0)
+POLY, CONT, TGO = (5, 0), (6, 0), (44, 0)
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
 M1, M2, M3, M4, M5, TM1, TM2 = range(7)
 GRID = 0.005
@@ -104,17 +104,14 @@ def cuts(cell, level, x1, y1, x2, y2, trans=IDENTITY):
     return columns * rows
 
 
-def line_of_cuts(cell, level, count, x, y1, y2, trans=IDENTITY, along_y=False):
+def line_of_cuts(cell, level, count, x, y1, y2):
     """count vias at their least pitch, centred on x between y1 and y2."""
     layer, size, _, _ = VIAS[level - 1]
     pitch = size + (0.22 if level <= M5 else 0.42 if level == TM1 else 1.06)
     start = x - ((count - 1) * pitch + size) / 2
     for index in range(count):
-        a = snap(start + index * pitch)
-        if along_y:
-            box(cell, layer, y1, a, y2, a + size, trans)
-        else:
-            box(cell, layer, a, y1, a + size, y2, trans)
+        left = snap(start + index * pitch)
+        box(cell, layer, left, y1, left + size, y2)
 
 
 def stack(cell, low, high, x1, y1, x2, y2, trans=IDENTITY):
@@ -167,8 +164,10 @@ antenna = pcell("dantenna", w="0.78u", l="0.78u")
 # unit frame: emitter at the origin, collector bar at v = 1.13, base bar at
 # v = -1.14; orientation -1 flips v, so a row can face either way
 RING_OUT = (-3.15, -3.13, 3.15, 3.58)
-devices = []
 RING_IN  = (-2.65, -2.63, 2.65, 3.08)
+
+# outlines of the devices inside the cascode, kept out of two no-fill layers
+devices = []
 
 
 class Unit:
@@ -181,10 +180,10 @@ class Unit:
     def metal(self, level, u1, v1, u2, v2):
         self.box(METALS[level], u1, v1, u2, v2)
 
-    def cut_row(self, level, count, v1, v2, centre=0.0):
+    def cut_row(self, level, count, v1, v2):
         layer, size, _, _ = VIAS[level - 1]
         pitch = size + (0.22 if level <= M5 else 0.42)
-        start = centre - ((count - 1) * pitch + size) / 2
+        start = -((count - 1) * pitch + size) / 2
         for index in range(count):
             u = start + index * pitch
             self.box(layer, u, v1, u + size, v2)
@@ -242,7 +241,6 @@ def draw_unit(cell, x, y, orientation, bus_cuts):
         v = -2.5 + step * 0.5
         for u in ((x1 + i1) / 2, (i2 + x2) / 2):
             unit.box(CONT, u - 0.08, v - 0.08, u + 0.08, v + 0.08)
-    return unit
 
 
 def emitter_strip(cell, y, orientation, x1, x2):
@@ -283,7 +281,8 @@ for y, orientation in ce_rows:
         metal(half, TM1, x - 1.05, v - 0.95, x + 1.05, v + 0.95)
         box(half, VIAS[TM2 - 1][0], x - 0.45, v - 0.45, x + 0.45, v + 0.45)
 
-    # the substrate rings meet the strip between neighbours
+    # the substrate rings meet the strip between neighbours, except across
+    # the mid-row gap
     for left, right in zip(UNIT_X, UNIT_X[1:]):
         if right - left > PITCH + 0.01:
             continue
@@ -375,7 +374,7 @@ cuts(half, M4, MID - 2.0, strip_2[0], MID + 2.0, strip_2[1])
 cuts(half, M5, MID - 2.0, strip_2[0], MID + 2.0, strip_2[1])
 
 # ebp up to its pin beside cep: a Metal3 to Metal5 block under the pad takes
-# every unit's current, then twenty TopVia1 and four TopVia2
+# the side's current up through TopVia1 and TopVia2 arrays
 ebp_tm1 = (cep_high + 1.64, outp_low - 1.64)
 for level in (M3, M4, M5):
     metal(half, level, MID - 2.0, ebp_tm1[0] + 0.32, MID + 2.0, strip_1[1])
@@ -476,7 +475,7 @@ TRACK  = 1.0
 taps = {net: [] for net in TRACKS}
 
 
-def drop(net, x, y, width=0.5, level=M3):
+def drop(net, x, y, width=0.5):
     """A Metal3 line from a pad at (x, y) to the net's Metal2 track."""
     track = TRACKS[net]
     metal(top, M3, x - width / 2, min(y, track) - TRACK / 2, x + width / 2, max(y, track) + TRACK / 2)
@@ -569,7 +568,8 @@ resistor(ctap_ballast, 7.5, BIAS_Y - 1.25, 4.0, 2.5, "nhelp", "ctap", 0.2)
 clamp(15.0, BIAS_Y - 3.0, 5.0, 2, "ctap", 14.75)
 clamp(20.5, BIAS_Y - 1.0, 2.0, 1, "ib", 19.1)
 
-# antenna diode on the clamps' gates; Metal1 0.05 um beyond the PCell's
+# antenna diode on the clamps' gates, its Metal1 grown by 0.05 um for the
+# deck's M1.c1
 place(top, antenna, 23.5, BIAS_Y - 1.0)
 metal(top, M1, 23.59, BIAS_Y - 0.91, 24.19, BIAS_Y - 0.31)
 pad(23.89, BIAS_Y - 0.61)
@@ -603,17 +603,15 @@ metal(top, M5, -12.75, ctap_top - 1.0, -CTAP_DECAP / 2, ctap_top + 0.5)
 stack(top, M3, M5, -12.75, ctap_top - 1.0, -11.25, ctap_top + 0.5)
 drop("gnd", -12.0, ctap_top - 0.25, width=1.0)
 
+# bias gnd up to the south bar at the centre line
+gnd_x = 1.5
+drop("gnd", gnd_x, SOUTH_BAR[1] - 1.0, width=2.0)
+stack(top, M3, TM2, gnd_x - 1.5, SOUTH_BAR[0] + 0.5, gnd_x + 1.5, SOUTH_BAR[1] - 0.5)
+
 for net, xs in taps.items():
     metal(top, M2, min(xs) - 1.0, TRACKS[net] - TRACK / 2, max(xs) + 1.0, TRACKS[net] + TRACK / 2)
     if net in ("ib", "ctap", "enb"):
         label(top, M2, net, min(xs), TRACKS[net])
-
-# bias gnd up to the south bar at the centre line
-gnd_x = 1.5
-metal(top, M3, gnd_x - 1.0, TRACKS["gnd"] - TRACK / 2, gnd_x + 1.0, SOUTH_BAR[1] - 0.5)
-cuts(top, M3, gnd_x - 1.0, TRACKS["gnd"] - TRACK / 2, gnd_x + 1.0, TRACKS["gnd"] + TRACK / 2)
-stack(top, M3, TM2, gnd_x - 1.5, SOUTH_BAR[0] + 0.5, gnd_x + 1.5, SOUTH_BAR[1] - 0.5)
-taps["gnd"].append(gnd_x)
 
 # vcc pin on TopMetal2, west of every line
 vcc_x = -27.0
@@ -627,15 +625,15 @@ label(top, TM2, "vcc", vcc_x, TRACKS["vcc"])
 # Magic reads the Activ and GatPoly no-fill layers as obstructions that
 # overwrite an HBT's inner layers and an rsil's body, so those two leave the
 # devices out; chip fill keeps its own distance from drawn devices
-cascode, units = db.Region(), db.Region()
+cascode, kept_out = db.Region(), db.Region()
 for suffix, trans in SIDES:
     area = db.DBox(INP_PAD[0] - 0.5, 0.0, CBGND_X[1] + 0.5, bar_top + 0.5).transformed(trans)
     cascode.insert(area.to_itype(layout.dbu))
     for device in devices:
-        units.insert(device.transformed(trans).to_itype(layout.dbu))
+        kept_out.insert(device.transformed(trans).to_itype(layout.dbu))
 cascode.merge()
 for layer in NOFILL:
-    shapes = cascode - units if layer[0] in (1, 5) else cascode
+    shapes = cascode - kept_out if layer[0] in (1, 5) else cascode
     top.shapes(layout.layer(*layer)).insert(shapes)
 
 # ==============================================================================
