@@ -38,11 +38,11 @@ XQ3 outp nbasep ebp gnd npn13G2 Nx=1 m=12
 XQ4 outn nbasen ebn gnd npn13G2 Nx=1 m=12
 
 * CB base decoupling
-* 85.6 fF placed against each base, so that with the 10.3 pH of the drawn
-* path to the centre line (base bus, via stack, top-plate strap and bottom
-* plate) it is series-resonant at 170 GHz; a 1 pF decap left that path
-* inductive there, which lowered the gain by 1 dB and made the tied stage
-* unstable
+* 85.6 fF, sized to be series-resonant at 170 GHz with the 10.3 pH base path
+* of the first drawn core; a 1 pF decap left that path inductive there, which
+* lowered the gain by 1 dB and made the tied stage unstable. The folded core
+* puts both decaps north of the rows, plates joined across the centre line,
+* and its base path is about 21 pH a half, so the value is due for re-centring
 XC1 nbasep cbgnd cap_cmim w=7.5e-6 l=7.5e-6
 XC2 nbasen cbgnd cap_cmim w=7.5e-6 l=7.5e-6
 
@@ -80,10 +80,13 @@ XC3 ctap gnd cap_cmim w=20e-6 l=20e-6
 * ctap pulls the CE bases to gnd with en low, so no device floats near BVCEO;
 * ib is clamped too, because with no path but the helper's base it held its
 * power-up charge and kept the helper on against the ctap clamp
-XD1 gnd enb dantenna l=0.78e-6 w=0.78e-6
 XM1 ctap enb gnd gnd sg13_hv_nmos w=10e-6 l=0.45e-6 ng=2 as=3.4e-12 ad=1.9e-12
 + ps=14.6e-6 pd=7.6e-6
 XM2 ib   enb gnd gnd sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12
 + ps=4.68e-6 pd=4.68e-6
+
+* antenna diode on the clamps' gates, so that the long enb line does not
+* charge them in processing
+XD1 gnd enb dantenna l=0.78e-6 w=0.78e-6
 
 .ends karvo_core
