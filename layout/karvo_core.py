@@ -26,7 +26,7 @@ CTAP_DECAP = 20.0   # XC3 side, um
 PITCH    = 6.7     # unit pitch along a row; the kit cell's pSD rings abut
 MID_GAP  = 3.5     # extra space at mid-row for the cep, ebp and outp taps
 CE_PAIR  = 7.1     # CE rows face each other across their base bus
-CB_PAIR  = 7.56    # CB rows face each other across their collector bus
+CB_PAIR  = 9.56    # CB rows face each other across their collector bus
 BUS_EDGE = 2.78    # row centre to its collector bus, 2 um beyond the emitter strip
 BUS      = 2.0     # collector bus width on TopMetal1
 
@@ -66,8 +66,10 @@ VIAS = [((19, 0), 0.19, 0.48, 0.05), ((29, 0), 0.19, 0.48, 0.05),
         ((49, 0), 0.19, 0.48, 0.05), ((66, 0), 0.19, 0.48, 0.05),
         ((125, 0), 0.42, 0.84, 0.42), ((133, 0), 0.9, 1.96, 0.5)]
 
-# no-fill datatype of each layer that chip fill would add
-NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
+# the kit filler's keep-outs: NoMetFiller for every metal, and the no-fill
+# datatypes of Activ and GatPoly
+NO_METAL_FILL = (160, 0)
+NO_FILL       = [(1, 23), (5, 23)]
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -197,18 +199,19 @@ class Unit:
                 self.box(layer, u, v, u + size, v + size)
 
 
-def draw_unit(cell, x, y, orientation, bus_cuts):
+def draw_unit(cell, x, y, orientation, bus_cuts, strip_levels, riser_top=3.93):
     """A kit npn13G2 with five Via1 on each bar, its emitter up to Metal5 and
     its collector up to its bus on TopMetal1."""
     place(cell, npn, x, y, mirror=orientation < 0)
     unit = Unit(cell, x, y, orientation)
     devices.append(db.DBox(x - 3.35, y - 3.78, x + 3.35, y + 3.78))
 
-    # collector: the bar is lengthened by 0.04 um a side, which five Via1
-    # need at the least pitch with their end enclosure
-    unit.metal(M1, -0.965, 1.01, 0.965, 1.25)
-    unit.cut_row(M2, 5, 1.035, 1.225)
-    unit.metal(M2, -0.965, 1.03, 0.965, 3.93)
+    # collector: Metal1 from the bar out to ten Via1 1.4 um beyond the
+    # emitter pad, so that no collector Metal2 lies beside the pad
+    unit.metal(M1, -0.965, 1.01, 0.965, 2.86)
+    unit.cut_row(M2, 5, 2.21, 2.40)
+    unit.cut_row(M2, 5, 2.62, 2.81)
+    unit.metal(M2, -0.965, 2.16, 0.965, riser_top)
     if bus_cuts:
         unit.cut_row(M3, 5, 3.685, 3.875)
         unit.metal(M3, -0.965, 3.635, 0.965, 3.925)
@@ -224,9 +227,9 @@ def draw_unit(cell, x, y, orientation, bus_cuts):
     unit.metal(M2, -0.965, -1.75, 0.965, -1.04)
 
     # emitter: the kit's Metal2 pad up to the row's strip, cuts kept in the
-    # pad's lower part, away from the collector tongue
-    for level in (M3, M4, M5):
-        unit.cut_grid(level, 4, 3, -0.735)
+    # pad's lower part, away from the collector
+    for level in strip_levels:
+        unit.cut_grid(level, 4, 2, -0.735)
 
     # contacted substrate ring; the Metal1 ring is strapped to gnd
     x1, y1, x2, y2 = RING_OUT
@@ -243,10 +246,11 @@ def draw_unit(cell, x, y, orientation, bus_cuts):
             unit.box(CONT, u - 0.08, v - 0.08, u + 0.08, v + 0.08)
 
 
-def emitter_strip(cell, y, orientation, x1, x2):
-    """The row's emitter strip on Metal3 to Metal5 over the units' pads."""
-    low, high = sorted((y - orientation * 0.785, y + orientation * 0.33))
-    for level in (M3, M4, M5):
+def emitter_strip(cell, y, orientation, x1, x2, levels, low_edge):
+    """The row's emitter strip over the units' pads, from low_edge (towards
+    the base) to the pad's cuts."""
+    low, high = sorted((y + orientation * low_edge, y - orientation * 0.085))
+    for level in levels:
         metal(cell, level, x1, low, x2, high)
     return low, high
 
@@ -270,8 +274,9 @@ ce_rows = ((CE_ROW_A, -1), (CE_ROW_B, 1))
 ce_strips, cep_buses = [], []
 for y, orientation in ce_rows:
     for x in UNIT_X:
-        draw_unit(half, x, y, orientation, bus_cuts=True)
-    ce_strips.append(emitter_strip(half, y, orientation, SOUTH_BAR[0] + 0.5, NORTH_BAR[1] - 0.5))
+        draw_unit(half, x, y, orientation, bus_cuts=True, strip_levels=(M3, M4, M5))
+    ce_strips.append(emitter_strip(half, y, orientation, SOUTH_BAR[0] + 0.5, NORTH_BAR[1] - 0.5,
+                                   (M3, M4, M5), -0.785))
     cep_buses.append(collector_bus(half, y, orientation))
 
     # gnd stitched to the strip at every unit, through TopMetal1 to TopMetal2
@@ -335,8 +340,9 @@ cb_rows = ((CB_ROW_1, 1), (CB_ROW_2, -1))
 cb_strips = []
 for y, orientation in cb_rows:
     for x in UNIT_X:
-        draw_unit(half, x, y, orientation, bus_cuts=False)
-    cb_strips.append(emitter_strip(half, y, orientation, south, north))
+        draw_unit(half, x, y, orientation, bus_cuts=False, strip_levels=(M3, M4),
+                  riser_top=CB_PAIR / 2 + 0.4)
+    cb_strips.append(emitter_strip(half, y, orientation, south, north, (M3, M4), -1.7))
 
     # base bus outside the row
     low, high = sorted((y - orientation * 1.75, y - orientation * 3.4))
@@ -344,8 +350,9 @@ for y, orientation in cb_rows:
 
 # both rows' collectors share one stack up to the bus: ten cuts a level for
 # the two units and four TopVia1
-outp_low, outp_high = collector_bus(half, CB_ROW_1, 1)
 joint = CB_ROW_1 + CB_PAIR / 2
+outp_low, outp_high = joint - BUS / 2, joint + BUS / 2
+metal(half, TM1, FIRST - 1.2, outp_low, LAST + 1.2, outp_high)
 for x in UNIT_X:
     for level in (M3, M4, M5):
         for v in (joint - 0.315, joint + 0.125):
@@ -366,24 +373,31 @@ for x1, x2 in (SOUTH_BAR, NORTH_BAR):
     stack(half, M5, TM2, x1 + 0.5, joint - 1.0, x2 - 0.5, joint + 1.0)
 
 # ebp: row 2 joins row 1 at mid-row on Metal3 and Metal4, which pass under
-# the outp bus; Metal5 stays out from under it
+# the outp bus and its pin
 strip_1, strip_2 = cb_strips
 for level in (M3, M4):
     metal(half, level, MID - 2.0, strip_1[0], MID + 2.0, strip_2[1])
 cuts(half, M4, MID - 2.0, strip_2[0], MID + 2.0, strip_2[1])
-cuts(half, M5, MID - 2.0, strip_2[0], MID + 2.0, strip_2[1])
+
+# a gnd plate on Metal5 between that join and the bus, tied down to the
+# substrate rails beside the join; without it the crossing alone coupled
+# about 1.3 fF from ebp to outp
+rail = (CB_ROW_1 + 3.08, CB_ROW_2 - 3.08)
+metal(half, M5, MID - 2.4, outp_low - 1.0, MID + 3.0, outp_high + 1.0)
+stack(half, M1, M5, MID + 2.3, rail[0], MID + 3.0, rail[1])
 
 # ebp up to its pin beside cep: a Metal3 to Metal5 block under the pad takes
 # the side's current up through TopVia1 and TopVia2 arrays
-ebp_tm1 = (cep_high + 1.64, outp_low - 1.64)
-for level in (M3, M4, M5):
+ebp_tm1 = (cep_high + 1.64, cep_high + 5.86)
+ebp_vias = (ebp_tm1[0], ebp_tm1[1] - 0.44)
+for level in (M3, M4):
     metal(half, level, MID - 2.0, ebp_tm1[0] + 0.32, MID + 2.0, strip_1[1])
-    if level > M3:
-        cuts(half, level, MID - 2.0, ebp_tm1[0] + 0.32, MID + 2.0, strip_1[1])
-metal(half, M5, MID - 2.0, ebp_tm1[0] + 0.32, MID + 2.0, ebp_tm1[1] - 0.49)
+cuts(half, M4, MID - 2.0, ebp_tm1[0] + 0.32, MID + 2.0, strip_1[1])
+metal(half, M5, MID - 2.0, ebp_tm1[0] + 0.32, MID + 2.0, ebp_vias[1] - 0.32)
+cuts(half, M5, MID - 2.0, ebp_tm1[0] + 0.32, MID + 2.0, ebp_vias[1] - 0.32)
 metal(half, TM1, MID - 2.4, ebp_tm1[0], MID + 2.4, ebp_tm1[1])
-cuts(half, TM1, MID - 2.4, ebp_tm1[0], MID + 2.4, ebp_tm1[1] - 0.12)
-ebp_pad = (cep_high + 2.0, outp_low - 2.0)
+cuts(half, TM1, MID - 2.4, ebp_vias[0], MID + 2.4, ebp_vias[1])
+ebp_pad = (cep_high + 2.0, ebp_tm1[1])
 metal(half, TM2, MID - 2.4, ebp_pad[0], MID + 2.4, ebp_pad[1])
 cuts(half, TM2, MID - 2.4, ebp_pad[0], MID + 2.4, ebp_pad[1])
 
@@ -622,9 +636,12 @@ label(top, TM2, "vcc", vcc_x, TRACKS["vcc"])
 # ==============================================================================
 # No fill over the cascode
 # ==============================================================================
-# Magic reads the Activ and GatPoly no-fill layers as obstructions that
-# overwrite an HBT's inner layers and an rsil's body, so those two leave the
-# devices out; chip fill keeps its own distance from drawn devices
+# Magic reads the metals' no-fill datatypes as obstructions, which hide
+# most wiring capacitance from the extraction (105 fF left of 361 fF on the
+# first try), so the metals take NoMetFiller, which Magic reads as a comment.
+# It reads the Activ and GatPoly no-fill as obstructions that overwrite an
+# HBT's inner layers and an rsil's body, so those two leave the devices out;
+# chip fill keeps its own distance from drawn devices.
 cascode, kept_out = db.Region(), db.Region()
 for suffix, trans in SIDES:
     area = db.DBox(INP_PAD[0] - 0.5, 0.0, CBGND_X[1] + 0.5, bar_top + 0.5).transformed(trans)
@@ -632,9 +649,9 @@ for suffix, trans in SIDES:
     for device in devices:
         kept_out.insert(device.transformed(trans).to_itype(layout.dbu))
 cascode.merge()
-for layer in NOFILL:
-    shapes = cascode - kept_out if layer[0] in (1, 5) else cascode
-    top.shapes(layout.layer(*layer)).insert(shapes)
+top.shapes(layout.layer(*NO_METAL_FILL)).insert(cascode)
+for layer in NO_FILL:
+    top.shapes(layout.layer(*layer)).insert(cascode - kept_out)
 
 # ==============================================================================
 # Output
