@@ -26,8 +26,8 @@ CTAP_DECAP = 20.0   # XC3 side, um
 PITCH    = 6.7     # unit pitch along a row; the kit cell's pSD rings abut
 MID_GAP  = 3.5     # extra space at mid-row for the cep, ebp and outp taps
 CE_PAIR  = 7.1     # CE rows face each other across their base bus
-CB_PAIR  = 9.56    # CB rows face each other across their collector bus
-BUS_EDGE = 2.78    # row centre to its collector bus, 2 um beyond the emitter strip
+CB_PAIR  = 9.56    # CB rows face each other across their bus, 3.8 um from each
+BUS_EDGE = 2.78    # CE row centre to its collector bus, over 2 um beyond the strip
 BUS      = 2.0     # collector bus width on TopMetal1
 
 CE_ROW_A = 9.28                      # flipped, collectors towards the centre line
@@ -380,8 +380,7 @@ for level in (M3, M4):
 cuts(half, M4, MID - 2.0, strip_2[0], MID + 2.0, strip_2[1])
 
 # a gnd plate on Metal5 between that join and the bus, tied down to the
-# substrate rails beside the join; without it the crossing alone coupled
-# about 1.3 fF from ebp to outp
+# substrate rails beside the join; it takes 0.3 fF off ebp to outp
 rail = (CB_ROW_1 + 3.08, CB_ROW_2 - 3.08)
 metal(half, M5, MID - 2.4, outp_low - 1.0, MID + 3.0, outp_high + 1.0)
 stack(half, M1, M5, MID + 2.3, rail[0], MID + 3.0, rail[1])
