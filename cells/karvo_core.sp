@@ -38,13 +38,12 @@ XQ3 outp nbasep ebp gnd npn13G2 Nx=1 m=12
 XQ4 outn nbasen ebn gnd npn13G2 Nx=1 m=12
 
 * CB base decoupling
-* 85.6 fF, sized to be series-resonant at 170 GHz with the 10.3 pH base path
-* of the first drawn core; a 1 pF decap left that path inductive there, which
-* lowered the gain by 1 dB and made the tied stage unstable. The folded core
-* puts both decaps north of the rows, plates joined across the centre line,
-* and its base path is about 21 pH a half, so the value is due for re-centring
-XC1 nbasep cbgnd cap_cmim w=7.5e-6 l=7.5e-6
-XC2 nbasen cbgnd cap_cmim w=7.5e-6 l=7.5e-6
+* 249 fF in twelve pieces along each side's base buses, each beside the units
+* it serves, so that the path from any CB base to its decap stays within
+* 4 pH and the pair is series-resonant near 170 GHz. The bottom plates run to
+* straps at both ends of the rows, which cross the centre line
+XC1 nbasep cbgnd cap_cmim w=4.8e-6 l=2.8e-6 m=12
+XC2 nbasen cbgnd cap_cmim w=4.8e-6 l=2.8e-6 m=12
 
 * CB base feed
 * 30 ohm of rsil between the decap and the vcb line, so the decap and the
@@ -59,10 +58,10 @@ XR10 vcbn nbasen gnd rsil w=2e-6 l=7.3e-6 b=0 m=1
 * reference unit at ibo = 1.25 mA, the CE units' own current density; the
 * rppd in its collector drops about 0.8 V, so it also sits at the CE's VCE
 * of 0.9 V and self-heats as they do, which keeps the 12:1 ratio over
-* temperature. The rppd is 1.1 um wide, because the process specification
-* allows 1.2 mA per um of its width
+* temperature. The rppd is 2.2 um wide, so that it and the Metal1 of its
+* terminals carry 2 mA within the process specification's 1.2 and 1 mA per um
 XQ5 ncol nref gnd   gnd npn13G2 Nx=1 m=1
-XR5 ib   ncol gnd   rppd w=1.1e-6 l=2.64e-6 b=0 m=1
+XR5 ib   ncol gnd   rppd w=2.2e-6 l=5.28e-6 b=0 m=1
 XQ6 vcc  ib   nhelp gnd npn13G2 Nx=1 m=1
 XR2 nhelp nref gnd  rsil w=2e-6 l=2e-6 b=0 m=1
 

@@ -13,7 +13,8 @@ import klayout.db as db
 UNITS      = 12     # XQ1 to XQ4 m: 1.25 mA a unit at rest
 ROWS       = 2      # rows a device, so that pins stay put as units are added
 CE_MIM     = 3.6    # XC4, XC5 side, um: 19 fF on each CE collector
-CB_DECAP   = 7.5    # XC1, XC2 side, um: 85.6 fF on each CB base
+CB_DECAP   = (4.8, 2.8)   # XC1, XC2 piece w, l, um: 20.8 fF
+DECAPS     = 3      # pieces a half-row: 12 a side, 249 fF on each CB base
 CTAP_DECAP = 20.0   # XC3 side, um
 
 # ==============================================================================
@@ -24,7 +25,7 @@ CTAP_DECAP = 20.0   # XC3 side, um
 # it for the n half, so pin spacing across the centre line does not grow with
 # the unit count.
 PITCH    = 6.7     # unit pitch along a row; the kit cell's pSD rings abut
-MID_GAP  = 3.5     # extra space at mid-row for the cep, ebp and outp taps
+MID_GAP  = 9.0     # extra space at mid-row for the inp, cep, ebp and outp taps
 CE_PAIR  = 7.1     # CE rows face each other across their base bus
 CB_PAIR  = 9.56    # CB rows face each other across their bus, 3.8 um from each
 BUS_EDGE = 2.78    # CE row centre to its collector bus, over 2 um beyond the strip
@@ -32,7 +33,8 @@ BUS      = 2.0     # collector bus width on TopMetal1
 
 CE_ROW_A = 9.28                      # flipped, collectors towards the centre line
 CE_ROW_B = CE_ROW_A + CE_PAIR
-CB_ROW_1 = 26.5                      # collectors away from the CE rows
+CB_ROW_1 = 33.4                      # collectors away from the CE rows; the decap row
+                                     # and shield lie between
 CB_ROW_2 = CB_ROW_1 + CB_PAIR        # flipped
 
 PER_ROW = UNITS // ROWS
@@ -42,10 +44,11 @@ FIRST, LAST = UNIT_X[0], UNIT_X[-1]
 
 SOUTH_BAR = (FIRST - 8.5, FIRST - 4.5)   # gnd on TopMetal2 across the south end
 NORTH_BAR = (LAST + 4.5, LAST + 8.5)
-BASE_X    = (LAST + 9.7, LAST + 13.7)    # CB bases north to their decap
-DECAP_Y   = 1.6                          # decap plates 2 um from the other half's
-CBGND_X   = (LAST + 19.6, LAST + 23.6)
-INP_PAD   = (FIRST - 15.0, FIRST - 11.0)
+CBGND_S   = (FIRST - 12.0, FIRST - 9.0)  # decap bottom plates across the ends
+CBGND_N   = (LAST + 10.5, LAST + 13.5)
+FEED_X    = LAST + 15.0                  # vcb feed beyond the north strap
+INP_TAP   = -2.95                        # inp and cep straps side by side at mid-row
+CEP_TAP   = 2.95
 
 OUTPUT = "build/layout/karvo_core.gds"
 KIT    = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
@@ -148,10 +151,10 @@ npn.copy_tree(kit.cell("npn13G2"))
 
 # one PCell at a time, parameters as strings
 ce_mim = pcell("cmim", w=f"{CE_MIM}u", l=f"{CE_MIM}u")
-cb_decap = pcell("cmim", w=f"{CB_DECAP}u", l=f"{CB_DECAP}u")
+cb_decap = pcell("cmim", w=f"{CB_DECAP[0]}u", l=f"{CB_DECAP[1]}u")
 ctap_decap = pcell("cmim", w=f"{CTAP_DECAP}u", l=f"{CTAP_DECAP}u")
 cb_feed = pcell("rsil", w="2u", l="7.3u", b=0)
-ref_load = pcell("rppd", w="1.1u", l="2.64u", b=0)
+ref_load = pcell("rppd", w="2.2u", l="5.28u", b=0)
 ref_ballast = pcell("rsil", w="2u", l="2u", b=0)
 pull_down = pcell("rppd", w="1u", l="16u", b=0)
 ctap_ballast = pcell("rsil", w="4u", l="2.5u", b=0)
@@ -199,7 +202,7 @@ class Unit:
                 self.box(layer, u, v, u + size, v + size)
 
 
-def draw_unit(cell, x, y, orientation, bus_cuts, strip_levels, riser_top=3.93):
+def draw_unit(cell, x, y, orientation, bus_cuts, strip_levels, riser_top=4.335):
     """A kit npn13G2 with five Via1 on each bar, its emitter up to Metal5 and
     its collector up to its bus on TopMetal1."""
     place(cell, npn, x, y, mirror=orientation < 0)
@@ -207,18 +210,18 @@ def draw_unit(cell, x, y, orientation, bus_cuts, strip_levels, riser_top=3.93):
     devices.append(db.DBox(x - 3.35, y - 3.78, x + 3.35, y + 3.78))
 
     # collector: Metal1 from the bar out to ten Via1 1.4 um beyond the
-    # emitter pad, so that no collector Metal2 lies beside the pad
-    unit.metal(M1, -0.965, 1.01, 0.965, 2.86)
+    # emitter pad, so that no collector Metal2 lies beside the pad. The plate
+    # is 2.2 um each way for the 2 mA of a unit under drive, through a notch
+    # in the substrate ring's Metal1.
+    unit.metal(M1, -1.1, 1.01, 1.1, 3.3)
     unit.cut_row(M2, 5, 2.21, 2.40)
     unit.cut_row(M2, 5, 2.62, 2.81)
     unit.metal(M2, -0.965, 2.16, 0.965, riser_top)
     if bus_cuts:
-        unit.cut_row(M3, 5, 3.685, 3.875)
-        unit.metal(M3, -0.965, 3.635, 0.965, 3.925)
-        unit.cut_row(M4, 5, 3.685, 3.875)
-        unit.metal(M4, -0.965, 3.635, 0.965, 3.925)
-        unit.cut_row(M5, 5, 3.685, 3.875)
-        unit.metal(M5, -0.965, 3.635, 0.965, 3.925)
+        for level in (M3, M4, M5):
+            unit.cut_row(level, 5, 3.685, 3.875)
+            unit.cut_row(level, 5, 4.095, 4.285)
+            unit.metal(level, -0.965, 3.635, 0.965, 4.335)
         unit.metal(M5, -0.73, 3.47, 0.73, 4.09)
         unit.cut_row(TM1, 2, 3.57, 3.99)
 
@@ -234,11 +237,14 @@ def draw_unit(cell, x, y, orientation, bus_cuts, strip_levels, riser_top=3.93):
     # contacted substrate ring; the Metal1 ring is strapped to gnd
     x1, y1, x2, y2 = RING_OUT
     i1, j1, i2, j2 = RING_IN
-    for u1, v1, u2, v2 in ((x1, y1, x2, j1), (x1, j2, x2, y2), (x1, y1, i1, y2), (i2, y1, x2, y2)):
+    for u1, v1, u2, v2 in ((x1, y1, x2, j1), (x1, j2, -1.35, y2), (1.35, j2, x2, y2),
+                           (x1, y1, i1, y2), (i2, y1, x2, y2)):
         unit.metal(M1, u1, v1, u2, v2)
     for step in range(11):
         u = -2.5 + step * 0.5
         for v in ((y1 + j1) / 2, (j2 + y2) / 2):
+            if v > 0 and abs(u) < 1.4:
+                continue
             unit.box(CONT, u - 0.08, v - 0.08, u + 0.08, v + 0.08)
     for step in range(12):
         v = -2.5 + step * 0.5
@@ -282,8 +288,8 @@ for y, orientation in ce_rows:
     # gnd stitched to the strip at every unit, through TopMetal1 to TopMetal2
     for x in UNIT_X:
         v = y - orientation * 0.445
-        line_of_cuts(half, TM1, 2, x, v - 0.21, v + 0.21)
-        metal(half, TM1, x - 1.05, v - 0.95, x + 1.05, v + 0.95)
+        line_of_cuts(half, TM1, 4, x, v - 0.21, v + 0.21)
+        metal(half, TM1, x - 2.1, v - 0.95, x + 2.1, v + 0.95)
         box(half, VIAS[TM2 - 1][0], x - 0.45, v - 0.45, x + 0.45, v + 0.45)
 
     # the substrate rings meet the strip between neighbours, except across
@@ -300,10 +306,12 @@ for y, orientation in ce_rows:
         box(half, VIAS[1][0], gap - 0.095, v - 0.095, gap + 0.095, v + 0.095)
 
 # gnd on TopMetal2 over both CE rows and across the centre line, where it
-# joins the other half's emitters, open at mid-row for the cep strap
+# joins the other half's emitters, open at mid-row for the inp and cep straps
+# except for a bridge beside the centre line
 ground_high = CE_ROW_B - 0.445 + 1.5
-metal(half, TM2, SOUTH_BAR[0], 0.0, UNIT_X[PER_ROW // 2 - 1] + 0.95, ground_high)
-metal(half, TM2, UNIT_X[PER_ROW // 2] - 0.95, 0.0, NORTH_BAR[1], ground_high)
+metal(half, TM2, SOUTH_BAR[0], 0.0, MID - 6.9, ground_high)
+metal(half, TM2, MID + 6.9, 0.0, NORTH_BAR[1], ground_high)
+metal(half, TM2, MID - 6.9, 0.0, MID + 6.9, cep_buses[0][0] - 2.0)
 
 # emitter strips grounded at both ends through the end bars
 for (low, high), (y, orientation) in zip(ce_strips, ce_rows):
@@ -315,16 +323,22 @@ for (low, high), (y, orientation) in zip(ce_strips, ce_rows):
         line_of_cuts(half, TM1, 3, (x1 + x2) / 2, v - 0.21, v + 0.21)
         cuts(half, TM2, x1 + 0.5, v - 0.95, x2 - 0.5, v + 0.95)
 
-# shared base bus, Metal2 to Metal4, out to the inp pad beyond the south bar
+# shared base bus, Metal2 to Metal4, fed at mid-row from the inp pin
 base_low, base_high = CE_ROW_A + 1.75, CE_ROW_B - 1.75
-stack(half, M2, M4, INP_PAD[0], base_low, north, base_high)
-stack(half, M4, TM2, INP_PAD[0], base_low, INP_PAD[1], base_high)
+base_mid = (base_low + base_high) / 2
+stack(half, M2, M4, south, base_low, north, base_high)
+inp_x = MID + INP_TAP
+stack(half, M4, M5, inp_x - 1.95, base_low, inp_x + 1.95, base_high)
+stack(half, M5, TM1, inp_x - 0.95, base_mid - 1.93, inp_x + 0.95, base_mid + 1.93)
+cuts(half, TM2, inp_x - 0.95, base_mid - 1.93, inp_x + 0.95, base_mid + 1.93)
+metal(half, TM2, inp_x - 1.95, base_mid - 1.95, inp_x + 1.95, base_mid + 1.95)
 
-# cep: the two buses joined at mid-row on TopMetal2, the pin at the upper one
+# cep: the two buses joined beside it on TopMetal2, the pin at the upper one
+cep_x = MID + CEP_TAP
 cep_low, cep_high = cep_buses[0][0], cep_buses[1][1]
-metal(half, TM2, MID - 2.0, cep_low, MID + 2.0, cep_high)
+metal(half, TM2, cep_x - 1.95, cep_low, cep_x + 1.95, cep_high)
 for low, high in cep_buses:
-    line_of_cuts(half, TM2, 2, MID, (low + high) / 2 - 0.45, (low + high) / 2 + 0.45)
+    line_of_cuts(half, TM2, 2, cep_x, (low + high) / 2 - 0.45, (low + high) / 2 + 0.45)
 
 # CE collector MIM at mid-row, its top plate on the inner cep bus and its
 # bottom plate tied to the inner emitter strip on Metal5
@@ -340,32 +354,43 @@ cb_rows = ((CB_ROW_1, 1), (CB_ROW_2, -1))
 cb_strips = []
 for y, orientation in cb_rows:
     for x in UNIT_X:
-        draw_unit(half, x, y, orientation, bus_cuts=False, strip_levels=(M3, M4),
-                  riser_top=CB_PAIR / 2 + 0.4)
-    cb_strips.append(emitter_strip(half, y, orientation, south, north, (M3, M4), -1.7))
+        draw_unit(half, x, y, orientation, bus_cuts=False, strip_levels=(M3, M4, M5),
+                  riser_top=CB_PAIR / 2 + 0.6)
+    cb_strips.append(emitter_strip(half, y, orientation, south, north, (M3, M4, M5), -1.7))
+
+    # the strip's three levels stitched between the units, so they share
+    for left, right in zip(UNIT_X, UNIT_X[1:]):
+        if right - left < PITCH + 0.01:
+            for level in (M4, M5):
+                cuts(half, level, left + 1.0, cb_strips[-1][0], right - 1.0, cb_strips[-1][1])
 
     # base bus outside the row
     low, high = sorted((y - orientation * 1.75, y - orientation * 3.4))
     metal(half, M2, south, low, north, high)
 
-# both rows' collectors share one stack up to the bus: ten cuts a level for
-# the two units and four TopVia1
+# both rows' collectors share one stack up to the bus: fifteen cuts a level
+# for the two units and four TopVia1
 joint = CB_ROW_1 + CB_PAIR / 2
 outp_low, outp_high = joint - BUS / 2, joint + BUS / 2
 metal(half, TM1, FIRST - 1.2, outp_low, LAST + 1.2, outp_high)
 for x in UNIT_X:
     for level in (M3, M4, M5):
-        for v in (joint - 0.315, joint + 0.125):
+        for v in (joint - 0.505, joint - 0.095, joint + 0.315):
             line_of_cuts(half, level, 5, x, v, v + 0.19)
-        metal(half, level, x - 0.965, joint - 0.365, x + 0.965, joint + 0.365)
-    metal(half, M5, x - 1.57, joint - 0.365, x + 1.57, joint + 0.365)
+        metal(half, level, x - 0.965, joint - 0.555, x + 0.965, joint + 0.555)
+    metal(half, M5, x - 1.57, joint - 0.555, x + 1.57, joint + 0.555)
     line_of_cuts(half, TM1, 4, x, joint - 0.21, joint + 0.21)
 
-# the substrate rings of both rows joined on Metal1, tied at the end bars
+# the substrate rings of both rows joined on Metal1, tied at the end bars;
+# the rail between the rows is notched at each collector plate
 ring_low, ring_high = CB_ROW_1 - 3.13, CB_ROW_2 + 3.13
-for v1, v2 in ((CB_ROW_1 - 3.13, CB_ROW_1 - 2.63), (CB_ROW_1 + 3.08, CB_ROW_2 - 3.08),
-               (CB_ROW_2 + 2.63, CB_ROW_2 + 3.13)):
+for v1, v2 in ((CB_ROW_1 - 3.13, CB_ROW_1 - 2.63), (CB_ROW_2 + 2.63, CB_ROW_2 + 3.13)):
     metal(half, M1, FIRST - 3.15, v1, LAST + 3.15, v2)
+for x in UNIT_X:
+    metal(half, M1, x - 1.35, CB_ROW_1 + 3.48, x + 1.35, CB_ROW_2 - 3.48)
+edges = [FIRST - 3.15] + [x + sign * 1.35 for x in UNIT_X for sign in (-1, 1)] + [LAST + 3.15]
+for x1, x2 in zip(edges[::2], edges[1::2]):
+    metal(half, M1, x1, CB_ROW_1 + 3.08, x2, CB_ROW_2 - 3.08)
 for x1, x2 in (SOUTH_BAR, NORTH_BAR):
     inner = FIRST - 3.15 if x2 < FIRST else LAST + 3.15
     metal(half, M1, min(inner, x1 + 0.5), ring_low, max(inner, x2 - 0.5), ring_high)
@@ -376,27 +401,34 @@ for x1, x2 in (SOUTH_BAR, NORTH_BAR):
 # the outp bus and its pin
 strip_1, strip_2 = cb_strips
 for level in (M3, M4):
-    metal(half, level, MID - 2.0, strip_1[0], MID + 2.0, strip_2[1])
-cuts(half, M4, MID - 2.0, strip_2[0], MID + 2.0, strip_2[1])
+    metal(half, level, MID - 4.0, strip_1[0], MID + 4.0, strip_2[1])
+cuts(half, M4, MID - 4.0, strip_1[1] + 0.3, MID + 4.0, strip_2[0] - 0.3)
+metal(half, M5, MID - 4.0, strip_1[1], MID + 4.0, outp_low - 1.6)
+cuts(half, M5, MID - 4.0, strip_1[1] + 0.3, MID + 4.0, outp_low - 1.6)
+
+# both rows' strips widened on the base side across the mid-row gap, where
+# they carry a half-row's current into the join
+for y, orientation in cb_rows:
+    low, high = sorted((y - orientation * 0.085, y - orientation * 3.0))
+    x1, x2 = UNIT_X[PER_ROW // 2 - 1] + 1.6, UNIT_X[PER_ROW // 2] - 1.6
+    stack(half, M3, M5, x1, low, x2, high)
 
 # a gnd plate on Metal5 between that join and the bus, tied down to the
-# substrate rails beside the join; it takes 0.3 fF off ebp to outp
+# substrate rails beside the join
 rail = (CB_ROW_1 + 3.08, CB_ROW_2 - 3.08)
-metal(half, M5, MID - 2.4, outp_low - 1.0, MID + 3.0, outp_high + 1.0)
-stack(half, M1, M5, MID + 2.3, rail[0], MID + 3.0, rail[1])
+metal(half, M5, MID - 4.0, outp_low - 1.0, MID + 5.3, outp_high + 1.0)
+stack(half, M1, M5, MID + 4.6, rail[0], MID + 5.3, rail[1])
 
-# ebp up to its pin beside cep: a Metal3 to Metal5 block under the pad takes
-# the side's current up through TopVia1 and TopVia2 arrays
-ebp_tm1 = (cep_high + 1.64, cep_high + 5.86)
-ebp_vias = (ebp_tm1[0], ebp_tm1[1] - 0.44)
-for level in (M3, M4):
-    metal(half, level, MID - 2.0, ebp_tm1[0] + 0.32, MID + 2.0, strip_1[1])
-cuts(half, M4, MID - 2.0, ebp_tm1[0] + 0.32, MID + 2.0, strip_1[1])
-metal(half, M5, MID - 2.0, ebp_tm1[0] + 0.32, MID + 2.0, ebp_vias[1] - 0.32)
-cuts(half, M5, MID - 2.0, ebp_tm1[0] + 0.32, MID + 2.0, ebp_vias[1] - 0.32)
-metal(half, TM1, MID - 2.4, ebp_tm1[0], MID + 2.4, ebp_tm1[1])
-cuts(half, TM1, MID - 2.4, ebp_vias[0], MID + 2.4, ebp_vias[1])
-ebp_pad = (cep_high + 2.0, ebp_tm1[1])
+# ebp up to its pin beside cep: a Metal3 to Metal5 column past the decap row,
+# TopMetal1 over its length, and TopVia2 at the pin
+ebp_tm1 = (cep_high + 1.64, strip_1[1])
+for level in (M3, M4, M5):
+    metal(half, level, MID - 4.0, ebp_tm1[0] + 0.32, MID + 4.0, strip_1[1])
+    if level > M3:
+        cuts(half, level, MID - 4.0, ebp_tm1[0] + 0.32, MID + 4.0, CB_ROW_1 - 3.3)
+metal(half, TM1, MID - 3.0, ebp_tm1[0], MID + 3.0, ebp_tm1[1])
+cuts(half, TM1, MID - 3.0, ebp_tm1[0] + 0.32, MID + 3.0, ebp_tm1[1] - 0.1)
+ebp_pad = (cep_high + 2.0, cep_high + 5.86)
 metal(half, TM2, MID - 2.4, ebp_pad[0], MID + 2.4, ebp_pad[1])
 cuts(half, TM2, MID - 2.4, ebp_pad[0], MID + 2.4, ebp_pad[1])
 
@@ -404,45 +436,69 @@ cuts(half, TM2, MID - 2.4, ebp_pad[0], MID + 2.4, ebp_pad[1])
 metal(half, TM2, MID - 2.91, outp_low, MID + 2.91, outp_high)
 line_of_cuts(half, TM2, 3, MID, (outp_low + outp_high) / 2 - 0.45, (outp_low + outp_high) / 2 + 0.45)
 
-# grounded shield on TopMetal1 between the cep bus and the CB rows, open
+# grounded shield on TopMetal1 between the cep bus and the CB block, open
 # where ebp comes up
 shield = (cep_high + 1.64, cep_high + 3.64)
-for x1, x2 in ((SOUTH_BAR[0] + 0.5, MID - 4.05), (MID + 4.05, NORTH_BAR[1] - 0.5)):
+for x1, x2 in ((SOUTH_BAR[0] + 0.5, MID - 4.7), (MID + 4.7, NORTH_BAR[1] - 0.5)):
     metal(half, TM1, x1, shield[0], x2, shield[1])
 for x1, x2 in (SOUTH_BAR, NORTH_BAR):
     cuts(half, TM2, x1 + 0.5, shield[0], x2 - 0.5, shield[1])
 
 # ------------------------------------------------------------------------------
-# CB base decap and feed, north of the rows beside the centre line
+# CB base decap along each base bus, vcb feed north of the rows
 # ------------------------------------------------------------------------------
-# The decap sits where its bottom plate meets the other half's in 2 um, since
-# differential base current flows from plate to plate; a decap beside the CB
-# rows would have put about 100 pH of strap in that loop. The bases reach it
-# from the north ends of both base buses on TopMetal1.
-base_1 = sorted((CB_ROW_1 - 1.75, CB_ROW_1 - 3.4))
+# Each half-row has its own pieces beside its units' bases: a Metal3 to Metal5
+# riser at every unit, TopVia1 (drawn in the top cell) to a TopMetal1 bus that
+# is also the pieces' top-plate metal. The bottom plates run on Metal5 to
+# straps at both ends, which cross the centre line to the other half's; the
+# outer row's plate runs the whole length and joins the two straps.
+def across(y, orientation, d):
+    """A point d um from a CB row's centre on its base side."""
+    return y - orientation * d
+
+
+piece_x = [MID - 5.2 - CB_DECAP[0] - step * (CB_DECAP[0] + 1.2) for step in range(DECAPS)]
+piece_x += [2 * MID - x - CB_DECAP[0] for x in piece_x]
+risers = []
+for y, orientation in cb_rows:
+    for x in UNIT_X:
+        low, high = sorted((across(y, orientation, 2.2), across(y, orientation, 3.4)))
+        stack(half, M2, M5, x - 1.1, low, x + 1.1, high)
+        risers.append((x - 1.1, low, x + 1.1, high))
+
+    mim_low = min(across(y, orientation, 4.3), across(y, orientation, 4.3 + CB_DECAP[1]))
+    for x in piece_x:
+        place(half, cb_decap, x, mim_low)
+
+    plate = sorted((across(y, orientation, 3.7), across(y, orientation, 4.9 + CB_DECAP[1])))
+    bus = sorted((across(y, orientation, 2.1), across(y, orientation, 4.16 + CB_DECAP[1])))
+    for group, end in ((piece_x[:DECAPS], CBGND_S[0]), (piece_x[DECAPS:], CBGND_N[1])):
+        west, east = min(group) - 0.6, max(group) + CB_DECAP[0] + 0.6
+        if orientation < 0:
+            west, east = CBGND_S[0], CBGND_N[1]
+        metal(half, M5, min(west, end), plate[0], max(east, end), plate[1])
+        units = [x for x in UNIT_X if west - 2 < x < east + 2]
+        metal(half, TM1, min(min(units) - 1.6, west + 0.58), bus[0],
+              max(max(units) + 1.6, east - 0.58), bus[1])
+
+# both rows' bases joined beyond the row ends
+for x in (FIRST - 4.0, LAST + 4.0):
+    metal(half, M2, min(x, south), CB_ROW_1 - 3.4, max(x, north), CB_ROW_1 - 1.75)
+    metal(half, M2, x - 0.6, CB_ROW_1 - 3.4, x + 0.6, CB_ROW_2 + 3.4)
+
+# bottom-plate straps at both ends, the cbgnd pin at the north one
+plates_high = across(CB_ROW_2, -1, 4.9 + CB_DECAP[1])
+for x1, x2 in (CBGND_S, CBGND_N):
+    metal(half, M5, x1, 0.0, x2, plates_high)
+stack(half, M5, TM2, CBGND_N[0], 0.0, CBGND_N[1], 3.0)
+
+# vcb feed from the outer base bus
 base_2 = sorted((CB_ROW_2 + 1.75, CB_ROW_2 + 3.4))
-for low, high in (base_1, base_2):
-    metal(half, M2, north, low, BASE_X[1], high)
-    stack(half, M2, M5, BASE_X[0], low, BASE_X[1], high)
-
-# one TopMetal1 line from both buses to the top plate; the TopVia1 of each
-# half are drawn in the top cell
-place(half, cb_decap, BASE_X[0] + 0.03, DECAP_Y)
-metal(half, TM1, BASE_X[0], DECAP_Y + 1.0, BASE_X[1], base_2[1] + 0.32)
-
-# the two bottom plates joined on Metal5 across the centre line, and up to
-# the cbgnd pad north of them
-plate_east = BASE_X[0] + 0.03 + CB_DECAP + 0.6
-metal(half, M5, BASE_X[0] + 0.5, 0.0, plate_east - 0.5, DECAP_Y - 0.6)
-metal(half, M5, plate_east - 0.5, 0.0, CBGND_X[1], 3.0)
-stack(half, M5, TM2, CBGND_X[0], 0.0, CBGND_X[1], 3.0)
-
-# vcb feed along the inner base bus
-feed_x, feed_y = plate_east - 1.8, base_1[1] + 1.25
-metal(half, M2, BASE_X[1], base_1[0], feed_x + 2.0, base_1[1])
+feed_x, feed_y = FEED_X, base_2[1] + 1.25
+metal(half, M2, south - 3.3, base_2[0], feed_x + 2.0, base_2[1])
 place(half, cb_feed, feed_x, feed_y)
 devices.append(db.DBox(feed_x - 0.2, feed_y - 0.55, feed_x + 2.2, feed_y + 7.85))
-metal(half, M2, feed_x + 0.02, base_1[1] - 0.5, feed_x + 1.98, feed_y - 0.07)
+metal(half, M2, feed_x + 0.02, base_2[1] - 0.5, feed_x + 1.98, feed_y - 0.07)
 cuts(half, M2, feed_x + 0.02, feed_y - 0.33, feed_x + 1.98, feed_y - 0.07)
 vcb_pad = (feed_x + 0.02, feed_y + 7.37, feed_x + 1.98, feed_y + 8.2)
 metal(half, M2, *vcb_pad)
@@ -464,18 +520,18 @@ SIDES = (("p", db.DTrans(1, False, 0, 0)), ("n", db.DTrans(1, True, 0, 0)))
 for suffix, trans in SIDES:
     top.insert(db.DCellInstArray(half.cell_index(), trans))
 
-# CB base up to its decap's top plate, one pair of arrays a side
+# CB base risers up to the decap bus, one array a unit
 for suffix, trans in SIDES:
-    for low, high in (base_1, base_2):
-        cuts(top, TM1, BASE_X[0], low - 0.32, BASE_X[1], high + 0.32, trans)
+    for x1, y1, x2, y2 in risers:
+        cuts(top, TM1, x1, y1, x2, y2, trans)
 
 for suffix, trans in SIDES:
-    label(top, TM2, "in" + suffix, sum(INP_PAD) / 2, (base_low + base_high) / 2, trans)
-    label(top, TM2, "ce" + suffix, MID, (cep_buses[1][0] + cep_buses[1][1]) / 2, trans)
+    label(top, TM2, "in" + suffix, inp_x, base_mid, trans)
+    label(top, TM2, "ce" + suffix, cep_x, (cep_buses[1][0] + cep_buses[1][1]) / 2, trans)
     label(top, TM2, "eb" + suffix, MID, sum(ebp_pad) / 2, trans)
     label(top, TM2, "out" + suffix, MID, (outp_low + outp_high) / 2, trans)
     label(top, M2, "vcb" + suffix, feed_x + 1.0, feed_y + 7.8, trans)
-label(top, TM2, "cbgnd", 0.0, sum(CBGND_X) / 2)
+label(top, TM2, "cbgnd", 0.0, sum(CBGND_N) / 2)
 label(top, TM2, "gnd", 0.0, sum(SOUTH_BAR) / 2)
 
 # ==============================================================================
@@ -484,7 +540,7 @@ label(top, TM2, "gnd", 0.0, sum(SOUTH_BAR) / 2)
 BIAS_Y = -26.0
 TRACKS = {"gnd": -31.0, "nref": -32.8, "ncol": -34.6, "ib": -36.4,
           "vcc": -38.2, "nhelp": -40.0, "ctap": -41.8, "enb": -43.6}
-TRACK  = 1.0
+TRACK  = 1.4
 taps = {net: [] for net in TRACKS}
 
 
@@ -499,13 +555,14 @@ def drop(net, x, y, width=0.5):
 def transistor(x, y, collector, base, emitter):
     place(top, npn, x, y)
 
-    # collector: five Via1 on the lengthened bar, five Via2, 1 um line
+    # collector: five Via1 on the lengthened bar, ten Via2, 1.2 um line
     metal(top, M1, x - 0.965, y + 1.01, x + 0.965, y + 1.25)
     line_of_cuts(top, M2, 5, x, y + 1.035, y + 1.225)
-    metal(top, M2, x - 0.965, y + 1.03, x + 0.965, y + 2.3)
+    metal(top, M2, x - 0.965, y + 1.03, x + 0.965, y + 2.5)
     line_of_cuts(top, M3, 5, x, y + 1.7, y + 1.89)
-    metal(top, M3, x - 0.965, y + 1.3, x + 2.5, y + 2.3)
-    drop(collector, x + 2.0, y + 2.3, width=1.0)
+    line_of_cuts(top, M3, 5, x, y + 2.11, y + 2.3)
+    metal(top, M3, x - 0.965, y + 1.3, x + 2.6, y + 2.5)
+    drop(collector, x + 2.0, y + 2.5, width=1.2)
 
     # emitter: the kit's pad, twelve Via2, 1.2 um line
     for column in range(4):
@@ -522,24 +579,25 @@ def transistor(x, y, collector, base, emitter):
     drop(base, x - 1.55, y - 1.04, width=0.5)
 
 
-def terminal(x, y, width, outward, net, line_x, line_width, pad=1.2):
-    """A resistor terminal's Metal1 lengthened outward, with Via1 and Via2 to
-    a Metal3 line down to the net's track."""
+def terminal(x, y, width, outward, net, line_x, line_width, pad=1.2, side=0.0):
+    """A resistor terminal's Metal1 lengthened outward and side um to each
+    side, with Via1 and Via2 to a Metal3 line down to the net's track."""
     y2 = y + outward * pad
-    metal(top, M1, x, y, x + width, y2)
-    metal(top, M2, x, y, x + width, y2)
-    cuts(top, M2, x, y, x + width, y2)
-    cuts(top, M3, x, y, x + width, y2)
-    metal(top, M3, min(x, line_x - line_width / 2), min(y, y2), max(x + width, line_x + line_width / 2), max(y, y2))
+    x1, x2 = x - side, x + width + side
+    metal(top, M1, x1, y, x2, y2)
+    metal(top, M2, x1, y, x2, y2)
+    cuts(top, M2, x1, y, x2, y2)
+    cuts(top, M3, x1, y, x2, y2)
+    metal(top, M3, min(x1, line_x - line_width / 2), min(y, y2), max(x2, line_x + line_width / 2), max(y, y2))
     drop(net, line_x, min(y, y2), width=line_width)
 
 
-def resistor(cell, x, y, width, length, bottom, top_net, end, line_width=0.5):
+def resistor(cell, x, y, width, length, bottom, top_net, end, line_width=0.5, pad=1.2, side=0.0):
     """A vertical resistor; its bottom drops straight down, its top beside it."""
     place(top, cell, x, y)
-    terminal(x + 0.02, y - end, width - 0.04, -1, bottom, x + width / 2, line_width)
+    terminal(x + 0.02, y - end, width - 0.04, -1, bottom, x + width / 2, line_width, pad, side)
     terminal(x + 0.02, y + length + end, width - 0.04, 1, top_net,
-             x + width + 0.4 + line_width / 2, line_width)
+             x + width + side + 0.4 + line_width / 2, line_width, pad, side)
 
 
 def clamp(x, y, width, fingers, drain, gate_x):
@@ -573,8 +631,17 @@ def pad(x, y):
     cuts(top, M3, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
 
 
+def plate(x1, y1, x2, y2):
+    """Metal1 to Metal3 over a box, for a terminal that carries the mirror's
+    current."""
+    for level in (M1, M2, M3):
+        metal(top, level, x1, y1, x2, y2)
+        if level > M1:
+            cuts(top, level, x1, y1, x2, y2)
+
+
 transistor(-16.0, BIAS_Y, "ncol", "nref", "gnd")
-resistor(ref_load, -10.5, BIAS_Y - 1.5, 1.1, 2.64, "ncol", "ib", 0.28, line_width=1.0)
+resistor(ref_load, -10.5, BIAS_Y - 1.5, 2.2, 5.28, "ncol", "ib", 0.28, line_width=2.2, pad=2.2)
 transistor(-3.0, BIAS_Y, "vcc", "ib", "nhelp")
 resistor(ref_ballast, 3.0, BIAS_Y - 1.0, 2.0, 2.0, "nref", "nhelp", 0.2)
 resistor(ctap_ballast, 7.5, BIAS_Y - 1.25, 4.0, 2.5, "nhelp", "ctap", 0.2)
@@ -592,12 +659,13 @@ drop("enb", 23.89, BIAS_Y - 0.61)
 # that no other line crosses the tracks in
 pull_x = 13.28
 place(top, pull_down, pull_x, TRACKS["enb"] - 4.5, rotation=1)
-pad(pull_x + 0.28, TRACKS["enb"] - 4.0)
-drop("gnd", pull_x + 0.28, TRACKS["enb"] - 4.0)
+pull_y = TRACKS["enb"] - 4.0
+plate(pull_x + 0.13, pull_y - 1.1, pull_x + 2.33, pull_y + 1.1)
+drop("gnd", pull_x + 0.28, pull_y, width=1.2)
 
 # on the helper's emitter line, with the same cuts at the track
-pad(pull_x - 16.28, TRACKS["enb"] - 4.0)
-drop("nhelp", pull_x - 16.28, TRACKS["enb"] - 4.0, width=1.2)
+plate(pull_x - 18.43, pull_y - 1.1, pull_x - 16.13, pull_y + 1.1)
+drop("nhelp", pull_x - 16.28, pull_y, width=1.2)
 
 # substrate ties within 20 um of every bias device
 for x in (-22.0, 25.5):
@@ -618,7 +686,7 @@ drop("gnd", -12.0, ctap_top - 0.25, width=1.0)
 
 # bias gnd up to the south bar at the centre line
 gnd_x = 1.5
-drop("gnd", gnd_x, SOUTH_BAR[1] - 1.0, width=2.0)
+drop("gnd", gnd_x, SOUTH_BAR[1] - 1.0, width=2.5)
 stack(top, M3, TM2, gnd_x - 1.5, SOUTH_BAR[0] + 0.5, gnd_x + 1.5, SOUTH_BAR[1] - 0.5)
 
 for net, xs in taps.items():
@@ -643,7 +711,7 @@ label(top, TM2, "vcc", vcc_x, TRACKS["vcc"])
 # chip fill keeps its own distance from drawn devices.
 cascode, kept_out = db.Region(), db.Region()
 for suffix, trans in SIDES:
-    area = db.DBox(INP_PAD[0] - 0.5, 0.0, CBGND_X[1] + 0.5, bar_top + 0.5).transformed(trans)
+    area = db.DBox(CBGND_S[0] - 0.5, 0.0, FEED_X + 2.5, feed_y + 8.7).transformed(trans)
     cascode.insert(area.to_itype(layout.dbu))
     for device in devices:
         kept_out.insert(device.transformed(trans).to_itype(layout.dbu))
