@@ -37,7 +37,7 @@ Rlmn  ebn    cen   0.5
 Rop   vcc    outp  1
 Ron   vcc    outn  1
 
-Xcore inp inn ctap cep cen ebp ebn outp outn ib enb vcb vcb 0 vcc 0 karvo_core
+Xcore inp inn ctap cep cen ebp ebn outp outn ib enb vcb vcb vcc 0 karvo_core
 
 * ------------------------------------------------------------------------------
 * Transient and figure

@@ -5,12 +5,10 @@
 *
 * The middle nodes leave the cell as cep/cen (CE collectors) and ebp/ebn
 * (CB emitters), so that L_m stays a lumped coil outside the drawn core. Each
-* half has its own CB base feed (vcbp, vcbn); the two decaps' bottom plates
-* are joined in the cell and leave as cbgnd, whose strap to gnd is a lumped
-* coil at the level above.
+* half has its own CB base feed (vcbp, vcbn).
 
 .subckt karvo_core inp inn ctap cep cen ebp ebn outp outn ib enb vcbp vcbn
-+ cbgnd vcc gnd
++ vcc gnd
 
 * ==============================================================================
 * Common-emitter pair
@@ -38,12 +36,11 @@ XQ3 outp nbasep ebp gnd npn13G2 Nx=1 m=12
 XQ4 outn nbasen ebn gnd npn13G2 Nx=1 m=12
 
 * CB base decoupling
-* 249 fF in twelve pieces along each side's base buses, each beside the units
-* it serves, so that the path from any CB base to its decap stays within
-* 4 pH and the pair is series-resonant near 170 GHz. The bottom plates run to
-* straps at both ends of the rows, which cross the centre line
-XC1 nbasep cbgnd cap_cmim w=4.8e-6 l=2.8e-6 m=12
-XC2 nbasen cbgnd cap_cmim w=4.8e-6 l=2.8e-6 m=12
+* 249 fF in twelve pieces along each side's base buses, each returned to the
+* gnd plane beside it, so that the CB base is an RF ground without a
+* differential loop through the centre line
+XC1 nbasep gnd cap_cmim w=4.8e-6 l=2.8e-6 m=12
+XC2 nbasen gnd cap_cmim w=4.8e-6 l=2.8e-6 m=12
 
 * CB base feed
 * 30 ohm of rsil between the decap and the vcb line, so the decap and the
@@ -85,7 +82,8 @@ XM2 ib   enb gnd gnd sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12
 + ps=4.68e-6 pd=4.68e-6
 
 * antenna diode on the clamps' gates, so that the long enb line does not
-* charge them in processing
-XD1 gnd enb dantenna l=0.78e-6 w=0.78e-6
+* charge them in processing. It is p+ in an n-well on vcc: the n+ diode's
+* 0.7 us transit time stalled every transient in which enb switched
+XD1 enb vcc dpantenna l=0.78e-6 w=0.78e-6
 
 .ends karvo_core

@@ -44,9 +44,7 @@ FIRST, LAST = UNIT_X[0], UNIT_X[-1]
 
 SOUTH_BAR = (FIRST - 8.5, FIRST - 4.5)   # gnd on TopMetal2 across the south end
 NORTH_BAR = (LAST + 4.5, LAST + 8.5)
-CBGND_S   = (FIRST - 12.0, FIRST - 9.0)  # decap bottom plates across the ends
-CBGND_N   = (LAST + 10.5, LAST + 13.5)
-FEED_X    = LAST + 15.0                  # vcb feed beyond the north strap
+FEED_X    = LAST + 15.0                  # vcb feed beyond the north bar
 INP_TAP   = -2.95                        # inp and cep straps side by side at mid-row
 CEP_TAP   = 2.95
 
@@ -59,7 +57,7 @@ if UNITS % ROWS or PER_ROW % 2:
 # ==============================================================================
 # Layers and vias
 # ==============================================================================
-POLY, CONT, TGO = (5, 0), (6, 0), (44, 0)
+POLY, CONT, TGO, NWELL = (5, 0), (6, 0), (44, 0), (31, 0)
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
 M1, M2, M3, M4, M5, TM1, TM2 = range(7)
 GRID = 0.005
@@ -161,7 +159,8 @@ ctap_ballast = pcell("rsil", w="4u", l="2.5u", b=0)
 ctap_clamp = pcell("nmosHV", w="10u", l="0.45u", ng=2)
 ib_clamp = pcell("nmosHV", w="2u", l="0.45u", ng=1)
 tap = pcell("ptap1", w="1u", l="1u")
-antenna = pcell("dantenna", w="0.78u", l="0.78u")
+antenna = pcell("dpantenna", w="0.78u", l="0.78u")
+well_tap = pcell("ntap1", w="1u", l="1u")
 
 # ==============================================================================
 # One array unit, in its own frame: base bar below, collector bar above
@@ -437,21 +436,24 @@ metal(half, TM2, MID - 2.91, outp_low, MID + 2.91, outp_high)
 line_of_cuts(half, TM2, 3, MID, (outp_low + outp_high) / 2 - 0.45, (outp_low + outp_high) / 2 + 0.45)
 
 # grounded shield on TopMetal1 between the cep bus and the CB block, open
-# where ebp comes up
+# where ebp comes up; the gnd plane reaches over it and is stitched to it
+# along its length, as it also takes the inner decap row's bottom plates
 shield = (cep_high + 1.64, cep_high + 3.64)
 for x1, x2 in ((SOUTH_BAR[0] + 0.5, MID - 4.7), (MID + 4.7, NORTH_BAR[1] - 0.5)):
     metal(half, TM1, x1, shield[0], x2, shield[1])
-for x1, x2 in (SOUTH_BAR, NORTH_BAR):
-    cuts(half, TM2, x1 + 0.5, shield[0], x2 - 0.5, shield[1])
+for x1, x2 in ((SOUTH_BAR[0], MID - 6.9), (MID + 6.9, NORTH_BAR[1])):
+    metal(half, TM2, x1, ground_high, x2, shield[1] + 0.5)
+    cuts(half, TM2, max(x1, SOUTH_BAR[0] + 0.5), shield[0], min(x2, NORTH_BAR[1] - 0.5), shield[1])
 
 # ------------------------------------------------------------------------------
 # CB base decap along each base bus, vcb feed north of the rows
 # ------------------------------------------------------------------------------
 # Each half-row has its own pieces beside its units' bases: a Metal3 to Metal5
 # riser at every unit, TopVia1 (drawn in the top cell) to a TopMetal1 bus that
-# is also the pieces' top-plate metal. The bottom plates run on Metal5 to
-# straps at both ends, which cross the centre line to the other half's; the
-# outer row's plate runs the whole length and joins the two straps.
+# is also the pieces' top-plate metal. The bottom plates reach out on Metal5
+# under a gnd strap on TopMetal1 beyond the bus, the shield for the inner row,
+# and go up to it through TopVia1 along each group, so that every piece
+# returns to the gnd plane where it sits.
 def across(y, orientation, d):
     """A point d um from a CB row's centre on its base side."""
     return y - orientation * d
@@ -470,27 +472,31 @@ for y, orientation in cb_rows:
     for x in piece_x:
         place(half, cb_decap, x, mim_low)
 
-    plate = sorted((across(y, orientation, 3.7), across(y, orientation, 4.9 + CB_DECAP[1])))
     bus = sorted((across(y, orientation, 2.1), across(y, orientation, 4.16 + CB_DECAP[1])))
-    for group, end in ((piece_x[:DECAPS], CBGND_S[0]), (piece_x[DECAPS:], CBGND_N[1])):
+    strap = sorted((across(y, orientation, 5.8 + CB_DECAP[1]), across(y, orientation, 7.8 + CB_DECAP[1])))
+    plate = sorted((across(y, orientation, 3.7), across(y, orientation, 7.8 + CB_DECAP[1])))
+    for group in (piece_x[:DECAPS], piece_x[DECAPS:]):
         west, east = min(group) - 0.6, max(group) + CB_DECAP[0] + 0.6
-        if orientation < 0:
-            west, east = CBGND_S[0], CBGND_N[1]
-        metal(half, M5, min(west, end), plate[0], max(east, end), plate[1])
+        metal(half, M5, west, plate[0], east, plate[1])
+        cuts(half, TM1, west + 0.1, strap[0], east - 0.1, strap[1])
         units = [x for x in UNIT_X if west - 2 < x < east + 2]
         metal(half, TM1, min(min(units) - 1.6, west + 0.58), bus[0],
               max(max(units) + 1.6, east - 0.58), bus[1])
+
+# gnd strap beyond the outer row, stitched to a TopMetal2 strap that the end
+# bars and ribs between the units join to the plane
+outer = sorted((across(CB_ROW_2, -1, 5.8 + CB_DECAP[1]), across(CB_ROW_2, -1, 7.8 + CB_DECAP[1])))
+metal(half, TM1, SOUTH_BAR[0] + 0.5, outer[0], NORTH_BAR[1] - 0.5, outer[1])
+metal(half, TM2, SOUTH_BAR[0], outer[0] - 0.5, NORTH_BAR[1], outer[1] + 0.5)
+cuts(half, TM2, SOUTH_BAR[0] + 0.5, outer[0], NORTH_BAR[1] - 0.5, outer[1])
+for left, right in zip(UNIT_X, UNIT_X[1:]):
+    if right - left < PITCH + 0.01:
+        metal(half, TM2, (left + right) / 2 - 1.0, shield[1], (left + right) / 2 + 1.0, outer[0])
 
 # both rows' bases joined beyond the row ends
 for x in (FIRST - 4.0, LAST + 4.0):
     metal(half, M2, min(x, south), CB_ROW_1 - 3.4, max(x, north), CB_ROW_1 - 1.75)
     metal(half, M2, x - 0.6, CB_ROW_1 - 3.4, x + 0.6, CB_ROW_2 + 3.4)
-
-# bottom-plate straps at both ends, the cbgnd pin at the north one
-plates_high = across(CB_ROW_2, -1, 4.9 + CB_DECAP[1])
-for x1, x2 in (CBGND_S, CBGND_N):
-    metal(half, M5, x1, 0.0, x2, plates_high)
-stack(half, M5, TM2, CBGND_N[0], 0.0, CBGND_N[1], 3.0)
 
 # vcb feed from the outer base bus
 base_2 = sorted((CB_ROW_2 + 1.75, CB_ROW_2 + 3.4))
@@ -508,9 +514,8 @@ cuts(half, M2, *vcb_pad)
 # ------------------------------------------------------------------------------
 # End bars: gnd on TopMetal2 from the centre line across both blocks
 # ------------------------------------------------------------------------------
-bar_top = ring_high
 for x1, x2 in (SOUTH_BAR, NORTH_BAR):
-    metal(half, TM2, x1, 0.0, x2, bar_top)
+    metal(half, TM2, x1, 0.0, x2, outer[1] + 0.5)
 
 # ==============================================================================
 # Top cell: both halves, the p half west of the centre line
@@ -531,7 +536,6 @@ for suffix, trans in SIDES:
     label(top, TM2, "eb" + suffix, MID, sum(ebp_pad) / 2, trans)
     label(top, TM2, "out" + suffix, MID, (outp_low + outp_high) / 2, trans)
     label(top, M2, "vcb" + suffix, feed_x + 1.0, feed_y + 7.8, trans)
-label(top, TM2, "cbgnd", 0.0, sum(CBGND_N) / 2)
 label(top, TM2, "gnd", 0.0, sum(SOUTH_BAR) / 2)
 
 # ==============================================================================
@@ -648,12 +652,18 @@ resistor(ctap_ballast, 7.5, BIAS_Y - 1.25, 4.0, 2.5, "nhelp", "ctap", 0.2)
 clamp(15.0, BIAS_Y - 3.0, 5.0, 2, "ctap", 14.75)
 clamp(20.5, BIAS_Y - 1.0, 2.0, 1, "ib", 19.1)
 
-# antenna diode on the clamps' gates, its Metal1 grown by 0.05 um for the
-# deck's M1.c1
-place(top, antenna, 23.5, BIAS_Y - 1.0)
-metal(top, M1, 23.59, BIAS_Y - 0.91, 24.19, BIAS_Y - 0.31)
-pad(23.89, BIAS_Y - 0.61)
-drop("enb", 23.89, BIAS_Y - 0.61)
+# antenna diode on the clamps' gates, p+ in an n-well that its tap holds on
+# vcc; the diode's Metal1 is grown by 0.05 um for the deck's M1.c1
+diode_x, diode_y = 27.5, BIAS_Y - 1.0
+place(top, antenna, diode_x, diode_y)
+metal(top, M1, diode_x + 0.09, diode_y + 0.09, diode_x + 0.69, diode_y + 0.69)
+pad(diode_x + 0.39, diode_y + 0.39)
+drop("enb", diode_x + 0.39, diode_y + 0.39)
+
+place(top, well_tap, diode_x + 1.6, diode_y - 0.11)
+box(top, NWELL, diode_x - 0.31, diode_y - 0.35, diode_x + 2.84, diode_y + 1.13)
+pad(diode_x + 2.1, diode_y + 0.39)
+drop("vcc", diode_x + 2.1, diode_y + 0.39)
 
 # helper pull-down, lying below the tracks; its gnd line takes a column
 # that no other line crosses the tracks in
@@ -711,7 +721,7 @@ label(top, TM2, "vcc", vcc_x, TRACKS["vcc"])
 # chip fill keeps its own distance from drawn devices.
 cascode, kept_out = db.Region(), db.Region()
 for suffix, trans in SIDES:
-    area = db.DBox(CBGND_S[0] - 0.5, 0.0, FEED_X + 2.5, feed_y + 8.7).transformed(trans)
+    area = db.DBox(FIRST - 12.5, 0.0, FEED_X + 2.5, feed_y + 8.7).transformed(trans)
     cascode.insert(area.to_itype(layout.dbu))
     for device in devices:
         kept_out.insert(device.transformed(trans).to_itype(layout.dbu))
