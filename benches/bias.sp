@@ -71,7 +71,7 @@ Rlmn  ocn   oen   0.5
 Vomp  vcc   oopm  0
 Roop  oopm  oop   1
 Roon  vcc   oon   1
-Xcore obp obn otap ocp ocn oep oen oop oon ibo enb vcb vcb 0 vcc 0 karvo_core
+Xcore obp obn otap ocp ocn oep oen oop oon ibo enb vcb vcb vcc 0 karvo_core
 
 * driver CB base decoupling
 XCbd  vcb   0     cap_cmim w=20e-6 l=20e-6 m=2

@@ -55,16 +55,15 @@ XLd5  dcbg  0    karvo_coil l=15p
 * ==============================================================================
 Rcbp  cctap cinp 1
 Rcbn  cctap cinn 1
-Xcore cinp cinn cctap cep cen ebp ebn cop con ibo enb cvcbp cvcbn ccbg vcc 0 karvo_core
+Xcore cinp cinn cctap cep cen ebp ebn cop con ibo enb cvcbp cvcbn vcc 0 karvo_core
 XLm1  cep   ebp  karvo_coil l={karvo_lm}
 XLm2  cen   ebn  karvo_coil l={karvo_lm}
 Rccp  vcc   cop  1
 Rccn  vcc   con  1
 
-* CB base and decap joins, as at the top level
+* CB base feeds, as at the top level
 XLc1  cvcbp vcb  karvo_coil l={karvo_core_join}
 XLc2  cvcbn vcb  karvo_coil l={karvo_core_join}
-XLc5  ccbg  0    karvo_coil l={karvo_core_strap}
 
 * ==============================================================================
 * Loop gain at each load

@@ -44,7 +44,7 @@ XLd5 dcbg  0     karvo_coil l={lstrap}
 * ==============================================================================
 * Output stage with L_m, ports 3 and 4
 * ==============================================================================
-Xcore cci cci cctap cep cen ebp ebn cco cco ibo enb cvcbp cvcbn ccbg vcc 0 karvo_core
+Xcore cci cci cctap cep cen ebp ebn cco cco ibo enb cvcbp cvcbn vcc 0 karvo_core
 XLm1 cep ebp karvo_coil l={karvo_lm}
 XLm2 cen ebn karvo_coil l={karvo_lm}
 
@@ -54,7 +54,6 @@ Lcc  ccf    cco   1u
 
 XLc1 cvcbp vcb   karvo_coil l={karvo_core_join}
 XLc2 cvcbn vcb   karvo_coil l={karvo_core_join}
-XLc5 ccbg  0     karvo_coil l={karvo_core_strap}
 
 * ==============================================================================
 * Ports

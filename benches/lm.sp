@@ -26,13 +26,12 @@ Irefa irefa 0 100u
 Xrefa irefa en ibda iboa enba vcc 0 karvo_ref
 Xdba  ibda enba dtapa vcc 0 karvo_drive_bias
 Xisa  p1a p2a vcc cinpa cinna ctapa 0 karvo_interstage
-Xcorea cinpa cinna ctapa cepa cena ebpa ebna copa cona iboa enba vcbpa vcbna cbga
+Xcorea cinpa cinna ctapa cepa cena ebpa ebna copa cona iboa enba vcbpa vcbna
 + vcc 0 karvo_core
 XLma1 cepa ebpa karvo_coil l={karvo_lm}
 XLma2 cena ebna karvo_coil l={karvo_lm}
 XLa1  vcbpa vcb  karvo_coil l={karvo_core_join}
 XLa2  vcbna vcb  karvo_coil l={karvo_core_join}
-XLa5  cbga  0    karvo_coil l={karvo_core_strap}
 Xouta copa cona vcc outpa outna 0 karvo_outmatch
 
 * ==============================================================================
@@ -42,18 +41,17 @@ Irefb irefb 0 100u
 Xrefb irefb en ibdb ibob enbb vcc 0 karvo_ref
 Xdbb  ibdb enbb dtapb vcc 0 karvo_drive_bias
 Xisb  p1b p2b vcc cinpb cinnb ctapb 0 karvo_interstage
-Xcoreb cinpb cinnb ctapb midpb midnb midpb midnb copb conb ibob enbb vcbpb vcbnb cbgb
+Xcoreb cinpb cinnb ctapb midpb midnb midpb midnb copb conb ibob enbb vcbpb vcbnb
 + vcc 0 karvo_core
 XLb1  vcbpb vcb  karvo_coil l={karvo_core_join}
 XLb2  vcbnb vcb  karvo_coil l={karvo_core_join}
-XLb5  cbgb  0    karvo_coil l={karvo_core_strap}
 Xoutb copb conb vcc outpb outnb 0 karvo_outmatch
 
 * ==============================================================================
 * Unbiased copy of the core and bare units, for the middle-node wiring
 * ==============================================================================
 * every pin at gnd but ebp and cen; 1 A of AC goes into each measured node
-Xcorec 0 0 0 0 cenc ebpc 0 0 0 0 0 0 0 0 0 0 karvo_core
+Xcorec 0 0 0 0 cenc ebpc 0 0 0 0 0 0 0 0 0 karvo_core
 XQme  0 0 emitc 0 npn13G2 Nx=1
 XQmc  collc 0 0 0 npn13G2 Nx=1
 Rcm1  ebpc  0 1g

@@ -68,17 +68,16 @@ Vcb1  cop   copb 0
 XQ4   con   nbasen ebn 0 npn13G2 Nx=1 m=12
 
 * CB base decoupling and feed
-XC1   nbasep ccbg  cap_cmim w=7.5e-6 l=7.5e-6
-XC2   nbasen ccbg  cap_cmim w=7.5e-6 l=7.5e-6
+XC1   nbasep 0     cap_cmim w=4.8e-6 l=2.8e-6 m=12
+XC2   nbasen 0     cap_cmim w=4.8e-6 l=2.8e-6 m=12
 XR9   cvcbp nbasep 0 rsil w=2e-6 l=7.3e-6 b=0 m=1
 XR10  cvcbn nbasen 0 rsil w=2e-6 l=7.3e-6 b=0 m=1
 XLc1  cvcbp vcb  karvo_coil l={karvo_core_join}
 XLc2  cvcbn vcb  karvo_coil l={karvo_core_join}
-XLc5  ccbg  0    karvo_coil l={karvo_core_strap}
 
 * bias mirror
 XQ5   ncol  nref  0     0 npn13G2 Nx=1 m=1
-XR5   ibo   ncol  0     rppd w=1e-6 l=2.4e-6 b=0 m=1
+XR5   ibo   ncol  0     rppd w=2.2e-6 l=5.28e-6 b=0 m=1
 XQ6   vcc   ibo   nhelp 0 npn13G2 Nx=1 m=1
 XR2   nhelp nref  0     rsil w=2e-6 l=2e-6 b=0 m=1
 XR3   nhelp 0     0     rppd w=1e-6 l=16e-6 b=0 m=1

@@ -10,18 +10,19 @@
 .include ../passives/karvo_outmatch.sp
 
 * middle-node inductance, sized by the lm bench from the operating point
-.param karvo_lm=20.9p
+.param karvo_lm=15.5p
 
-* the core's CB base paths to the centre line and its decap strap to gnd,
-* estimated from the drawn core (design notes, section 16)
-.param karvo_core_join=10.3p karvo_core_strap=4p
+* the vcb lines from the core's pins to the centre line, estimated from the
+* pin positions of the drawn core (design notes, section 33); the core's CB
+* decaps return to its own ground plane, so there is no strap
+.param karvo_core_join=23p
 
 * the same paths of the driver, estimated
 .param karvo_drv_join=10p karvo_drv_strap=15p
 
 .subckt karvo_pa rfin outp outn iref en vcc gnd params: lm={karvo_lm} lhalf={karvo_drv_join}
 + lstrap={karvo_drv_strap}
-+ lcore={karvo_core_join} lcore_strap={karvo_core_strap}
++ lcore={karvo_core_join}
 
 * ==============================================================================
 * Bias and enable
@@ -48,16 +49,15 @@ XLd5 dcbg  gnd   karvo_coil l={lstrap}
 * Interstage and output stage
 * ==============================================================================
 Xis   dop don vcc cinp cinn cctap gnd karvo_interstage
-Xcore cinp cinn cctap cep cen ebp ebn cop con ibo enb cvcbp cvcbn ccbg vcc gnd karvo_core
+Xcore cinp cinn cctap cep cen ebp ebn cop con ibo enb cvcbp cvcbn vcc gnd karvo_core
 
 * middle-node inductance
 XLm1 cep ebp karvo_coil l={lm}
 XLm2 cen ebn karvo_coil l={lm}
 
-* CB base feeds to the centre line, and the decap strap to gnd
+* CB base feeds to the centre line
 XLc1 cvcbp vcb  karvo_coil l={lcore}
 XLc2 cvcbn vcb  karvo_coil l={lcore}
-XLc5 ccbg  gnd  karvo_coil l={lcore_strap}
 
 * ==============================================================================
 * Output match

@@ -3,7 +3,7 @@
 * Input balun, 50 ohm single-ended to the driver
 * ------------------------------------------------------------------------------
 
-.subckt karvo_balun rfin inp inn ctap gnd params: lp=14.9p ls=29.2p c1=28.9f
+.subckt karvo_balun rfin inp inn ctap gnd params: lp=14.9p ls=25.7p c1=28.9f
 
 * transformer
 * primary from rfin to gnd with its centre tap left open; the secondary

@@ -3,7 +3,7 @@
 * Interstage transformer, driver to output stage
 * ------------------------------------------------------------------------------
 
-.subckt karvo_interstage p1 p2 pct s1 s2 sct gnd params: lp=64.1p ls=8.1p
+.subckt karvo_interstage p1 p2 pct s1 s2 sct gnd params: lp=59.79p ls=4.877p
 
 * transformer
 * about 8:1 in inductance, so the driver sees near 250 ohm differential (its

@@ -3,7 +3,7 @@
 * Output transformer match to 100 ohm differential
 * ------------------------------------------------------------------------------
 
-.subckt karvo_outmatch p1 p2 pct outp outn gnd params: lp=36p ls=35.5p c2=6.7f
+.subckt karvo_outmatch p1 p2 pct outp outn gnd params: lp=27.04p ls=24.19p c2=4.566f
 
 * transformer
 * presents the output stage with its load line at 15 mA a side and tunes out

@@ -50,16 +50,15 @@ Xdecap vcc gnd                     karvo_decap
 
 * interstage and core
 Xis   dop don vcc cinp cinn cctap gnd karvo_interstage
-Xcore cinp cinn cctap cep cen ebp ebn cop con ibo enb cvcbp cvcbn ccbg vcc gnd karvo_core
+Xcore cinp cinn cctap cep cen ebp ebn cop con ibo enb cvcbp cvcbn vcc gnd karvo_core
 
 * middle-node inductance
 XLm1 cep ebp karvo_coil l={karvo_lm}
 XLm2 cen ebn karvo_coil l={karvo_lm}
 
-* CB base and decap joins
+* CB base feeds
 XLc1 cvcbp vcb  karvo_coil l={karvo_core_join}
 XLc2 cvcbn vcb  karvo_coil l={karvo_core_join}
-XLc5 ccbg  gnd  karvo_coil l={karvo_core_strap}
 
 * output match
 Xout cop con vcc outp outn gnd karvo_outmatch
