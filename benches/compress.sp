@@ -35,7 +35,7 @@ Xpa  rfin outp outn iref en vcc 0 karvo_pa
 * 65 steps a period at most, trapezoidal. Gear's numerical damping at half
 * this rate took 0.6 dB off the small-signal gain against the .sp analysis.
 * At 0.18 ps OP1dB still read 0.08 dB low; halving 0.09 ps moves OP1dB, Psat
-* and peak PAE by 0.04 dB or 0.04 point at most (step study record).
+* and peak PAE by 0.03 dB or 0.02 point at most (step study record).
 .option method=trap
 .tran 0.09p 4.3n 0 0.09p
 .save v(src) v(outp) v(outn) v(supply) i(Vdd) v(xpa.vcb) v(xpa.cep) v(xpa.cop)

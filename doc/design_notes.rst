@@ -726,3 +726,149 @@ extraction steps of the Makefile now set TMPDIR to build/layout/tmp in their
 own tree. Six pairs of concurrent `make layout` runs in two clones drew
 cleanly with it; the race did not recur in six pairs without it either, so
 it is intermittent.
+
+29. Drawn core over the current-density limits and without substrate ties
+=========================================================================
+
+Measured against the SG13G2 Process Specification (Rev. 1.2, section 2.15, 11
+years at 105 C), every DC path of the first drawn core was over its limit. A
+unit's collector left its bar through three Via1 (1.2 mA) while a CB unit
+carried 1.9 mA at rest and about 2.8 mA under drive, the collector row joins
+ran on 1.8 um of Metal5 and each RF pin was a Metal3 point. None of the 36
+HBT substrate rings was contacted, and the outer CB unit was 33 um from a
+tie against the 20 um of the latch-up guideline LU.b. LVS and extraction tie
+the substrate to gnd, so neither saw it. The kit cell's 0.24 um Metal1
+collector bar takes at most five Via1 (2.0 mA), so no routing could carry a
+CB unit at 1.9 mA.
+
+The output stage now has 12 CE and 12 CB units a side at 1.25 mA at rest
+(ibo 1.25 mA, 25 units of the reference mirror), about 1.9 mA averaged
+under full drive. Each device is two rows of six running away from the pins,
+with its taps at mid-row. Each unit's collector leaves its bar through ten
+Via1 onto a Metal1 plate, the buses, joins and pins are on TopMetal1 and
+TopMetal2 with via arrays, and every unit's substrate ring is contacted and
+strapped to gnd. The mirror reference's rppd is 2.2 um wide (2.4 squares as
+before), because 1.2 mA per um of width is its own limit and its terminal
+Metal1 had to carry 2 mA.
+
+``make core-current-density`` runs the compress bench at the five corners
+and measures every DC path of the GDS with karvo/current_density.py. Each
+net is solved as a resistor network at the typical sheet and via resistances
+of section 2.13, with each unit's terminal current as a source and the net's
+pins as the sink, so that a stitched bus or a ground plane carries its real
+share rather than the whole current. The record
+(doc/records/core_current_density.txt) gives each path's layer, least width
+or cuts, current at rest and under drive, limit and margin, and each HBT's
+distance to its nearest contacted tie. On the first drawing it found 54 of
+83 paths over and 19 of 38 HBTs farther than 20 um from a tie.
+
+30. Wiring capacitance hidden by the no-fill layers
+===================================================
+
+The kit's per-metal no-fill datatypes over the cascode made Magic drop the
+metal beneath them from its capacitance extraction, which gave 105 fF of
+wiring where the drawing holds 361 fF. The S21 of a first re-centring on that
+extraction was 1.5 dB above what the same networks give on the full one.
+The cascode is now covered by the kit's NoMetFiller layer (160/0), which the
+kit's filler honours and Magic ignores. The Activ and GatPoly no-fill layers
+cover the cascode but leave out the device outlines, because Magic otherwise
+loses the HBTs and rsil resistors.
+
+31. Antenna diode stalls every enable transient
+===============================================
+
+The clamps' enable gates first carried a dantenna (n+ in the substrate). Its
+ngspice model has a 0.7 us transit time and a 200 kohm series resistance,
+and the bias and startup decks stopped with 'timestep too small' at the
+diode's internal node as soon as en switched. The gates now carry a
+dpantenna (p+ in an n-well) whose well is tied to vcc, so it is reverse
+biased whether en is high or low, and its model's transit time is 1 ps.
+
+32. CB base decap behind a long path
+====================================
+
+The first redraw placed both CB decaps north of the rows beside the centre
+line, which left about 21 pH between the CB units' bases and their decap. The
+85.6 fF decap then resonated near 119 GHz and the base was inductive at 170
+GHz, while the simulations, which see only the capacitor, showed nothing. A
+second drawing split the decap into 12 pieces of 20.8 fF along each side's
+base buses, which brought the base path under 3 pH, but joined the bottom
+plates of the two sides on Metal5 straps to a cbgnd pin. The plates are
+about 55 um apart, so each base then had about 11 pH of strap to the
+centre line in differential mode.
+
+Each decap piece now returns to the core's TopMetal2 ground plane through a
+TopVia1 row and a stitched gnd strap beside it, so the cbgnd pin and the
+strap coil of the level above are gone. By the estimates of section 33 the
+base reaches its decap through 0.12 pH (twelve 1.43 pH paths in parallel)
+and the bottom plate reaches the plane through 1.8 pH. The decap is 249 fF a
+side, 3.8 ohm at 170 GHz, and with 1.9 pH it is series-resonant near 230 GHz,
+so the base is a nearly capacitive short of about 1.7 ohm across the band.
+The benches see the capacitor alone. With four pieces a side (83 fF) in
+place of twelve, the same networks give 1.7 dB less S21 across the band at
+tt (sp bench, extracted core), because 11 ohm of capacitive reactance at the
+CB base is far from an RF ground.
+
+33. Core buses in no netlist
+============================
+
+Magic extracts no inductance, so the core's own buses are estimated by hand
+with the partial self-inductance of section 16. Energy-equivalent lengths
+are used where a bus is tapped by many units. The estimates for the drawing
+in the tree are given in the table below. None is in a netlist except the
+vcb lines of the level above, which karvo_pa.sp carries as karvo_core_join
+(23 pH, a 34 um line of 2 um from each vcb pin to the centre line, in series
+with the 30 ohm rsil feeds).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path, one side
+     - First drawn core
+     - Redrawn core
+   * - CE base bus, fed at mid-row, with the inp pin stack
+     - not estimated
+     - 5.9 pH
+   * - Middle node, cep side
+     - 7.7 pH
+     - 2.8 pH
+   * - Middle node, ebp side
+     - 5.6 pH
+     - 3.9 pH
+   * - CB collector bus
+     - not estimated
+     - 3.7 pH
+   * - CE emitter to the ground plane, 12 unit stacks in parallel
+     - 10 pH along the strip
+     - 0.34 pH
+   * - Common-mode ground, plane to the gnd pin
+     - one Metal3 pin
+     - 6.9 pH
+   * - CB base to its decap
+     - 10.3 pH
+     - 0.12 pH
+   * - Decap bottom plate to the ground plane
+     - 4 pH strap
+     - 1.8 pH
+
+The middle-node buses take 6.7 pH of the 15.5 pH that the formula gives on
+the redrawn core, where they took 13 pH of 16.8 pH on the first one. Every
+tap (inp, cep, ebp and outp) sits at mid-row, and each CE emitter is
+stitched to the ground plane at its unit, so the one-dimensional strip drop
+that spread the first core's CE currents from 1.29 to 1.86 mA is gone. The
+spacing of inp to inn (25.7 um) and of outp to outn (62.6 um) no longer grows
+with the unit count.
+
+34. Compression figures not converged in the step
+=================================================
+
+The compress deck and the model's stage transients took 0.18 ps, 33 steps a
+period at 170 GHz. ``make step-study`` runs the compress deck at tt at the
+deck's step, at twice it and at half of it, and records OP1dB, Psat, peak PAE
+and the small-signal gain (doc/records/step_study.txt). On the redrawn core
+halving 0.18 ps raised OP1dB by 0.084 dB, within 0.1 dB but with little
+margin, while halving 0.09 ps moves OP1dB by 0.025 dB, Psat by 0.012 dB and
+peak PAE by 0.015 point. The compress deck and the model's driver and output
+stage transients now take 0.09 ps. A compress run at tt takes about 90 s
+against 66 s at 0.18 ps. The vcbhold deck, which holds the drive for 10 ns
+and reads vcb and the CE swing rather than compression, stays at 0.18 ps.
