@@ -1242,8 +1242,10 @@ class Currents:
     def figure(self, name, state):
         return self.figures[f"{name}_{state}_ma"]
 
+    # ibo sets the reference, so it stays at one CE unit's rest current under
+    # drive, while the helper carries both CE base currents, which do rise
     def mirror(self, state):
-        return max(self.figure("ice", state) / self.ce_least,
+        return max(self.figure("ice", "rest") / self.ce_least,
                    2 * self.figure("ibce", state) + PULL_DOWN_MA)
 
     def of(self, key, state):
@@ -1260,7 +1262,7 @@ class Currents:
         if role == "pin":
             return {"ctap": 2 * self.figure("ibce", state),
                     "vcb":  self.figure("ibcb", state),
-                    "ib":   self.figure("ice", state) / self.ce_least}[letter]
+                    "ib":   self.figure("ice", "rest") / self.ce_least}[letter]
         raise DensityError(f"no current for a source of kind {key}")
 
     def total(self, composition, state):
@@ -1405,12 +1407,13 @@ def record(command, gds, runs, analysis, figures, currents, error):
                  "Sources",
                  "  CE and CB units: array current over the units found on the array's collector pin;",
                  "  emitter = collector + |base|.",
-                 f"  mirror units: the greater of one CE unit's current (the reference) and both CE base",
-                 f"  currents with the helper's pull-down bound of {PULL_DOWN_MA} mA; a mirror base is that over",
-                 f"  the least CE gain at rest, {currents.beta:.0f}. A bound.",
+                 f"  mirror units: the greater of one CE unit's rest current (the reference, which ibo sets",
+                 f"  and the drive does not move) and both CE base currents with the helper's pull-down",
+                 f"  bound of {PULL_DOWN_MA} mA; a mirror base is that over the least CE gain at rest,",
+                 f"  {currents.beta:.0f}. A bound.",
                  "  resistor end into a pinned net: the mirror bound. A bound.",
                  "  pin ctap: both CE base currents; pins vcb: one CB base current; pin ib: one CE unit's",
-                 "  current (the mirror reference).",
+                 "  rest current (the mirror reference).",
                  "  off clamps, ties and capacitor plates carry no DC.",
                  "  Each source drives its magnitude toward the net's pins, which are one node at 0 V."]
 
