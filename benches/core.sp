@@ -16,7 +16,7 @@ Lbond supply bond  0.6n
 Rbond bond   vcc   0.2
 
 * mirror reference as karvo_ref sources it, CB bases at the regulator's level
-Iib   vcc    ib    1.25m
+Iib   vcc    ib    1.2m
 Vcb   vcb    0     1.8
 Venb  enb    0     0
 

@@ -13,9 +13,9 @@
 * ==============================================================================
 * Common-emitter pair
 * ==============================================================================
-* 12 units a side at 1.25 mA, so that the 1.9 mA of a unit under full drive
-* stays within the five Via1 of its collector bar; emitters straight to gnd,
-* because emitter resistance costs gain at 170 GHz
+* 12 units a side at 1.2 mA, so that a unit's 1.97 mA at the top of the
+* compress ramp stays within the five Via1 of its collector bar; emitters
+* straight to gnd, because emitter resistance costs gain at 170 GHz
 XQ1 cep inp gnd gnd npn13G2 Nx=1 m=12
 XQ2 cen inn gnd gnd npn13G2 Nx=1 m=12
 
@@ -52,7 +52,7 @@ XR10 vcbn nbasen gnd rsil w=2e-6 l=7.3e-6 b=0 m=1
 * ==============================================================================
 * Bias mirror
 * ==============================================================================
-* reference unit at ibo = 1.25 mA, the CE units' own current density; the
+* reference unit at ibo = 1.2 mA, the CE units' own current density; the
 * rppd in its collector drops about 0.8 V, so it also sits at the CE's VCE
 * of 0.9 V and self-heats as they do, which keeps the 12:1 ratio over
 * temperature. The rppd is 2.2 um wide, so that it and the Metal1 of its

@@ -741,9 +741,12 @@ the substrate to gnd, so neither saw it. The kit cell's 0.24 um Metal1
 collector bar takes at most five Via1 (2.0 mA), so no routing could carry a
 CB unit at 1.9 mA.
 
-The output stage now has 12 CE and 12 CB units a side at 1.25 mA at rest
-(ibo 1.25 mA, 25 units of the reference mirror), about 1.9 mA averaged
-under full drive. Each device is two rows of six running away from the pins,
+The output stage now has 12 CE and 12 CB units a side. The mirror's
+reference runs at ibo = 1.2 mA (24 units of the pMOS mirror), so a side
+carries 14.7 mA at rest at tt (1.23 mA a unit) and 23.6 mA averaged over the
+top of the compress ramp (1.97 mA a unit, against the 2.0 mA of the five
+Via1 that the kit cell's collector bar takes). With ibo at 1.25 mA the top
+of the ramp drew 24.1 mA, 2.01 mA a unit. Each device is two rows of six running away from the pins,
 with its taps at mid-row. Each unit's collector leaves its bar through ten
 Via1 onto a Metal1 plate, the buses, joins and pins are on TopMetal1 and
 TopMetal2 with via arrays, and every unit's substrate ring is contacted and
@@ -760,7 +763,17 @@ share rather than the whole current. The record
 (doc/records/core_current_density.txt) gives each path's layer, least width
 or cuts, current at rest and under drive, limit and margin, and each HBT's
 distance to its nearest contacted tie. On the first drawing it found 54 of
-83 paths over and 19 of 38 HBTs farther than 20 um from a tie.
+83 paths over and 19 of 38 HBTs farther than 20 um from a tie. On the drawing
+in the tree, with the currents of the compress bench at tt, every path is
+within its limit (least margin 0.09 mA, on a 1.6 um Metal3 column of ebp)
+and every HBT is within 17.5 um of a tie.
+
+The record is made at tt. At the fast corners the same top-of-ramp drive
+goes deeper into saturation and draws 31.2 mA a side at fast_cold and
+29.9 mA at fast_hot, 2.6 mA a unit, which the kit cell's collector bar and
+the unit collector exits can't carry. Holding them would take about 16
+units a side at the same total current, with a third more middle-node
+capacitance. This stays listed in signoff/pending.
 
 30. Wiring capacitance hidden by the no-fill layers
 ===================================================
@@ -872,3 +885,52 @@ peak PAE by 0.015 point. The compress deck and the model's driver and output
 stage transients now take 0.09 ps. A compress run at tt takes about 90 s
 against 66 s at 0.18 ps. The vcbhold deck, which holds the drive for 10 ns
 and reads vcb and the CE swing rather than compression, stays at 0.18 ps.
+
+35. CB emitter still coupled to its collector
+=============================================
+
+The first drawn core coupled each CB emitter (ebp) to its collector (outp)
+by 8.44 fF and the CE collector (cep) to outp by 1.09 fF, which made the
+copy with tied middle nodes unstable at the fast corners (K -1.34 at
+fast_cold). The aim for the redraw was below 3 fF and below 0.5 fF. The
+attempts are given in the table below, each from ``make extracted`` and the
+sum of the extracted capacitors between the two nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - ebp to outp
+     - Kept
+   * - First drawn core
+     - 8.44 fF
+     -
+   * - Attempt 1: collector buses on TopMetal1 2.8 um outside the emitter
+       strips, collector landings no wider than their vias, a grounded
+       shield between the CE and CB collector buses
+     - 5.57 fF
+     - yes
+   * - The same after the CB emitter strips were widened to Metal3 to Metal5
+       for their current under drive
+     - 6.45 fF
+     - yes
+   * - Attempt 2: the ebp column on TopMetal1 only at its pad
+     - 6.25 fF
+     - no, its Metal3 and Metal4 went over the current-density limit
+   * - Attempt 3: a wider grounded Metal5 plate under the outp crossing
+     - 6.29 fF
+     - no, 0.16 fF gained for more Metal5 over the strips
+   * - Drawing in the tree (decaps returned to the ground plane)
+     - 6.49 fF
+     -
+
+Extracted alone, one kit npn13G2 cell holds 0.14 fF between its emitter and
+collector, and the collector's exit from the cell about 0.1 fF more, so 12
+units a side carry about 2.9 fF before any bus is drawn. The rest sits
+between the CB emitter strips, which the current under drive makes 1.6 um
+wide on Metal3 to Metal5, and the collector plates beside them. The aim of
+3 fF is not met after three attempts. cep to outp is below the extraction's
+resolution (0 fF), where the aim was 0.5 fF. With the shield and the
+collector buses moved, the tied copy of the output stage is stable at every
+corner (row output_stage_k_tied, least K from the lm bench in the sign-off
+run), so the coupling that remains no longer turns the CB device around.

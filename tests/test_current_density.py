@@ -292,3 +292,15 @@ def test_no_hbt_fails(tmp_path, run):
 def test_missing_drawing_fails(tmp_path, run):
     with pytest.raises(density.DensityError, match="no such file"):
         density.analyse(tmp_path / "absent.gds")
+
+
+def test_mirror_reference_stays_at_rest_under_drive(run):
+    figures = density.read_runs([run])
+    currents = density.Currents(figures, {("CE", "p"): 2, ("CE", "n"): 2})
+    rest = figures.values["ice_rest_ma"] / 2
+
+    # the reference follows ibo, not the drive, unless the helper's bound is larger
+    expected = max(rest, 2 * figures.values["ibce_drive_ma"] + density.PULL_DOWN_MA)
+    assert currents.of(("mirror", "C", "-"), "drive") == pytest.approx(expected)
+    assert currents.of(("pin", "ib", "-"), "drive") == pytest.approx(rest)
+    assert currents.of(("pin", "ib", "-"), "drive") < figures.values["ice_drive_ma"] / 2
