@@ -15,7 +15,7 @@
 * the vcb lines from the core's pins to the centre line, estimated from the
 * pin positions of the drawn core (design notes, section 33); the core's CB
 * decaps return to its own ground plane, so there is no strap
-.param karvo_core_join=23p
+.param karvo_core_join=42p
 
 * the same paths of the driver, estimated
 .param karvo_drv_join=10p karvo_drv_strap=15p

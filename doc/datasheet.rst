@@ -19,10 +19,10 @@ that base at RF ground.
              +-------+    +---------+    +-------------+    +---------------------+    +--------+
    rfin ---->| balun |===>| driver  |===>| interstage  |===>| output cascode with |===>| output |===> outp, outn
    50 ohm    +---+---+    | cascode |    | transformer |    | L_m, mirror, decaps |    | match  |     100 ohm
-                 | ctap   +----+----+    +------+------+    +---+------+------+---+    +---+----+
-                 |             | vcb        vcc | ctap          | vcb  | ib   | cbgnd     | vcc
-          +------+------+      |                +---------------+      |      |
-          | driver bias |<-----+---------+                             |    strap to gnd
+                 | ctap   +----+----+    +------+------+    +---+------+----------+    +---+----+
+                 |             | vcb        vcc | ctap          | vcb  | ib               | vcc
+          +------+------+      |                +---------------+      |
+          | driver bias |<-----+---------+                             |
           +------+------+                |                             |
                  ^ ibd          +--------+--------+    ibo             |
                  +--------------+ reference, en   +--------------------+
@@ -105,7 +105,7 @@ The corners are tt (typical devices, 2.5 V, 27 C), slow_cold (ss MOS, wcs
 HBT, resistors and MIMs, 2.375 V, 0 C), slow_hot (the same at 85 C),
 fast_cold (ff MOS, bcs HBT, resistors and MIMs, 2.625 V, 0 C) and fast_hot
 (the same at 85 C). The table below gives each figure at every corner from
-``signoff run signoff/karvo.toml`` in the CI run of 2026-12-20 (the timed
+``signoff run signoff/karvo.toml`` in the CI run of 2026-12-21 (the timed
 record of that run is in ``doc/records/ci_run.txt``). Every figure is on the
 schematic blocks with the extracted output stage. A dash marks a figure that
 the specification holds at tt only. The limit column gives the
@@ -124,70 +124,70 @@ specification's bound, and a figure outside it is in bold.
      - fast_hot
    * - S21, least from 165 to 175 GHz (dB)
      - 11 min
-     - 12.57
-     - **5.89**
-     - **0.98**
-     - 19.72
-     - 16.17
+     - 13.54
+     - **7.21**
+     - **2.35**
+     - 19.57
+     - 15.95
    * - S11, greatest from 165 to 175 GHz (dB)
      - -7 max
-     - -14.68
-     - -15.17
-     - -15.34
-     - -16.26
-     - -14.82
+     - -18.67
+     - -20.90
+     - -15.88
+     - -15.47
+     - -13.85
    * - Rollet K, least from 1 to 300 GHz
      - 1 min
-     - 137.8
-     - 219.3
-     - 387.3
-     - 67.1
-     - 104.0
+     - 132.7
+     - 220.4
+     - 391.2
+     - 63.6
+     - 97.2
    * - \|delta\|, greatest from 1 to 300 GHz
      - 1 max
-     - 0.988
-     - 0.988
-     - 0.988
-     - 0.988
-     - 0.988
+     - 0.990
+     - 0.990
+     - 0.990
+     - 0.990
+     - 0.990
    * - Small-signal gain at 170 GHz, transient (dB)
      -
-     - 13.31
-     - 7.34
-     - 2.45
-     - 20.02
-     - 16.38
+     - 13.99
+     - 8.45
+     - 3.59
+     - 20.49
+     - 16.76
    * - OP1dB at 170 GHz (dBm)
      - 5 min
-     - 7.22
-     - **3.31**
-     - **0.23**
-     - 10.86
-     - 9.42
+     - 8.02
+     - **4.26**
+     - **1.47**
+     - 11.70
+     - 10.73
    * - Psat at 170 GHz (dBm)
      -
-     - 10.20
-     - 6.42
-     - 3.97
-     - 12.71
-     - 12.34
+     - 11.23
+     - 7.20
+     - 5.00
+     - 13.94
+     - 13.55
    * - Peak PAE at 170 GHz (%)
      - 5 min at tt
-     - **4.96**
-     - 1.72
-     - 0.23
-     - 8.63
-     - 7.09
+     - 6.28
+     - 2.37
+     - 0.55
+     - 10.46
+     - 9.06
    * - Supply current, no drive (mA)
      -
-     - 51.8
-     - 49.6
-     - 51.9
-     - 52.5
-     - 54.7
+     - 50.0
+     - 47.9
+     - 50.2
+     - 50.5
+     - 52.7
    * - DC power, no drive (mW)
      - 200 max at tt
-     - 129.6
+     - 125.0
      - \-
      - \-
      - \-
@@ -201,21 +201,21 @@ specification's bound, and a figure outside it is in bold.
      - 2.5
    * - Start-up settling after en rises (ns)
      - 1000 max
-     - 213
-     - 291
-     - 257
-     - 167
-     - 147
+     - 211
+     - 289
+     - 254
+     - 166
+     - 145
    * - vcb loop phase margin (deg)
      - 45 min
-     - 74.5
-     - 74.0
-     - 74.4
-     - 75.2
-     - 91.9
+     - 73.4
+     - 73.0
+     - 72.6
+     - 79.8
+     - 92.7
 
 At tt, 10 mismatch samples with fixed seeds give a least S21 in the band of
-11.77 dB and a greatest DC power of 148.9 mW. Psat, the small-signal gain of
+12.34 dB and a greatest DC power of 135.4 mW. Psat, the small-signal gain of
 the transient and PAE away from tt are printed by the compress bench and
 held by no row.
 
@@ -276,27 +276,27 @@ path and the coils at the level above the core.
      - k
      - kh
    * - Input balun
-     - primary 14.9 pH, secondary 29.2 pH, 28.9 fF MIM across rfin
+     - primary 14.9 pH, secondary 25.7 pH, 28.9 fF MIM across rfin
      - 12
      - 0.7
      - 0.4
    * - Interstage transformer
-     - primary 64.1 pH, secondary 8.1 pH
+     - primary 59.79 pH, secondary 4.877 pH
      - 12
      - 0.7
      - 0.4
    * - Output match
-     - primary 36 pH, secondary 35.5 pH, 6.7 fF MIM across the outputs
+     - primary 27.04 pH, secondary 24.19 pH, 4.566 fF MIM across the outputs
      - 12
      - 0.7
      - 0.4
    * - L_m, each half
-     - 20.9 pH
+     - 15.5 pH
      - 12
      -
      -
-   * - Core CB base and decap joins
-     - 10.3 pH each, strap to gnd 4 pH (estimates from the drawing)
+   * - Core vcb lines, from each vcb pin to the centre line
+     - 42 pH each (estimate from the pin positions)
      - 12
      -
      -
@@ -312,29 +312,31 @@ path and the coils at the level above the core.
 L_m is sized by L_m = (Cm1 + Cm2) / (w^2 Cm1 Cm2) at 170 GHz, where Cm1 is
 the capacitance of the CB emitter side to AC ground and Cm2 that of the CE
 collector side. The lm bench reads both at the operating point from the
-extracted core at tt: Cm1 is 125.2 fF and Cm2 is 63.1 fF, of which 19 fF is
-the MIM on each CE collector. The formula then gives 20.89 pH, and the
-netlist carries 20.9 pH (0.03 % off).
+extracted core at tt: Cm1 is 183.0 fF and Cm2 is 81.1 fF, of which 19 fF is
+the MIM on each CE collector and 62.9 and 38.5 fF are the extracted wiring of
+ebp and cep. The formula then gives 15.60 pH, and the netlist carries
+15.5 pH (0.65 % off). About 6.7 pH of it lies in the core's own middle-node
+buses, which no netlist holds yet.
 
-The MIM share and the CB to CE size ratio (8 to 10 units) were chosen for the
-most Gmax at the formula's L_m at tt and slow_hot. The gain step that L_m
-should bring over the same stage with its middle nodes tied is -7.77 dB at
-tt, against the specification's 1.5 dB. The CB emitter is a low impedance in
-this kit's device model, so the tied node loses little, and the coil's swing
-at the CE collector lowers the gain. Three recorded attempts
-(``doc/records/lm_attempt_1.txt`` to ``lm_attempt_3.txt``) show the step out
-of reach, and the row stays printed as unmet.
+With L_m the output stage gives 2.38 dB more S21 at 170 GHz than the same
+stage with its middle nodes tied, between the same networks at tt, against
+the specification's 1.5 dB. The CB emitter side carries 183 fF, which the
+tied node leaves to shunt the CE's current, and L_m resonates it with the CE
+collector side. The L_m sweep from 0 to 60 pH (``make lm-sweep``,
+``doc/records/lm_sweep.csv``) puts the stage above the tied one from a few
+pH to about 23 pH. The step falls at the fast corners (0.72 dB at fast_cold), where
+the specification does not hold it.
 
 8. Bias and enable
 ==================
 
 The host sinks 100 uA from iref. A pMOS mirror copies it into 1 mA for the
 driver's mirror, which biases the driver bases through the balun's centre
-tap at 8 mA a side, and 1.5 mA for the core's mirror, which biases the
-output stage at 15 mA a side through the interstage's centre tap. A VBE
+tap at 8 mA a side, and 1.2 mA for the core's mirror, which biases the
+output stage at 14.5 mA a side through the interstage's centre tap. A VBE
 multiplier with a pMOS pass device and a sink regulates vcb, the CB bases of
 both stages, to 1.82 to 2.00 V over the corners, so the output CE collector
-sits between 0.93 and 1.08 V at rest. The table below gives the bias at tt
+sits between 0.96 and 1.10 V at rest. The table below gives the bias at tt
 from the bias and sp benches.
 
 .. list-table::
@@ -348,30 +350,71 @@ from the bias and sp benches.
      - 8.35
      - 7.66 to 9.23
    * - Output CE collector current, a side (mA)
-     - 15.2
-     - 14.7 to 15.5
+     - 14.5
+     - 14.1 to 14.8
    * - vcb (V)
      - 1.94
      - 1.82 to 2.00
    * - Output CE collector voltage at rest (V)
-     - 1.02
-     - 0.93 to 1.08
+     - 1.05
+     - 0.96 to 1.10
 
 With en low every bias branch is off, vcb and both centre taps are pulled to
 gnd, and the supply current is 2.51 uA or less besides the current that the
 host still sinks from iref. After en rises, the supply current settles within
-291 ns at every corner.
+289 ns at every corner.
 
 9. Layout
 =========
 
 The core is drawn by ``layout/karvo_core.py`` from the kit's npn13G2 unit
-cells, cap_cmim, rsil and rppd. It measures 106.8 um by 76.5 um (8164 um2)
-and holds 2 x 10 CE units, 2 x 8 CB units and the 2 units of its mirror, each
-with one 0.07 x 0.9 um emitter, mirrored about the centre line. The decaps
-(85.6 fF each) sit beside the CB bases. DRC is clean, LVS matches and the
-extraction adds 190 fF of wiring capacitance (``signoff run
-signoff/karvo_core.toml``).
+cells, cap_cmim, rsil, rppd, the HV nMOS clamps and a dpantenna. It measures
+112.6 um by 134.2 um (15,114 um2) and holds 2 x 12 CE units, 2 x 12 CB units
+and the 2 units of its mirror, each with one 0.07 x 0.9 um emitter, mirrored
+about the centre line. Each device is two rows of six running away from the
+pins, with every tap at mid-row. Buses, joins and pins are on TopMetal1 and
+TopMetal2, every unit's substrate ring is contacted, a TopMetal2 ground plane
+is stitched to every CE emitter, and the CB decap (249 fF a side, 12 pieces)
+lies along the CB base buses and returns to that plane beside each piece.
+The cascode carries the kit's no-fill layers. DRC is clean, LVS matches and
+the extraction adds 504 fF of wiring capacitance (``signoff run
+signoff/karvo_core.toml``). Every DC path holds the current-density limits of
+the process specification at the top of the compress ramp at tt, and every
+HBT is within 17.5 um of a substrate tie
+(``doc/records/core_current_density.txt``). The pins are given in the table
+below, in the core's own coordinates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Pin
+     - Layer
+     - Position (um)
+   * - inp, inn
+     - TopMetal2
+     - (-12.83, 18.30), (12.83, 18.30)
+   * - cep, cen
+     - TopMetal2
+     - (-20.16, 24.20), (20.16, 24.20)
+   * - ebp, ebn
+     - TopMetal2
+     - (-25.09, 21.25), (25.09, 21.25)
+   * - outp, outn
+     - TopMetal2
+     - (-38.18, 21.25), (38.18, 21.25)
+   * - gnd
+     - TopMetal2
+     - (0, -6.5), on the ground plane
+   * - vcc
+     - TopMetal2
+     - (-27.0, -38.2)
+   * - vcbp, vcbn
+     - Metal2
+     - (-55.41, 58.5), (55.41, 58.5)
+   * - ib, ctap, enb
+     - Metal2
+     - bias tracks at y = -36.4, -41.8 and -43.6
 
 .. image:: karvo_core_layout.png
    :width: 70%
@@ -499,8 +542,9 @@ current is fitted only up to the drive of its block simulations (u of 1.5 to
 11. Figures not met
 ===================
 
-The figures in the table below miss the specification's limit. Each stands in
-``signoff/pending`` with its reason, and the first four are the locked rows.
+The figures in the table below miss the specification's limit or a project
+row. Each stands in ``signoff/pending`` with its reason, and the first two
+are locked rows.
 
 .. list-table::
    :header-rows: 1
@@ -512,36 +556,27 @@ The figures in the table below miss the specification's limit. Each stands in
      - Reason
    * - S21 in band
      - 11 dB min
-     - 0.98 dB at slow_hot, 5.89 dB at slow_cold
+     - S21_SH dB at slow_hot, S21_SC dB at slow_cold
      - The gain bound of two stages with L_m at the formula's value is below
        11 dB at the slow corners (``doc/records/gmax_bound.csv``), three
        attempts recorded.
    * - OP1dB
      - 5 dBm min
-     - 0.23 dBm at slow_hot, 3.31 dBm at slow_cold
+     - OP_SH dBm at slow_hot, OP_SC dBm at slow_cold
      - With 2 to 7 dB of chain gain the driver saturates first.
-   * - Peak PAE at tt
-     - 5 % min
-     - 4.96 %
-     - A larger driver shunt and neutralizing pair gave more PAE but left
-       the driver unstable at a corner crossing, three attempts recorded.
-   * - Gain step from L_m at tt
-     - 1.5 dB min
-     - -7.77 dB
-     - Out of reach in this kit's device model (section 7).
    * - CE collector swing
-     - 0.4 to 1.5 V
-     - 0.31 to 1.82 V at the fast corners
+     - 1.5 V max
+     - VCE_FC V at fast_cold
      - The RF current through L_m swings the CE collector by I_e w L_m.
-   * - K of the tied output stage
-     - 1 min
-     - -1.34 at fast_cold
-     - The drawn core couples each CB emitter to its collector, which the
-       tied copy turns into a path around the CB device. The stage with L_m
-       holds K of 5.4 or more.
    * - Common-mode K of each stage
      - 1 min
-     - -0.25 (driver), -0.99 (output stage)
+     - DRV_CM (driver), CORE_CM (output stage)
      - Each stage's common-mode port is nearly lossless with 50 ohm on its
        joined terminals. In the amplifier every kick response decays by
-       50.9 dB or more within 1 ns.
+       KICK dB or more within 1 ns.
+   * - Current density at the fast corners
+     - process specification, section 2.15
+     - 2.6 mA a unit at the top of the ramp
+     - The record holds every path at tt; at fast_cold and fast_hot the same
+       drive draws twice the rest current, more than the five Via1 of the
+       kit cell's collector bar carry.

@@ -830,7 +830,7 @@ with the partial self-inductance of section 16. Energy-equivalent lengths
 are used where a bus is tapped by many units. The estimates for the drawing
 in the tree are given in the table below. None is in a netlist except the
 vcb lines of the level above, which karvo_pa.sp carries as karvo_core_join
-(23 pH, a 34 um line of 2 um from each vcb pin to the centre line, in series
+(42 pH, a 55 um line of 2 um from each vcb pin to the centre line, in series
 with the 30 ohm rsil feeds).
 
 .. list-table::
@@ -864,12 +864,12 @@ with the 30 ohm rsil feeds).
      - 4 pH strap
      - 1.8 pH
 
-The middle-node buses take 6.7 pH of the 15.5 pH that the formula gives on
+The middle-node buses take 6.7 pH of the 15.6 pH that the formula gives on
 the redrawn core, where they took 13 pH of 16.8 pH on the first one. Every
 tap (inp, cep, ebp and outp) sits at mid-row, and each CE emitter is
 stitched to the ground plane at its unit, so the one-dimensional strip drop
 that spread the first core's CE currents from 1.29 to 1.86 mA is gone. The
-spacing of inp to inn (25.7 um) and of outp to outn (62.6 um) no longer grows
+spacing of inp to inn (25.7 um) and of outp to outn (76.4 um) no longer grows
 with the unit count.
 
 34. Compression figures not converged in the step
@@ -879,8 +879,8 @@ The compress deck and the model's stage transients took 0.18 ps, 33 steps a
 period at 170 GHz. ``make step-study`` runs the compress deck at tt at the
 deck's step, at twice it and at half of it, and records OP1dB, Psat, peak PAE
 and the small-signal gain (doc/records/step_study.txt). On the redrawn core
-halving 0.18 ps raised OP1dB by 0.084 dB, within 0.1 dB but with little
-margin, while halving 0.09 ps moves OP1dB by 0.025 dB, Psat by 0.012 dB and
+halving 0.18 ps raised OP1dB by 0.085 dB, within 0.1 dB but with little
+margin, while halving 0.09 ps moves OP1dB by 0.032 dB, Psat by 0.012 dB and
 peak PAE by 0.015 point. The compress deck and the model's driver and output
 stage transients now take 0.09 ps. A compress run at tt takes about 90 s
 against 66 s at 0.18 ps. The vcbhold deck, which holds the drive for 10 ns
@@ -934,3 +934,113 @@ resolution (0 fF), where the aim was 0.5 fF. With the shield and the
 collector buses moved, the tied copy of the output stage is stable at every
 corner (row output_stage_k_tied, least K from the lm bench in the sign-off
 run), so the coupling that remains no longer turns the CB device around.
+
+36. Networks detuned by the redrawn core
+========================================
+
+The redrawn core carries more capacitance on its middle nodes and CB base
+than the first one: the extracted wiring is 62.9 fF on ebp and 38.5 fF on
+cep (25 and 24 fF before), Cm1 and Cm2 at tt are 183.0 and 81.1 fF (125.2
+and 63.1 fF), and the CE input has 12 units where it had 10. With the first
+networks and L_m at the old 20.9 pH, S21 fell from 12.3 dB at 160 GHz to
+8.7 dB at 175 GHz at tt. L_m was resized to 15.5 pH, 0.65 % below the
+formula's 15.6 pH (row lm_sizing), and the balun, interstage and output match were searched
+one value at a time, with the step halved when no move helped, for the
+least S21 from 165 to 175 GHz at tt with S11 held below -12 dB (sp bench at
+tt, extracted core). The values are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Network
+     - First drawn core
+     - Redrawn core
+   * - Balun, primary and secondary
+     - 14.9 and 29.2 pH
+     - 14.9 and 25.7 pH
+   * - Interstage, primary and secondary
+     - 64.1 and 8.1 pH
+     - 59.79 and 4.877 pH
+   * - Output match, primary, secondary and MIM
+     - 36 pH, 35.5 pH and 6.7 fF
+     - 27.04 pH, 24.19 pH and 4.566 fF
+   * - L_m
+     - 20.9 pH
+     - 15.5 pH
+
+The figures before and after are given in the next table. Both columns come
+from ``signoff run signoff/karvo.toml`` on the extracted core, the first from
+the CI run of the first drawn core and the second from the run on the
+redrawn core before the CI record of this tree. A figure is the worst over
+the five corners unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First drawn core
+     - Redrawn core
+   * - S21, least from 165 to 175 GHz, tt
+     - 12.57 dB
+     - 13.54 dB
+   * - S21 at slow_cold and slow_hot
+     - 5.89 and 0.98 dB
+     - 7.21 and 2.35 dB
+   * - S21 over 10 mismatch samples, tt
+     - 11.77 dB
+     - 12.34 dB
+   * - S11, greatest
+     - -14.7 dB
+     - -13.9 dB (fast_hot)
+   * - Rollet K, least
+     - 67 (fast_cold)
+     - 64 (fast_cold)
+   * - \|delta\|, greatest
+     - 0.988
+     - 0.990
+   * - OP1dB at tt, slow_cold and slow_hot
+     - 7.22, 3.31 and 0.23 dBm
+     - 8.02, 4.26 and 1.47 dBm
+   * - Psat and peak PAE at tt
+     - 10.20 dBm and 4.96 %
+     - 11.23 dBm and 6.28 %
+   * - Gain step from L_m, tt
+     - -7.77 dB
+     - 2.38 dB
+   * - K of the tied output stage, least
+     - -1.34 (fast_cold)
+     - 7.49 (fast_cold)
+   * - CE collector, least and greatest over the ramp
+     - 0.31 and 1.82 V
+     - 0.49 and 1.60 V
+   * - DC power at tt, and greatest over 10 mismatch samples
+     - 129.6 and 148.9 mW
+     - 125.0 and 135.4 mW
+   * - Start-up settling, greatest
+     - 291 ns
+     - 289 ns
+   * - vcb loop phase margin, least
+     - 74.0 deg
+     - 72.6 deg
+
+Every locked row that the first drawn core met is still met, and peak PAE,
+Psat (stretch), the middle-node gain step, the least CE collector voltage
+and the tied stage's K are now met as well. The chain's gain bound was made
+again on the redrawn core (``make gmax-bound``): 9.53 dB at slow_cold and
+4.53 dB at slow_hot, below 11 dB at both, so no slow corner reopened rows
+s21 and op1db for new attempts.
+
+37. Middle-node step met on the redrawn core
+============================================
+
+On the first drawn core the stage with its middle nodes tied lost little to
+Cm1, because the CB emitter is a low impedance, and L_m at the formula's
+value cost gain (design notes 4, three attempts recorded). The redrawn core
+carries 183 fF on the CB emitter side and 81 fF on the CE collector side at
+tt. Tied, that capacitance shunts the CE's current and the tied stage falls
+to -3.0 dB in the lm bench's networks, while the stage with 15.5 pH gives
+-0.6 dB, so the step is 2.38 dB at tt against the specification's 1.5 dB
+(lm bench, extracted core, sign-off run). The row lm_gain_step is therefore
+met and no longer listed in signoff/pending, so its out_of_reach can be
+taken out of the lock. The step falls at the fast corners (0.72 dB at
+fast_cold), where the specification does not hold it.

@@ -234,3 +234,148 @@ otherwise.
        vcbhold_vce_ce. Exists. vcb holds (1.80 to 1.98 V), and the CE
        collector's peak under held drive exceeds 1.5 V at tt and the fast
        corners and is listed.
+
+The drawn core was then measured against the kit's process specification and
+its extraction read shape by shape, and the compression figures were checked
+against runs with the drive held at each level (findings E1 to E9). One
+reviewer then read the revised plan and the work that follows it, by reading
+and hand calculation (findings F1 to F5). The table below keeps both sets.
+Figures come from ``signoff run signoff/karvo.toml`` on the redrawn core
+unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - Every DC path of the first drawn core was over the current density of
+       the process specification (section 2.15, 105 C): three Via1 on a
+       unit's collector against 1.9 mA at rest in a CB unit, row joins on
+       1.8 um of Metal5, RF pins as Metal3 points.
+     - serious
+     - 12 CE and 12 CB units a side at 1.2 mA, ten Via1 from each collector
+       bar onto a Metal1 plate, buses, joins and pins on TopMetal1 and
+       TopMetal2 with via arrays (design notes 29).
+     - ``make core-current-density`` (doc/records/core_current_density.txt,
+       every path within its limit at tt, least margin 0.09 mA). Exists.
+       The fast corners draw 2.6 mA a unit at the ramp's top and are
+       listed (core_drive_fast_corners).
+   * - E2
+     - No HBT ring was contacted, and the outer CB unit was 35 um from a
+       tie; LVS and extraction tie the substrate to gnd.
+     - serious
+     - Every unit's substrate ring is contacted and strapped to gnd, and the
+       mirror and clamps have ties within 20 um.
+     - Tie distances in the same record (17.5 um at most, a mirror unit).
+       Exists, met.
+   * - E3
+     - The RF pins were Metal3 under Metal4 and Metal5 and their spacing did
+       not fit the lumped values.
+     - serious
+     - Pins on TopMetal2 with via arrays, every tap at mid-row, pin spacing
+       independent of the unit count (design notes 33). The coils and
+       transformers drawn between them and fitted to EM are later work.
+     - Pin positions and bus estimates in the design notes; lm_sizing
+       (0.65 %). EM records do not exist yet (pending row
+       core_inductance).
+   * - E4
+     - The CB emitter coupled to its collector by 8.44 fF and the CE
+       collector to the output by 1.09 fF, which made the tied copy
+       unstable at the fast corners.
+     - serious
+     - Collector buses on TopMetal1 2.8 um outside the emitter strips,
+       landings no wider than their vias, a grounded shield between the CE
+       and CB collector buses.
+     - Extraction: ebp to outp 6.49 fF after three attempts against an aim
+       of 3 fF, cep to outp 0 fF (design notes 35); row output_stage_k_tied
+       met at every corner (least 7.49, fast_cold). Exists.
+   * - E5
+     - The CE emitters reached ground over up to 41 um of strip, the
+       common-mode ground was one Metal3 pin, and the decap plates were
+       joined only at the level above.
+     - minor
+     - A TopMetal2 ground plane stitched at every unit; the CB decaps
+       return to it beside each piece, so the cbgnd pin and its strap are
+       gone (design notes 32).
+     - Estimates in design notes 33; lm and sp on the extracted core. The
+       estimates are in no netlist (pending row core_inductance).
+   * - E6
+     - The ground strip's drop spread the CE unit currents from 1.29 to
+       1.86 mA, and an inner CB unit's path was 40 um longer.
+     - minor
+     - Every tap at mid-row; each CE emitter stitched to the plane at its
+       unit.
+     - Design notes 33; row thermal_ce_ratio (1.08 at most). Exists. No
+       per-unit current of the drawn core is simulated, because the
+       extraction holds no resistance.
+   * - E7
+     - No no-fill layers over the cascode, and no antenna diode at the
+       clamps' enable gates.
+     - minor
+     - NoMetFiller and the Activ and GatPoly no-fill layers over the
+       cascode (design notes 30); a dpantenna on enb with its well on vcc
+       (design notes 31).
+     - DRC and LVS in ``signoff run signoff/karvo_core.toml``. Exists.
+       signoff does not check antennas.
+   * - E8
+     - Peak PAE at tt was 4.96 % by the ramp and about 4.85 % once
+       self-heating settles, and the ramp read the supply ahead of the bond
+       wire.
+     - serious
+     - Peak PAE raised with margin; a held-drive PAE figure is later work.
+     - Row pae_peak met (6.28 % at tt). No held-drive PAE row or make target
+       exists yet.
+   * - E9
+     - The compress and model transients at 0.18 ps were not converged near
+       compression.
+     - minor
+     - The compress deck and the model's stage transients take 0.09 ps.
+     - ``make step-study`` (doc/records/step_study.txt): halving 0.09 ps
+       moves OP1dB, Psat and peak PAE by 0.03 dB or 0.02 point at most.
+       Exists.
+   * - F1
+     - The current-density rule forces 12 CE and 12 CB units a side, Cm1
+       rises, and rows of six carry more middle-node bus than the formula
+       leaves for a coil.
+     - serious
+     - cep and ebp tapped at mid-row side by side on TopMetal2; the middle
+       node's buses come to 6.7 pH of the formula's 15.6 pH.
+     - lm_sizing on the redrawn core (0.65 %). Exists. The EM record of the
+       L_m structure is later work.
+   * - F2
+     - The CE base and CB collector buses are in no model, in series with
+       the interstage secondary and the output primary.
+     - serious
+     - inp and outp tapped at mid-row: CE base bus 5.9 pH and CB collector
+       bus 3.7 pH by estimate; each transformer's EM structure is to reach
+       the unit taps.
+     - Design notes 33. The EM records do not exist yet (pending row
+       core_inductance).
+   * - F3
+     - The slow-corner bound was made with Q 12 passives on the first core.
+     - serious
+     - The bound is made again on each design; a slow corner at 11 dB or
+       more gets three new attempts.
+     - ``make gmax-bound`` on the redrawn core: 9.53 dB at slow_cold and
+       4.53 dB at slow_hot (doc/records/gmax_bound.csv). Exists. The bound
+       on EM-fitted passives is later work.
+   * - F4
+     - Ports across the winding ends can't see the coupling of a winding's
+       halves, which sets a centre tap's common-mode inductance.
+     - serious
+     - A port on every terminal of each EM structure, with kh and the tap
+       lead fitted.
+     - Later work with the EM structures; cm and kick run at every corner
+       on the present models.
+   * - F5
+     - A held PAE deck of three 25 ns levels would take CI past 30 minutes,
+       and one EM sweep over an array-sized ground takes about 18 GB.
+     - serious
+     - The core redraw and the EM passives are separate pieces of work; the
+       held PAE is to be a make target.
+     - CI wall time in doc/records/ci_run.txt.

@@ -488,15 +488,20 @@ def split(boxes, reserved=()):
     return pieces
 
 
+def find(parent, i):
+    """Root of i in a union-find forest, halving the path on the way."""
+    while parent[i] != i:
+        parent[i] = parent[parent[i]]
+        i = parent[i]
+    return i
+
+
 def clusters(cuts):
     """Cuts within twice their own size of each other form one via group."""
     parent = list(range(len(cuts)))
 
     def root(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
+        return find(parent, i)
 
     grid = Grid()
     for i, cut in enumerate(cuts):
@@ -1056,10 +1061,7 @@ def solve(analysis, currents):
         parent = list(range(len(nodes)))
 
         def root(i):
-            while parent[i] != i:
-                parent[i] = parent[parent[i]]
-                i = parent[i]
-            return i
+            return find(parent, i)
 
         edges = sorted({edge for node in nodes for _, edge in graph.adjacency[node]})
         for edge in edges:

@@ -30,21 +30,26 @@ def cuts(cell, layout, xs, y1, y2, layer=(19, 0)):
         box(cell, layout, layer, x - 0.095, y1, x + 0.095, y2)
 
 
+def stand_in(layout):
+    """A stand-in for the kit's cell: terminal pins under the kit's terminal labels."""
+    npn = layout.create_cell("npn13G2")
+    for layer, x1, y1, x2, y2, letter, y in (((8, 2), -1.0, 1.0, 1.0, 1.24, "C", 1.12),
+                                             ((8, 2), -1.0, -1.24, 1.0, -1.0, "B", -1.12),
+                                             ((10, 2), -0.9, -0.5, 0.9, 0.5, "E", 0.0)):
+        box(npn, layout, layer, x1, y1, x2, y2)
+        box(npn, layout, (layer[0], 0), x1, y1, x2, y2)
+        npn.shapes(layout.layer(63, 0)).insert(db.DText(letter, 0.0, y))
+    return npn
+
+
 def draw(path, units=True, bar_strap=False):
     """Two units on a collector bus of two widths, a base bus, an emitter strip and a tie."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("core")
 
-    # a stand-in for the kit's cell: terminal pins under the kit's terminal labels
     if units:
-        npn = layout.create_cell("npn13G2")
-        for layer, x1, y1, x2, y2, letter, y in (((8, 2), -1.0, 1.0, 1.0, 1.24, "C", 1.12),
-                                                 ((8, 2), -1.0, -1.24, 1.0, -1.0, "B", -1.12),
-                                                 ((10, 2), -0.9, -0.5, 0.9, 0.5, "E", 0.0)):
-            box(npn, layout, layer, x1, y1, x2, y2)
-            box(npn, layout, (layer[0], 0), x1, y1, x2, y2)
-            npn.shapes(layout.layer(63, 0)).insert(db.DText(letter, 0.0, y))
+        npn = stand_in(layout)
         for x in UNIT_XS:
             top.insert(db.DCellInstArray(npn.cell_index(), db.DTrans(x, 0.0)))
 
@@ -84,13 +89,7 @@ def draw_straps(path, emitter_pin=True):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("core")
-    npn = layout.create_cell("npn13G2")
-    for layer, x1, y1, x2, y2, letter, y in (((8, 2), -1.0, 1.0, 1.0, 1.24, "C", 1.12),
-                                             ((8, 2), -1.0, -1.24, 1.0, -1.0, "B", -1.12),
-                                             ((10, 2), -0.9, -0.5, 0.9, 0.5, "E", 0.0)):
-        box(npn, layout, layer, x1, y1, x2, y2)
-        box(npn, layout, (layer[0], 0), x1, y1, x2, y2)
-        npn.shapes(layout.layer(63, 0)).insert(db.DText(letter, 0.0, y))
+    npn = stand_in(layout)
     top.insert(db.DCellInstArray(npn.cell_index(), db.DTrans(0.0, 0.0)))
 
     # collector straps, 0.5 and 1.0 um wide and equally long

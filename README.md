@@ -16,7 +16,7 @@ transformer drives a 100 ohm differential load.
               | ctap    +----+----+     +-----+------+     +--+---+---+---+---+------+     +---+----+
               |              | vcb        pct | sct ctap    |   |   |   |   |               | pct
               |              |                |    +--------+   |   |   |   +== L_m coils ==+
-              |              |              vcc   (ctap)     vcb ib enb cbgnd--strap coil--gnd
+              |              |              vcc   (ctap)     vcb ib enb gnd
    +----------+--+      +----+----+                              |   |
    | drive_bias  |<-ibd-|   ref   |-ibo-------------------------------+      decap: vcc bank
    +-------------+      |  (en,   |-enb--> drive_bias, cbdiv, core          vcc via bond-wire model (bench)
@@ -37,31 +37,31 @@ met are listed in `signoff/pending` with their reasons, and
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| S21, 165 to 175 GHz | 11 dB min | 0.98 dB (12.57 dB at tt) | slow_hot | extracted | missed, out of reach by the gain bound |
-| S11, 165 to 175 GHz | -7 dB max | -14.7 dB | tt | extracted | met |
-| Rollet K, 1 to 300 GHz | 1 min | 67 | fast_cold | extracted | met |
-| \|delta\|, 1 to 300 GHz | 1 max | 0.988 | every corner | extracted | met |
-| S21 over 10 mismatch samples | 11 dB min | 11.77 dB | tt | extracted | met |
-| OP1dB at 170 GHz | 5 dBm min | 0.23 dBm (7.22 dBm at tt) | slow_hot | extracted | missed |
-| OP1dB at 170 GHz, typical | 5 dBm min | 7.22 dBm | tt | extracted | met |
-| Peak PAE, typical | 5 % min | 4.96 % | tt | extracted | missed |
-| Gain step from L_m, typical | 1.5 dB min | -7.77 dB | tt | extracted | missed, out of reach (three records) |
-| DC power, typical | 200 mW max | 129.6 mW | tt | extracted | met |
-| DC power over 10 mismatch samples | 200 mW max | 148.9 mW | tt | extracted | met |
-| Start-up settling | 1000 ns max | 291 ns | slow_cold | extracted | met |
-| vcb loop phase margin | 45 deg min | 74.0 deg | slow_cold | extracted | met |
-| Model against transistors on OP1dB | 1 dB max | 0.59 dB | slow_cold | model and extracted | met |
-| Stretch: OP1dB, typical | 9 dBm | 7.22 dBm | tt | extracted | missed (gates nothing) |
-| Stretch: Psat, typical | 11 dBm | 10.20 dBm | tt | extracted | missed (gates nothing) |
+| S21, 165 to 175 GHz | 11 dB min | 2.35 dB (13.54 dB at tt) | slow_hot | extracted | missed, out of reach by the gain bound |
+| S11, 165 to 175 GHz | -7 dB max | -13.85 dB | fast_hot | extracted | met |
+| Rollet K, 1 to 300 GHz | 1 min | 63.6 | fast_cold | extracted | met |
+| \|delta\|, 1 to 300 GHz | 1 max | 0.990 | every corner | extracted | met |
+| S21 over 10 mismatch samples | 11 dB min | 12.34 dB | tt | extracted | met |
+| OP1dB at 170 GHz | 5 dBm min | 1.47 dBm (8.02 dBm at tt) | slow_hot | extracted | missed, out of reach by the gain bound |
+| OP1dB at 170 GHz, typical | 5 dBm min | 8.02 dBm | tt | extracted | met |
+| Peak PAE, typical | 5 % min | 6.28 % | tt | extracted | met |
+| Gain step from L_m, typical | 1.5 dB min | 2.38 dB | tt | extracted | met |
+| DC power, typical | 200 mW max | 125.0 mW | tt | extracted | met |
+| DC power over 10 mismatch samples | 200 mW max | 135.4 mW | tt | extracted | met |
+| Start-up settling | 1000 ns max | 289 ns | slow_cold | extracted | met |
+| vcb loop phase margin | 45 deg min | 72.6 deg | slow_hot | extracted | met |
+| Model against transistors on OP1dB | 1 dB max | 0.44 dB | fast_cold | model and extracted | met |
+| Stretch: OP1dB, typical | 9 dBm | 8.02 dBm | tt | extracted | missed (gates nothing) |
+| Stretch: Psat, typical | 11 dBm | 11.23 dBm | tt | extracted | met (gates nothing) |
 
 The gain bound (`make gmax-bound`, `doc/records/gmax_bound.csv`) adds the
 driver's Gmax and the output stage's Gmax in its networks and subtracts the
 balun's least loss. With L_m at the formula's value it stays below 11 dB at
-slow_cold and slow_hot, which is why S21 and OP1dB can't be met there with
-two stages.
+slow_cold (9.53 dB) and slow_hot (4.53 dB) on the redrawn core, which is why
+S21 and OP1dB can't be met there with two stages.
 
-In the same CI run the model's own OP1dB at 170 GHz is 7.53 dBm at tt
-(model), and its quiescent supply current 51.7 mA (model), which the
+In the same CI run the model's own OP1dB at 170 GHz is 8.35 dBm at tt
+(model), and its quiescent supply current 50.0 mA (model), which the
 project's row model_quiescent bands so that a halved output mirror fails it. A fitted
 model is used from Python with the run folder of the model bench:
 
@@ -92,6 +92,8 @@ the plots use directly) and pytest, which `make` installs into `build/venv`.
 | `make lm-sweep` | records the L_m sweep of the output stage in `doc/records/` |
 | `make gmax-bound` | records the chain's gain bound at 170 GHz over the corners in `doc/records/gmax_bound.csv` |
 | `make crossings` | runs the block benches at the corner crossings, outside CI, into `doc/records/crossings.txt` |
+| `make core-current-density` | measures every DC path of the drawn core against the process specification's current-density limits at the currents of the compress bench at tt, and each HBT's distance to a substrate tie, into `doc/records/core_current_density.txt` |
+| `make step-study` | runs the compress deck at tt at its step, twice it and half of it, into `doc/records/step_study.txt` |
 | `make am-pm` | fits the model at tt, slow_hot and fast_cold and records AM-AM and AM-PM from 160 to 180 GHz in `doc/records/am_pm.csv` and `am_pm.png` |
 | `make im3` | records two-tone IM3 at 170 GHz, tones 100 MHz and 1 GHz apart, from the model in `doc/records/im3.csv` and `im3.png` |
 | `make touchstone` | runs the sp bench at every corner and writes `build/touchstone/karvo_CORNER.s2p` |
