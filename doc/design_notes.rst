@@ -1044,3 +1044,21 @@ to -3.0 dB in the lm bench's networks, while the stage with 15.5 pH gives
 met and no longer listed in signoff/pending, so its out_of_reach can be
 taken out of the lock. The step falls at the fast corners (0.72 dB at
 fast_cold), where the specification does not hold it.
+
+38. Model bench refused on a recovered operating point
+======================================================
+
+On the redrawn core the model bench failed at slow_hot and then at fast_hot,
+although every deck had finished. ngspice had logged 'singular matrix' at an
+internal node of the driver's rppd shunt (XR12), once in the first Newton
+step of the operating point at slow_hot and once in the true gmin stepping
+of the .sp operating point at fast_hot, and had then converged. The model
+bench fails any log that holds such a line, so that a run on a bad operating
+point can't pass. Every simulation now starts its operating point from gmin
+stepping (option noopiter), and the model's .sp decks reset the circuit
+between their bias transient and the .sp analysis, so that the .sp operating
+point starts as the transient's did. The .sp operating point found after
+the failed stepping had given the driver stage 0.12 dB less S21 at 170 GHz
+than the reset one. A 1 Tohm shunt on every node (option rshunt) also
+removed the line, but made the .sp operating point of the output stage fail
+outright at fast_cold, so it is not used.

@@ -47,6 +47,10 @@ meas tran isup_a avg i(Vdd) from=0.5n to=1n
 let ibias_ma = -1000*isup_a
 print ibias_ma
 
+* The .sp operating point starts from a reset circuit, as the transient's
+* did. From the state that the transient left, its gmin stepping failed at
+* fast_hot and logged a singular matrix.
+reset
 sp lin 300 1e9 300e9
 set wr_singlescale
 set wr_vecnames
