@@ -10,7 +10,7 @@ import klayout.db as db
 # ==============================================================================
 # Sizes shared with cells/karvo_core.sp
 # ==============================================================================
-UNITS      = 12     # XQ1 to XQ4 m: 1.25 mA a unit at rest
+UNITS      = 12     # XQ1 to XQ4 m: 1.2 mA a unit at rest
 ROWS       = 2      # rows a device, so that pins stay put as units are added
 CE_MIM     = 3.6    # XC4, XC5 side, um: 19 fF on each CE collector
 CB_DECAP   = (4.8, 2.8)   # XC1, XC2 piece w, l, um: 20.8 fF
