@@ -124,25 +124,25 @@ specification's bound, and a figure outside it is in bold.
      - fast_hot
    * - S21, least from 165 to 175 GHz (dB)
      - 11 min
-     - 13.54
-     - **7.21**
-     - **2.35**
-     - 19.57
-     - 15.95
+     - 13.64
+     - **7.29**
+     - **2.42**
+     - 19.70
+     - 16.06
    * - S11, greatest from 165 to 175 GHz (dB)
      - -7 max
      - -18.67
-     - -20.90
+     - -20.91
      - -15.88
      - -15.47
      - -13.85
    * - Rollet K, least from 1 to 300 GHz
      - 1 min
-     - 132.7
-     - 220.4
-     - 391.2
-     - 63.6
-     - 97.2
+     - 131.7
+     - 219.1
+     - 388.7
+     - 63.2
+     - 96.3
    * - \|delta\|, greatest from 1 to 300 GHz
      - 1 max
      - 0.990
@@ -152,32 +152,32 @@ specification's bound, and a figure outside it is in bold.
      - 0.990
    * - Small-signal gain at 170 GHz, transient (dB)
      -
-     - 13.99
-     - 8.45
-     - 3.59
-     - 20.49
-     - 16.76
+     - 14.10
+     - 8.54
+     - 3.67
+     - 20.62
+     - 16.87
    * - OP1dB at 170 GHz (dBm)
      - 5 min
-     - 8.02
-     - **4.26**
-     - **1.47**
-     - 11.70
-     - 10.73
+     - 8.10
+     - **4.34**
+     - **1.54**
+     - 11.77
+     - 10.82
    * - Psat at 170 GHz (dBm)
      -
-     - 11.23
-     - 7.20
-     - 5.00
-     - 13.94
-     - 13.55
+     - 11.30
+     - 7.29
+     - 5.07
+     - 14.00
+     - 13.62
    * - Peak PAE at 170 GHz (%)
      - 5 min at tt
-     - 6.28
-     - 2.37
-     - 0.55
-     - 10.46
-     - 9.06
+     - 6.41
+     - 2.44
+     - 0.58
+     - 10.63
+     - 9.24
    * - Supply current, no drive (mA)
      -
      - 50.0
@@ -215,7 +215,7 @@ specification's bound, and a figure outside it is in bold.
      - 92.7
 
 At tt, 10 mismatch samples with fixed seeds give a least S21 in the band of
-12.34 dB and a greatest DC power of 135.4 mW. Psat, the small-signal gain of
+12.44 dB and a greatest DC power of 135.4 mW. Psat, the small-signal gain of
 the transient and PAE away from tt are printed by the compress bench and
 held by no row.
 
@@ -318,14 +318,14 @@ ebp and cep. The formula then gives 15.60 pH, and the netlist carries
 15.5 pH (0.65 % off). About 6.7 pH of it lies in the core's own middle-node
 buses, which no netlist holds yet.
 
-With L_m the output stage gives 2.38 dB more S21 at 170 GHz than the same
+With L_m the output stage gives 2.42 dB more S21 at 170 GHz than the same
 stage with its middle nodes tied, between the same networks at tt, against
 the specification's 1.5 dB. The CB emitter side carries 183 fF, which the
 tied node leaves to shunt the CE's current, and L_m resonates it with the CE
 collector side. The L_m sweep from 0 to 60 pH (``make lm-sweep``,
 ``doc/records/lm_sweep.csv``) puts the stage above the tied one from a few
-pH to about 23 pH. The step falls at the fast corners (0.72 dB at fast_cold), where
-the specification does not hold it.
+pH to about 23 pH. The step falls at the fast corners (0.77 dB at
+fast_cold), where the specification does not hold it.
 
 8. Bias and enable
 ==================
@@ -453,77 +453,77 @@ base voltage, the output stage's from there to the 100 ohm load.
      - fast_cold
      - fast_hot
    * - Driver gain (V/V)
-     - 1.861
-     - 1.393
-     - 1.031
-     - 2.445
-     - 2.024
+     - 1.741
+     - 1.266
+     - 0.928
+     - 2.422
+     - 1.958
    * - Driver saturated amplitude (V)
-     - 0.535
-     - 0.441
-     - 0.447
-     - 0.604
-     - 0.640
+     - 0.471
+     - 0.381
+     - 0.385
+     - 0.551
+     - 0.578
    * - Driver smoothness p
-     - 1.94
-     - 2.02
-     - 1.49
-     - 1.72
-     - 1.65
-   * - Driver AM-PM alpha (rad), beta
-     - -0.218, 0.177
-     - -0.159, 0.152
-     - -0.173, 0.214
-     - -0.262, 0.159
-     - -0.245, 0.159
-   * - Output stage gain (V/V)
-     - 3.477
-     - 2.338
-     - 1.809
-     - 5.716
-     - 4.549
-   * - Output stage saturated amplitude (V)
-     - 1.560
-     - 1.196
-     - 1.153
-     - 1.968
-     - 1.956
-   * - Output stage smoothness p
+     - 1.99
+     - 2.04
+     - 1.53
      - 1.87
-     - 1.80
-     - 1.43
-     - 2.02
-     - 1.75
+     - 1.77
+   * - Driver AM-PM alpha (rad), beta
+     - -0.256, 0.199
+     - -0.180, 0.168
+     - -0.185, 0.200
+     - -0.323, 0.189
+     - -0.306, 0.189
+   * - Output stage gain (V/V)
+     - 4.083
+     - 2.962
+     - 2.313
+     - 6.212
+     - 4.991
+   * - Output stage saturated amplitude (V)
+     - 2.043
+     - 1.708
+     - 1.710
+     - 2.425
+     - 2.420
+   * - Output stage smoothness p
+     - 1.56
+     - 1.38
+     - 1.26
+     - 1.71
+     - 1.82
    * - Output stage AM-PM alpha (rad), beta
-     - -0.106, 0.003
-     - -0.101, 0.000
-     - -0.126, 0.060
-     - -0.116, 0.000
-     - -0.107, 0.037
+     - -0.125, 0.000
+     - -0.110, 0.000
+     - -0.135, 0.000
+     - -0.150, 0.000
+     - -0.153, 0.000
    * - Quiescent supply current (mA)
-     - 51.7
-     - 49.5
-     - 51.8
-     - 52.6
-     - 54.7
+     - 50.0
+     - 47.8
+     - 50.2
+     - 50.6
+     - 52.8
    * - Model OP1dB (dBm)
-     - 7.53
-     - 3.90
-     - 0.58
-     - 10.38
-     - 9.42
+     - 8.43
+     - 4.74
+     - 1.80
+     - 11.32
+     - 11.03
    * - Transistors' OP1dB (dBm)
-     - 7.22
-     - 3.31
-     - 0.23
-     - 10.86
-     - 9.42
+     - 8.10
+     - 4.34
+     - 1.54
+     - 11.77
+     - 10.82
    * - Difference (dB), 1 max
-     - 0.31
-     - 0.59
-     - 0.35
-     - 0.48
-     - 0.00
+     - 0.33
+     - 0.41
+     - 0.25
+     - 0.45
+     - 0.22
 
 The model is used from Python as follows, with the folder of a model bench
 run.
@@ -534,10 +534,10 @@ run.
    model = Model.from_run("build/signoff/karvo/spec/model/tt")
    print(model.op1db_dbm(170e9), model.sweep([-20, 0], 165e9)["pout_dbm"])
 
-The AM-AM fits leave 0.09 dB rms or less and the AM-PM fits 1.9 deg rms or
+The AM-AM fits leave 0.07 dB rms or less and the AM-PM fits 2.3 deg rms or
 less. The model carries no memory beyond the networks, and its supply
-current is fitted only up to the drive of its block simulations (u of 1.5 to
-3.1) and held there above it.
+current is fitted only up to the drive of its block simulations (u of 1.2 to
+3.4) and held there above it.
 
 11. Figures not met
 ===================
@@ -556,24 +556,24 @@ are locked rows.
      - Reason
    * - S21 in band
      - 11 dB min
-     - S21_SH dB at slow_hot, S21_SC dB at slow_cold
+     - 2.42 dB at slow_hot, 7.29 dB at slow_cold
      - The gain bound of two stages with L_m at the formula's value is below
        11 dB at the slow corners (``doc/records/gmax_bound.csv``), three
        attempts recorded.
    * - OP1dB
      - 5 dBm min
-     - OP_SH dBm at slow_hot, OP_SC dBm at slow_cold
+     - 1.54 dBm at slow_hot, 4.34 dBm at slow_cold
      - With 2 to 7 dB of chain gain the driver saturates first.
    * - CE collector swing
      - 1.5 V max
-     - VCE_FC V at fast_cold
+     - 1.60 V at fast_cold
      - The RF current through L_m swings the CE collector by I_e w L_m.
    * - Common-mode K of each stage
      - 1 min
-     - DRV_CM (driver), CORE_CM (output stage)
+     - -0.25 (driver), -0.92 (output stage)
      - Each stage's common-mode port is nearly lossless with 50 ohm on its
        joined terminals. In the amplifier every kick response decays by
-       KICK dB or more within 1 ns.
+       50.7 dB or more within 1 ns.
    * - Current density at the fast corners
      - process specification, section 2.15
      - 2.6 mA a unit at the top of the ramp

@@ -969,9 +969,8 @@ tt, extracted core). The values are given in the table below.
      - 15.5 pH
 
 The figures before and after are given in the next table. Both columns come
-from ``signoff run signoff/karvo.toml`` on the extracted core, the first from
-the CI run of the first drawn core and the second from the run on the
-redrawn core before the CI record of this tree. A figure is the worst over
+from ``signoff run signoff/karvo.toml`` on the extracted core, in the CI run
+of the first drawn core and in the CI run recorded in doc/records/ci_run.txt. A figure is the worst over
 the five corners unless a corner is named.
 
 .. list-table::
@@ -982,34 +981,34 @@ the five corners unless a corner is named.
      - Redrawn core
    * - S21, least from 165 to 175 GHz, tt
      - 12.57 dB
-     - 13.54 dB
+     - 13.64 dB
    * - S21 at slow_cold and slow_hot
      - 5.89 and 0.98 dB
-     - 7.21 and 2.35 dB
+     - 7.29 and 2.42 dB
    * - S21 over 10 mismatch samples, tt
      - 11.77 dB
-     - 12.34 dB
+     - 12.44 dB
    * - S11, greatest
      - -14.7 dB
      - -13.9 dB (fast_hot)
    * - Rollet K, least
      - 67 (fast_cold)
-     - 64 (fast_cold)
+     - 63 (fast_cold)
    * - \|delta\|, greatest
      - 0.988
      - 0.990
    * - OP1dB at tt, slow_cold and slow_hot
      - 7.22, 3.31 and 0.23 dBm
-     - 8.02, 4.26 and 1.47 dBm
+     - 8.10, 4.34 and 1.54 dBm
    * - Psat and peak PAE at tt
      - 10.20 dBm and 4.96 %
-     - 11.23 dBm and 6.28 %
+     - 11.30 dBm and 6.41 %
    * - Gain step from L_m, tt
      - -7.77 dB
-     - 2.38 dB
+     - 2.42 dB
    * - K of the tied output stage, least
      - -1.34 (fast_cold)
-     - 7.49 (fast_cold)
+     - 7.62 (fast_cold)
    * - CE collector, least and greatest over the ramp
      - 0.31 and 1.82 V
      - 0.49 and 1.60 V
@@ -1038,11 +1037,11 @@ Cm1, because the CB emitter is a low impedance, and L_m at the formula's
 value cost gain (design notes 4, three attempts recorded). The redrawn core
 carries 183 fF on the CB emitter side and 81 fF on the CE collector side at
 tt. Tied, that capacitance shunts the CE's current and the tied stage falls
-to -3.0 dB in the lm bench's networks, while the stage with 15.5 pH gives
--0.6 dB, so the step is 2.38 dB at tt against the specification's 1.5 dB
-(lm bench, extracted core, sign-off run). The row lm_gain_step is therefore
+to -2.9 dB in the lm bench's networks, while the stage with 15.5 pH gives
+-0.5 dB, so the step is 2.42 dB at tt against the specification's 1.5 dB
+(lm bench, extracted core, CI run). The row lm_gain_step is therefore
 met and no longer listed in signoff/pending, so its out_of_reach can be
-taken out of the lock. The step falls at the fast corners (0.72 dB at
+taken out of the lock. The step falls at the fast corners (0.77 dB at
 fast_cold), where the specification does not hold it.
 
 38. Model bench refused on a recovered operating point

@@ -293,7 +293,7 @@ unless a row names another run.
        and CB collector buses.
      - Extraction: ebp to outp 6.49 fF after three attempts against an aim
        of 3 fF, cep to outp 0 fF (design notes 35); row output_stage_k_tied
-       met at every corner (least 7.49, fast_cold). Exists.
+       met at every corner (least 7.62, fast_cold). Exists.
    * - E5
      - The CE emitters reached ground over up to 41 um of strip, the
        common-mode ground was one Metal3 pin, and the decap plates were
@@ -328,7 +328,7 @@ unless a row names another run.
        wire.
      - serious
      - Peak PAE raised with margin; a held-drive PAE figure is later work.
-     - Row pae_peak met (6.28 % at tt). No held-drive PAE row or make target
+     - Row pae_peak met (6.41 % at tt). No held-drive PAE row or make target
        exists yet.
    * - E9
      - The compress and model transients at 0.18 ps were not converged near
