@@ -769,9 +769,9 @@ within its limit (least margin 0.09 mA, on a 1.6 um Metal3 column of ebp)
 and every HBT is within 17.5 um of a tie.
 
 The record is made at tt. At the fast corners the same top-of-ramp drive
-goes deeper into saturation and draws 31.2 mA a side at fast_cold and
-29.9 mA at fast_hot, 2.6 mA a unit, which the kit cell's collector bar and
-the unit collector exits can't carry. Holding them would take about 16
+goes deeper into saturation and draws 30.8 mA a side at fast_cold and
+29.4 mA at fast_hot (compress bench in the CI run), 2.6 mA a unit, which
+the kit cell's collector bar and the unit collector exits can't carry. Holding them would take about 16
 units a side at the same total current, with a third more middle-node
 capacitance. This stays listed in signoff/pending.
 
