@@ -144,10 +144,6 @@ def contains(box, point):
     return box[0] <= point[0] <= box[2] and box[1] <= point[1] <= box[3]
 
 
-def encloses(outer, inner):
-    return outer[0] <= inner[0] and outer[1] <= inner[1] and outer[2] >= inner[2] and outer[3] >= inner[3]
-
-
 def intersection(a, b):
     return (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
 

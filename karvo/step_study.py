@@ -43,22 +43,25 @@ def bench_copies(config, steps):
             link.symlink_to(Path.cwd() / folder)
     (benches / "supply.sp").write_text((DECK.parent / "supply.sp").read_text())
 
+    source = Path(config).read_text()
+    post = re.search(r'name\s*=\s*"compress"\s*\ndeck\s*=\s*"[^"]+"\s*\npost\s*=\s*"([^"]+)"',
+                     source)
+    if not post:
+        raise SystemExit(f"step study: {config} has no compress bench with a post script")
+
     text = DECK.read_text()
     entries, names = [], {}
     for step in steps:
         name = "compress_" + f"{step:g}".replace(".", "p")
         deck = benches / f"{name}.sp"
         deck.write_text(TRAN.sub(f".tran {step:g}p \\2 0 {step:g}p", text))
-        post = re.search(r'name\s*=\s*"compress"\s*\ndeck\s*=\s*"[^"]+"\s*\npost\s*=\s*"([^"]+)"',
-                         Path(config).read_text())
-        if not post:
-            raise SystemExit(f"step study: {config} has no compress bench with a post script")
         entries.append(f'\n[[bench]]\nname    = "{name}"\ndeck    = "{deck}"\n'
                        f'post    = "{post[1]}"\nminutes = 30\n')
         names[step] = name
 
-    source = Path(config).read_text()
     include = re.search(r'^include\s*=\s*"([^"]+)"', source, flags=re.M)
+    if not include:
+        raise SystemExit(f"step study: {config} includes no limits file")
     copy = WORK / Path(config).name
     copy.write_text(source.replace(include[0], f'include = "{Path.cwd() / include[1]}"')
                     + "".join(entries))
