@@ -5,13 +5,13 @@
 
 .subckt karvo_drive_bias ib enb ctap vcc gnd
 
-* reference unit at 1 mA
-* The 56 ohm emitter resistor is VT ln 2 plus the 28 ohm internal emitter
-* resistance of one unit, trimmed in simulation for the high-injection knee,
-* so a unit at 1 mA has the VBE of an RF unit at 2 mA. Its VCE of 1.7 V
-* dissipates what an RF unit does at 0.9 V, so both heat up alike.
-XQ1 ib   base emit gnd npn13G2 Nx=1 m=1
-XR1 emit gnd  gnd      rsil     w=4u     l=31u    b=0 m=1
+* reference unit at 2 mA
+* It runs at the RF units' own density, so no emitter resistor sets the ratio
+* and the resistor corner cannot move it. The rppd in its collector drops
+* about 0.7 V, so it sits at the RF units' VCE near 1 V and self-heats as
+* they do; 2.2 um of width carries the 2 mA within 1.2 mA per um.
+XQ1 ncol base gnd  gnd npn13G2 Nx=1 m=1
+XR1 ib   ncol gnd      rppd     w=2.2u   l=2.97u  b=0 m=1
 
 * beta helper, 0.1 mA bleed
 XQ2 vcc  ib   base gnd npn13G2 Nx=1 m=1

@@ -8,12 +8,13 @@
 * ==============================================================================
 * Base resistors
 * ==============================================================================
-* 3.2 ohm of rsil in series with each CE base, for stability near 200 GHz.
-* With the collector shunt, the neutralizing pair and the CB base paths of
-* the level above, the driver alone has a least Rollet K of 1.54 at
-* fast_cold with it and 1.02 without it (driver deck).
-XR1 inp nbp gnd rsil w=6e-6 l=1.5e-6 b=0 m=1
-XR2 inn nbn gnd rsil w=6e-6 l=1.5e-6 b=0 m=1
+* About 4.4 ohm of rsil in series with each CE base, for stability near
+* 200 GHz. With the collector shunt, the neutralizing pair and the CB base
+* paths of the level above, the driver alone has a least Rollet K of 1.74 at
+* fast_cold and 1.32 with hbt bcs against res and cap wcs (driver deck), and
+* 1.02 at fast_cold without it. 3.2 ohm left 1.13 at that crossing.
+XR1 inp nbp gnd rsil w=6e-6 l=2.5e-6 b=0 m=1
+XR2 inn nbn gnd rsil w=6e-6 l=2.5e-6 b=0 m=1
 
 * ==============================================================================
 * Cascode pair

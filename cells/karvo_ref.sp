@@ -26,9 +26,9 @@ XMP4 gate en   vcc  vcc  sg13_hv_pmos w=2u  l=0.45u ng=1 m=1  as=0.68p ad=0.68p 
 XMP5 iref en   vcc  vcc  sg13_hv_pmos w=4u  l=0.45u ng=1 m=1  as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
 * outputs
-* ibd 1 mA (20 units) into the driver mirror, ibo 1.2 mA (24 units) into
-* the core mirror, whose reference unit runs at the CE units' density
-XMP6 ibd  gate vcc  vcc  sg13_hv_pmos w=10u l=0.5u  ng=2 m=20 as=3.4p  ad=1.9p  ps=21.36u pd=10.76u
+* ibd 2 mA (40 units) into the driver mirror and ibo 1.2 mA (24 units) into
+* the core mirror, each into a reference unit at its RF units' density
+XMP6 ibd  gate vcc  vcc  sg13_hv_pmos w=10u l=0.5u  ng=2 m=40 as=3.4p  ad=1.9p  ps=21.36u pd=10.76u
 XMP7 ibo  gate vcc  vcc  sg13_hv_pmos w=10u l=0.5u  ng=2 m=24 as=3.4p  ad=1.9p  ps=21.36u pd=10.76u
 
 .ends karvo_ref
