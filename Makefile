@@ -4,6 +4,9 @@
 # ------------------------------------------------------------------------------
 
 PYTHON  := build/venv/bin/python
+CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+comma   := ,
+space   := $(subst ,, )
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp compress lm dcpower startup driver cm kick cbdiv thermal vcbhold model
 
@@ -114,18 +117,18 @@ im3: venv extracted
 # Current density of the drawn core
 # ------------------------------------------------------------------------------
 
-# The currents come from the compress bench at tt, whose ramp ends about
-# 3 dB past saturation and draws about 1.55 times the rest current there. The
-# fast corners draw up to twice the rest current at the same drive, which
-# signoff/pending lists. signoff sim exits 1 while a row misses, so its status
-# is not the verdict; the record is written even when a path is over its
-# limit, a unit is far from a tie or a figure is missing, and the target then
-# fails.
+# The currents come from the compress bench at the five corners, whose ramp
+# ends at the rated input of 8 dBm available, where tt reaches Psat. Each
+# corner's least margin is listed, and the paths are solved once more at the
+# greatest current of each kind over the corners. signoff sim exits 1 while a
+# row misses, so its status is not the verdict; the record is written even
+# when a path is over its limit, a unit is far from a tie or a figure is
+# missing, and the target then fails.
 CURRENT_RUNS := build/current_density
 
 core-current-density: venv extracted
-	-signoff sim signoff/karvo.toml compress --corner tt \
-		--samples 0 --out $(CURRENT_RUNS) > $(CURRENT_RUNS).log 2>&1
+	-signoff sim signoff/karvo.toml compress --corner $(subst $(space),$(comma),$(CORNERS)) \
+		--samples 0 -j 5 --out $(CURRENT_RUNS) > $(CURRENT_RUNS).log 2>&1
 	$(PYTHON) -m karvo.current_density build/layout/karvo_core.gds $(CURRENT_RUNS) \
 		--out doc/records/core_current_density.txt
 
@@ -136,7 +139,6 @@ clean:
 # Datasheet: Touchstone files and plots
 # ------------------------------------------------------------------------------
 
-CORNERS     := tt slow_cold slow_hot fast_cold fast_hot
 TOUCHSTONES := $(CORNERS:%=build/touchstone/karvo_%.s2p)
 
 # the sp bench runs again at every corner

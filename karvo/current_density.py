@@ -1047,6 +1047,8 @@ def solve(analysis, currents):
     """
     graph = analysis.conductors.graph
     elements = analysis.conductors.elements
+    for element in elements:
+        element.current.clear()
     for net in analysis.nets:
         if net.sink is None:
             continue
@@ -1374,7 +1376,35 @@ def written(path):
     return "written " + stamp.strftime("%Y-%m-%d %H:%M UTC")
 
 
-def record(command, gds, runs, analysis, figures, currents, error):
+@dataclass
+class Corner:
+    run: str
+    name: str
+    drive_ma: float
+    least: Line
+    over: int
+
+
+def by_corner(analysis, figures):
+    """The least margin at each corner's own currents, before the worst case is solved."""
+    summary = []
+    for (run, name), values in sorted(figures.by_corner.items()):
+        missing = [figure for figure in FIGURES if figure not in values]
+        if missing:
+            raise DensityError(f"{run} at {name}: no {', '.join(missing)}")
+        alone = Figures({figure: abs(values[figure]) for figure in FIGURES},
+                        {(run, name): values}, [run])
+        solve(analysis, Currents(alone, analysis.units))
+        lines = [line for line in table(analysis) if line.worst is not None]
+        if not lines:
+            raise DensityError(f"{run} at {name}: no element on a DC path")
+        least = min(lines, key=lambda line: line.limit - line.worst)
+        summary.append(Corner(run, name, alone.values["ice_drive_ma"], least,
+                              sum(line.over for line in lines)))
+    return summary
+
+
+def record(command, gds, runs, analysis, figures, currents, error, corners=()):
     today = datetime.date.today().isoformat()
     text = ["Core current density",
             "",
@@ -1414,6 +1444,20 @@ def record(command, gds, runs, analysis, figures, currents, error):
                  "  rest current (the mirror reference).",
                  "  off clamps, ties and capacitor plates carry no DC.",
                  "  Each source drives its magnitude toward the net's pins, which are one node at 0 V."]
+
+    if corners:
+        text += ["", "Least margin at each corner's own currents"]
+        rows = [["  corner", "ice_drive_ma", "mA_a_unit", "net", "layer", "width_um/cuts", "worst_ma",
+                 "limit_ma", "margin_ma", "over"]]
+        ce_units = min(count for (role, _), count in analysis.units.items() if role == "CE")
+        for corner in corners:
+            line = corner.least
+            size = f"{line.size} cuts" if line.kind == "via" else f"{line.size:g}"
+            rows.append([f"  {corner.name}", fmt(corner.drive_ma), fmt(corner.drive_ma / ce_units),
+                         line.net, line.layer, size, fmt(line.worst), fmt(line.limit),
+                         fmt(line.limit - line.worst), str(corner.over)])
+        text += columns(rows)
+        text += ["", "The table below is solved at the greatest magnitude of each figure over the corners."]
 
     lines = table(analysis)
     rows = [["net", "layer", "n", "width_um/cuts", "rest_ma", "drive_ma", "limit_ma", "margin_ma",
@@ -1504,16 +1548,18 @@ def main(argv=None):
     command = " ".join(["python -m karvo.current_density"] + (sys.argv[1:] if argv is None else argv))
 
     analysis = figures = currents = None
+    corners = []
     error = None
     try:
         analysis = analyse(args.gds)
         figures = read_runs(args.runs)
+        corners = by_corner(analysis, figures)
         currents = Currents(figures, analysis.units)
         solve(analysis, currents)
     except DensityError as problem:
         error = problem
 
-    text, passed = record(command, args.gds, args.runs, analysis, figures, currents, error)
+    text, passed = record(command, args.gds, args.runs, analysis, figures, currents, error, corners)
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text("\n".join(text) + "\n")
     print("\n".join(text))
