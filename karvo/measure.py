@@ -319,6 +319,34 @@ def lm_figures(freq, s_lm, s_tied, f0=170e9):
     return figures
 
 
+def available_gain(freq, s, f0=170e9):
+    """Maximum gain of one two-port at f0, with Rollet K and Mason's U beside it.
+
+    gmax_db is the MAG where K > 1. Where K < 1 no MAG exists and gmax_db is
+    the MSG, which K then flags.
+    """
+    s = _as_two_port(s)
+    k, _ = rollet(s)
+    return {
+        "gmax_db": value_at(freq, gmax(s), f0),
+        "k": value_at(freq, k, f0),
+        "u_db": value_at(freq, mason_u(s), f0),
+    }
+
+
+def stage_figures(freq, s_lm, s_tied, f0=170e9):
+    """Maximum gain of the output stage at its own terminals, with L_m and tied."""
+    figures = {}
+    for name, s in (("lm", s_lm), ("tied", s_tied)):
+        gain = available_gain(freq, s, f0)
+        figures[f"gmax_{name}_db"] = gain["gmax_db"]
+        figures[f"k_{name}"] = gain["k"]
+        figures[f"u_{name}_db"] = gain["u_db"]
+    figures["gmax_step_db"] = figures["gmax_lm_db"] - figures["gmax_tied_db"]
+    figures["u_step_db"] = figures["u_lm_db"] - figures["u_tied_db"]
+    return figures
+
+
 # ------------------------------------------------------------------------------
 # Decay after a kick
 # ------------------------------------------------------------------------------

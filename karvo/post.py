@@ -10,7 +10,8 @@ from pathlib import Path
 
 from karvo.measure import (WIDE, MeasureError, band_min, compression, gmax, kick_decay,
                            lm_figures, lm_from_caps, mason_u, read_figures, read_wrdata, rollet,
-                           smatrix, sp_figures, stability_figures, value_at, vector)
+                           smatrix, sp_figures, stability_figures, stage_figures, value_at,
+                           vector)
 
 
 def sp(args):
@@ -77,6 +78,14 @@ def lm(args):
     return figures
 
 
+def stage(args):
+    path = args.dir / "stage.txt"
+    data = read_wrdata(path)
+    freq = vector(data, "frequency", path).real
+    return stage_figures(freq, smatrix(data, (1, 2), path), smatrix(data, (3, 4), path),
+                         f0=args.f0)
+
+
 def gain_bound(args):
     path = args.dir / "gmax.txt"
     data = read_wrdata(path)
@@ -131,6 +140,8 @@ def parser():
     bench("cm", cm, "common-mode K and delta of both stages from DIR/cm.txt",
           f0="frequency of Gmax, Hz")
     bench("lm", lm, "middle-node gain step from DIR/lm.txt", f0="frequency, Hz")
+    bench("stage", stage, "output stage Gmax, K and U at its own terminals from DIR/stage.txt",
+          f0="frequency, Hz")
     bench("gmax", gain_bound, "bare cascode Gmax and U, balun loss, from DIR/gmax.txt",
           f0="frequency, Hz")
 
