@@ -347,6 +347,26 @@ def stage_figures(freq, s_lm, s_tied, f0=170e9):
     return figures
 
 
+def peak(x, y):
+    """Abscissa and value of the greatest y, at the vertex of the parabola through
+    the greatest sample and its two neighbours."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or len(x) < 3 or y.shape != x.shape:
+        raise MeasureError("a peak needs at least three points and one value at each")
+    if not (np.isfinite(x).all() and np.isfinite(y).all()):
+        raise MeasureError("non-finite values where a peak was asked")
+    if (np.diff(x) <= 0).any():
+        raise MeasureError("the swept values must increase")
+
+    top = int(np.argmax(y))
+    if top in (0, len(x) - 1):
+        raise MeasureError(f"the greatest value lies at the end of the sweep ({x[top]:.6g}), "
+                           f"so the peak is not bracketed")
+    a, b, c = np.polyfit(x[top - 1:top + 2], y[top - 1:top + 2], 2)
+    return float(-b / (2 * a)), float(c - b ** 2 / (4 * a))
+
+
 # ------------------------------------------------------------------------------
 # Decay after a kick
 # ------------------------------------------------------------------------------
