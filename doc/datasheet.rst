@@ -318,14 +318,53 @@ ebp and cep. The formula then gives 15.60 pH, and the netlist carries
 15.5 pH (0.65 % off). About 6.7 pH of it lies in the core's own middle-node
 buses, which no netlist holds yet.
 
-With L_m the output stage gives 2.42 dB more S21 at 170 GHz than the same
-stage with its middle nodes tied, between the same networks at tt, against
-the specification's 1.5 dB. The CB emitter side carries 183 fF, which the
-tied node leaves to shunt the CE's current, and L_m resonates it with the CE
-collector side. The L_m sweep from 0 to 60 pH (``make lm-sweep``,
-``doc/records/lm_sweep.csv``) puts the stage above the tied one from a few
-pH to about 23 pH. The step falls at the fast corners (0.77 dB at
-fast_cold), where the specification does not hold it.
+The CB emitter side carries 183 fF, which the tied node leaves to shunt the
+CE's current, and L_m resonates it with the CE collector side. The gain that
+L_m adds over the same stage with its middle nodes tied is measured in two
+ways, given in the table below at 170 GHz and tt. The first places both
+stages between the same interstage and output networks (lm bench), and the
+second drives each stage at its own terminals, with differential ports from
+the CE bases to the CB collectors and the bias and CB base feeds as in the
+amplifier (stage bench). The figures are from one run of ``make lm-sweep``
+(extracted core, 2026-12-21) on today's circuit, and
+``doc/records/lm_sweep.csv`` holds the whole sweep from 0 to 60 pH.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - L_m
+     - With L_m
+     - Tied
+     - Step
+   * - S21 between the same networks
+     - 15.5 pH
+     - -0.51 dB
+     - -2.92 dB
+     - 2.42 dB
+   * - MAG at the stage's own terminals
+     - 15.6 pH
+     - 8.80 dB (K 3.64)
+     - 7.45 dB (K 4.92)
+     - 1.35 dB
+   * - MAG at the stage's own terminals, at its peak
+     - 22.8 pH
+     - 9.05 dB
+     - 7.45 dB
+     - 1.60 dB
+
+Row lm_gain_step holds the first step, which is read at the netlist's
+15.5 pH and held to the specification's 1.5 dB. At the formula's 15.6 pH it
+is 2.40 dB. Its networks are centred for the stage with L_m, so part of that
+step is the tied stage's mismatch in them. At its own terminals the stage's maximum
+available gain rises by 1.35 dB with L_m at the formula's value and peaks at
+22.8 pH, above that value. K stays above 1 at every swept L_m, with L_m and
+tied, so each of these figures is a MAG. Mason's U rises by 1.69 dB at the
+formula's value. Between the networks the stage with L_m stays above the
+tied one from about 1 to 24 pH, and at its own terminals from about 3 to
+42 pH. The S21 step falls at the fast corners (0.77 dB at fast_cold), where
+the specification does not hold it.
 
 8. Bias and enable
 ==================
