@@ -77,16 +77,38 @@ test: pytest extracted
 # Design work
 # ------------------------------------------------------------------------------
 
-# a missed row makes signoff sim exit 1, so every bench runs before the
-# status is returned
+# The benches run side by side, as many at once as there are cores. Each
+# signoff sim takes one core (-j 1), so the mismatch samples of sp and
+# dcpower queue within their own bench instead of crowding the others. A
+# missed row makes signoff sim exit 1, so every bench runs before the status
+# is returned. Outputs and tables are printed in the order of BENCHES once
+# all have finished. A bench's old table is removed first, so a run that
+# fails before signoff empties its folder can't show one.
+SIM_BENCHES := $(BENCHES) bias
+SIM_LOGS    := build/sim
+
 sim: venv extracted
-	@status=0; \
-	for bench in $(BENCHES) bias; do \
-		signoff sim signoff/karvo.toml $$bench --corner tt || status=1; \
+	@rm -rf $(SIM_LOGS); mkdir -p $(SIM_LOGS); \
+	printf '%s\n' $(SIM_BENCHES) | xargs -n 1 -P "$$(nproc)" sh -c ' \
+		start=$$(date +%s); rm -f build/signoff/karvo.sim."$$1"/spec/table.md; \
+		signoff sim signoff/karvo.toml "$$1" --corner tt -j 1 > $(SIM_LOGS)/"$$1".log 2>&1; \
+		code=$$?; echo $$code > $(SIM_LOGS)/"$$1".status; \
+		echo "== $$1 finished in $$(( $$(date +%s) - start )) s, exit $$code"' sim; \
+	status=0; \
+	for bench in $(SIM_BENCHES); do \
+		echo; echo "== signoff sim $$bench"; cat $(SIM_LOGS)/$$bench.log; \
+		[ "$$(cat $(SIM_LOGS)/$$bench.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo; echo "== results at tt (extracted core)"; \
-	head -n 2 build/signoff/karvo.sim.sp/spec/table.md; \
-	for bench in $(BENCHES) bias; do tail -n +3 build/signoff/karvo.sim.$$bench/spec/table.md; done; \
+	for bench in $(SIM_BENCHES); do \
+		table=build/signoff/karvo.sim.$$bench/spec/table.md; \
+		if [ -f $$table ]; then head -n 2 $$table; break; fi; \
+	done; \
+	for bench in $(SIM_BENCHES); do \
+		table=build/signoff/karvo.sim.$$bench/spec/table.md; \
+		if [ -f $$table ]; then tail -n +3 $$table; \
+		else echo "| $$bench: no table, the run failed (see $(SIM_LOGS)/$$bench.log) |"; status=1; fi; \
+	done; \
 	exit $$status
 
 lm-sweep: venv extracted
