@@ -84,7 +84,7 @@ the plots use directly) and pytest, which `make` installs into `build/venv`.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the typical benches (`signoff sim ... --corner tt`) and prints the results table; it exits 1 while a row is missed at tt |
+| `make sim` | runs the typical benches (`signoff sim ... --corner tt`) side by side, one core each and no more at once than the machine has cores, and prints the results table in the order of `BENCHES` in the Makefile. It exits 1 while a row is missed at tt. A whole run took 5 min 22 s of wall time (12 min 49 s of CPU) on 2026-12-21 on a machine of 8 cores that other jobs shared, at commit 6261334 |
 | `make test` | pytest, then the core's layout and extraction, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | draws the core into `build/layout/karvo_core.gds` |
 | `make extracted` | extracts the core and names its arrays as the schematic does (`build/layout/karvo_core.spice`), which `signoff/karvo.toml` simulates |
