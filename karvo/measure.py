@@ -319,6 +319,54 @@ def lm_figures(freq, s_lm, s_tied, f0=170e9):
     return figures
 
 
+def available_gain(freq, s, f0=170e9):
+    """Maximum gain of one two-port at f0, with Rollet K and Mason's U beside it.
+
+    gmax_db is the MAG where K > 1. Where K < 1 no MAG exists and gmax_db is
+    the MSG, which K then flags.
+    """
+    s = _as_two_port(s)
+    k, _ = rollet(s)
+    return {
+        "gmax_db": value_at(freq, gmax(s), f0),
+        "k": value_at(freq, k, f0),
+        "u_db": value_at(freq, mason_u(s), f0),
+    }
+
+
+def stage_figures(freq, s_lm, s_tied, f0=170e9):
+    """Maximum gain of the output stage at its own terminals, with L_m and tied."""
+    figures = {}
+    for name, s in (("lm", s_lm), ("tied", s_tied)):
+        gain = available_gain(freq, s, f0)
+        figures[f"gmax_{name}_db"] = gain["gmax_db"]
+        figures[f"k_{name}"] = gain["k"]
+        figures[f"u_{name}_db"] = gain["u_db"]
+    figures["gmax_step_db"] = figures["gmax_lm_db"] - figures["gmax_tied_db"]
+    figures["u_step_db"] = figures["u_lm_db"] - figures["u_tied_db"]
+    return figures
+
+
+def peak(x, y):
+    """Abscissa and value of the greatest y, at the vertex of the parabola through
+    the greatest sample and its two neighbours."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or len(x) < 3 or y.shape != x.shape:
+        raise MeasureError("a peak needs at least three points and one value at each")
+    if not (np.isfinite(x).all() and np.isfinite(y).all()):
+        raise MeasureError("non-finite values where a peak was asked")
+    if (np.diff(x) <= 0).any():
+        raise MeasureError("the swept values must increase")
+
+    top = int(np.argmax(y))
+    if top in (0, len(x) - 1):
+        raise MeasureError(f"the greatest value lies at the end of the sweep ({x[top]:.6g}), "
+                           f"so the peak is not bracketed")
+    a, b, c = np.polyfit(x[top - 1:top + 2], y[top - 1:top + 2], 2)
+    return float(-b / (2 * a)), float(c - b ** 2 / (4 * a))
+
+
 # ------------------------------------------------------------------------------
 # Decay after a kick
 # ------------------------------------------------------------------------------
