@@ -139,17 +139,18 @@ im3: venv extracted
 # Current density of the drawn core
 # ------------------------------------------------------------------------------
 
-# The currents come from the compress bench at the five corners, whose ramp
-# ends at the rated input of 8 dBm available, where tt reaches Psat. Each
-# corner's least margin is listed, and the paths are solved once more at the
-# greatest current of each kind over the corners. signoff sim exits 1 while a
+# The currents come from the compress and vcbhold benches at the five
+# corners: the ramp ends at the rated input of 8 dBm available, where tt
+# reaches Psat, and vcbhold holds that input for 10 ns. Each run's least
+# margin is listed, and the paths are solved once more at the greatest
+# current of each kind over the runs. signoff sim exits 1 while a
 # row misses, so its status is not the verdict; the record is written even
 # when a path is over its limit, a unit is far from a tie or a figure is
 # missing, and the target then fails.
 CURRENT_RUNS := build/current_density
 
 core-current-density: venv extracted
-	-signoff sim signoff/karvo.toml compress --corner $(subst $(space),$(comma),$(CORNERS)) \
+	-signoff sim signoff/karvo.toml compress vcbhold --corner $(subst $(space),$(comma),$(CORNERS)) \
 		--samples 0 -j 5 --out $(CURRENT_RUNS) > $(CURRENT_RUNS).log 2>&1
 	$(PYTHON) -m karvo.current_density build/layout/karvo_core.gds $(CURRENT_RUNS) \
 		--out doc/records/core_current_density.txt

@@ -39,6 +39,7 @@ Xpa  rfin outp outn iref en vcc 0 karvo_pa
 .tran 0.18p 10.08n 0 0.18p
 .save v(outp) v(outn) i(Vdd) v(xpa.vcb) v(xpa.cep) v(xpa.cen)
 + i(l.xpa.xld1.l1) i(l.xpa.xld2.l1) i(l.xpa.xlc1.l1) i(l.xpa.xlc2.l1)
++ i(l.xpa.xlm1.l1) i(l.xpa.xout.xt1.lp1) i(l.xpa.xis.xt1.ls1)
 
 .control
 run
@@ -75,6 +76,25 @@ let icb_ret_out_p_ma = 1000*icb_ret_out_p_a
 let icb_ret_out_n_ma = 1000*icb_ret_out_n_a
 let icb_ret_ma = icb_ret_drv_p_ma + icb_ret_drv_n_ma + icb_ret_out_p_ma + icb_ret_out_n_ma
 print icb_ret_drv_p_ma icb_ret_drv_n_ma icb_ret_out_p_ma icb_ret_out_n_ma icb_ret_ma
+
+* p-side array currents at rest and held, for the current-density record
+* Read in the same branches and with the same signs as in the compress deck.
+meas tran ice_rest_a   avg i(l.xpa.xlm1.l1)      from=0.1n  to=0.3n
+meas tran ice_drive_a  avg i(l.xpa.xlm1.l1)      from=9.08n to=10.08n
+meas tran icb_rest_a   avg i(l.xpa.xout.xt1.lp1) from=0.1n  to=0.3n
+meas tran icb_drive_a  avg i(l.xpa.xout.xt1.lp1) from=9.08n to=10.08n
+meas tran ibce_rest_a  avg i(l.xpa.xis.xt1.ls1)  from=0.1n  to=0.3n
+meas tran ibce_drive_a avg i(l.xpa.xis.xt1.ls1)  from=9.08n to=10.08n
+meas tran ibcb_rest_a  avg i(l.xpa.xlc1.l1)      from=0.1n  to=0.3n
+let ice_rest_ma   = -1000*ice_rest_a
+let ice_drive_ma  = -1000*ice_drive_a
+let icb_rest_ma   = -1000*icb_rest_a
+let icb_drive_ma  = -1000*icb_drive_a
+let ibce_rest_ma  = -1000*ibce_rest_a
+let ibce_drive_ma = -1000*ibce_drive_a
+let ibcb_rest_ma  = -1000*ibcb_rest_a
+let ibcb_drive_ma = -1000*icb_ret_out_p_a
+print ice_rest_ma ice_drive_ma icb_rest_ma icb_drive_ma ibce_rest_ma ibce_drive_ma ibcb_rest_ma ibcb_drive_ma
 .endc
 
 .end

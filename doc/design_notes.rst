@@ -83,6 +83,11 @@ at the formula's value in this kit's model. Attempts:
      - -3.24 dB (interstage 162/6.3 pH, output 52/17 pH; S21 -2.99 dB with
        L_m against 0.25 dB tied)
 
+The three attempts are recorded in doc/records/lm_attempt_1.txt to
+lm_attempt_3.txt. They describe the first cut and are kept as history. On
+the redrawn core the row is met and binds again (section 37), and the
+limits no longer mark it out of reach.
+
 5. Off current at power-up
 ==========================
 
@@ -668,11 +673,23 @@ a 600 ohm shunt with a 2 fF pair (section 24), and its K there is 1.07. At
 the same crossing its current is 10.5 mA a side, 25 % above tt, because the
 driver mirror's reference unit reaches the RF units' base voltage through a
 56 ohm rsil emitter resistor, so a high resistor corner raises the base
-voltage by about 6 mV. Running the reference at the RF units' own density
-would remove the resistor but add 1 mA of bias current, which peak PAE can't
-spare. The case is listed in signoff/pending. Every other block held its
-rows at the crossings, apart from the rows that the slow corners already
-miss (S21, OP1dB, the CE swing and the tied copy's K).
+voltage by about 6 mV. Every other block held its rows at the crossings,
+apart from the rows that the slow corners already miss (S21, OP1dB, the CE
+swing and the tied copy's K).
+
+The reference unit now runs at the RF units' own density (2 mA, ibd 2 mA
+from 40 units of the pMOS mirror) with its emitter straight to gnd, as the
+core mirror does, and a 0.35 kohm rppd in its collector holds it near the
+RF units' VCE of 1 V so that it self-heats as they do. The resistor corner
+then moves the driver current only through that VCE. Over the five corners
+and the four crossings the driver runs at 7.75 to 8.36 mA a side (bias and
+driver benches, schematic), within rows driver_current and driver_idrv, for
+1 mA more supply current (2.5 mW). At the hbt-fast crossing the driver's K
+rose only from 1.07 to 1.13, below the 1.2 of row driver_k, because the
+neutralizing pair still overcompensates the fast device there (section 24).
+Its base resistors went from 3.2 to about 4.4 ohm, which gives K of
+1.32 there and 1.74 at fast_cold, and costs 0.44 dB of S21 at tt. A 3.8 ohm
+resistor gave 1.22, too close to row driver_k.
 
 26. Compression figures lowered by numerical damping
 ====================================================

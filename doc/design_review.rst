@@ -163,10 +163,12 @@ otherwise.
      - The middle-node step is negative at the formula's L_m, because the
        CB emitter is a low impedance and the coil loads the CE collector.
      - serious
-     - Row lm_gain_step carries out_of_reach with three attempt records
-       (doc/records/lm_attempt_1.txt to lm_attempt_3.txt). L_m stays at
-       the formula's value, 20.9 pH on the extracted core.
-     - lm at tt (-7.77 dB). Exists, printed as unmet.
+     - On the first cut, row lm_gain_step carried out_of_reach with three
+       attempt records (doc/records/lm_attempt_1.txt to lm_attempt_3.txt,
+       kept as history). On the redrawn core the tied node shunts the CE's
+       current, the row is met and binds again, and L_m stays at the
+       formula's value.
+     - lm at tt (2.42 dB on the redrawn core). Exists, met.
    * - C3
      - The vcb regulator is a feedback loop whose stability nothing showed.
      - serious

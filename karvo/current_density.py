@@ -1193,8 +1193,9 @@ def read_run(folder):
                 found[where][row["row"]] = _number(row["value"], f"{values_path} line {line}")
 
     pattern = re.compile(r"^\s*(" + "|".join(FIGURES) + r")\s*=\s*(\S+)")
+    # a folder may hold more than one bench, so a log is named by both
     for log in sorted(folder.glob("spec/*/*/run.log")):
-        corner = log.parent.name
+        corner = f"{log.parent.parent.name} {log.parent.name}"
         for line, text in enumerate(log.read_text(errors="replace").splitlines(), start=1):
             match = pattern.match(text)
             if match:
