@@ -594,7 +594,7 @@ swing budget. The CB bases return 0.10 mA from each output array at
 fast_hot, 0.13 mA net of the driver's base current, which the 0.3 mA divider
 still absorbs, so vcb rises by only 8 mV. The peak comes from the swing that
 L_m puts on the CE collector (I_e w L_m), as in the compress deck's own row,
-and not from a drift of vcb. Not fixed yet; the row stays open.
+and not from a drift of vcb. Section 40 gives the attempts on it.
 
 22. Slow corners short of gain and compression
 ==============================================
@@ -785,12 +785,9 @@ in the tree, with the currents of the compress bench at tt, every path is
 within its limit (least margin 0.09 mA, on a 1.6 um Metal3 column of ebp)
 and every HBT is within 17.5 um of a tie.
 
-The record is made at tt. At the fast corners the same top-of-ramp drive
-goes deeper into saturation and draws 30.8 mA a side at fast_cold and
-29.4 mA at fast_hot (compress bench in the CI run), 2.6 mA a unit, which
-the kit cell's collector bar and the unit collector exits can't carry. Holding them would take about 16
-units a side at the same total current, with a third more middle-node
-capacitance. This stays listed in signoff/pending.
+The record was first made at tt. It is now made at the five corners, each
+with its own least margin, from the compress and vcbhold benches at the
+rated input, and the fast corners are over (section 39).
 
 30. Wiring capacitance hidden by the no-fill layers
 ===================================================
@@ -1078,3 +1075,56 @@ the failed stepping had given the driver stage 0.12 dB less S21 at 170 GHz
 than the reset one. A 1 Tohm shunt on every node (option rshunt) also
 removed the line, but made the .sp operating point of the output stage fail
 outright at fast_cold, so it is not used.
+
+39. Current under drive over the kit cell's collector bar at the fast corners
+=============================================================================
+
+The absolute maximum continuous input is 8 dBm available at rfin, the top
+of the compress ramp, where tt reaches its saturated output. At that input
+a side of the output stage draws 23.6 mA at tt on the ramp and 24.0 mA with
+the drive held for 10 ns (1.97 and 2.00 mA a unit), but 30.8 and 31.3 mA
+at fast_cold and 29.4 and 29.9 mA at fast_hot (2.6 mA a unit). That is over
+the 2.0 mA that the kit cell's collector bar takes through its five Via1,
+and the current-density record at five corners lists the unit collector
+exits, the CB emitter strips and the CB emitter's join at mid-row over
+their limits at both fast corners (doc/records/core_current_density.txt).
+
+The fast corners have about 6 dB more gain, so the same input drives the
+output stage far deeper into saturation. Once it saturates, the stage's
+current is set by the stage itself. Its base-emitter junctions clamp the
+drive, and at fast_cold the collector-base multiplication of the CE, whose
+collector swings to 1.6 V, cancels its base current (from 52 uA to under
+5 uA a side across the ramp). Three attempts were recorded
+(doc/records/drive_attempt_1.txt to drive_attempt_3.txt). A base feed of
+1 or 3 kohm instead of 4.4 ohm, with the reference's ballast scaled to
+keep the rest current, still left 2.20 and 2.07 mA a unit at fast_cold,
+cost tt 1.6 to 1.8 dB of OP1dB and 0.7 to 0.9 point of peak PAE, and puts
+the CE's base behind tens of kohm a unit while its collector is above
+BVCEO. A quarter less rest current or driver current left 2.40 and
+2.58 mA a unit. Sixteen units a side drew more under drive (36.1 mA a
+side, 2.26 mA a unit at fast_cold) and pulled the band down by 3.6 dB.
+The core stays at 12 units a side with its 4.4 ohm feed, and the current at
+the fast corners stays listed in signoff/pending.
+
+40. CE collector above the swing budget at fast_cold
+====================================================
+
+The CE collector rests at 1.10 V at fast_cold and swings by about
+I_e w L_m on top of that, so it peaks at 1.60 V on the ramp and 1.61 V with
+the drive held (rows ce_vce_greatest and vcbhold_vce_ce, 1.5 V). Its
+trough at fast_hot is 0.49 V against the 0.4 V of row ce_vce_least. Three
+attempts were recorded (doc/records/swing_attempt_1.txt to
+swing_attempt_3.txt). A 40 fF CE MIM with the formula's 13.4 pH met the
+swing but took about 1 point of peak PAE at tt. A lower vcb lowers the
+peak one for one and the trough by half as much, and 93 mV less left
+1.51 V. A 25 fF MIM with 93 mV less vcb met both rows, 1.47 V on the ramp
+and 1.49 V held at fast_cold with the trough at 0.46 V at fast_hot. Each of
+these also raises tt's current under drive, and with the 25 fF MIM the held
+drive at tt took the CB emitter's join at mid-row and its strips over their
+limits (16.45 mA on 8 um of Metal4, 3.30 mA on 1.6 um of Metal3), which the
+drawing holds with 0.1 mA to spare today and could not be widened without
+spacing errors. Both rows carry the three records as out of reach in
+signoff/karvo.toml and stay listed with their best figures. A drawing of the
+CB rows and their join for more current would let the 25 fF MIM and the
+lower vcb in.
+
