@@ -1106,6 +1106,15 @@ side, 2.26 mA a unit at fast_cold) and pulled the band down by 3.6 dB.
 The core stays at 12 units a side with its 4.4 ohm feed, and the current at
 the fast corners stays listed in signoff/pending.
 
+The record now also takes the drive held at the rated input for 10 ns
+(vcbhold bench), which draws 1.5 % more than the ramp. At tt that takes the
+CB emitter's 8 um Metal4 join at mid-row to 16.006 mA against its 16.0 mA,
+so tt itself is at its limit under a continuous rated input, while every
+other path at tt keeps 0.09 mA or more. Widening the join on Metal3 and
+Metal4 to 8.7 um passed DRC and LVS but drew more of the current into it
+(18.06 mA against 17.4 mA at tt), so the join stays as drawn and the case
+is listed with the fast corners.
+
 40. CE collector above the swing budget at fast_cold
 ====================================================
 

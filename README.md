@@ -57,7 +57,7 @@ met are listed in `signoff/pending` with their reasons, and
 The gain bound (`make gmax-bound`, `doc/records/gmax_bound.csv`) adds the
 driver's Gmax and the output stage's Gmax in its networks and subtracts the
 balun's least loss. With L_m at the formula's value it stays below 11 dB at
-slow_cold (9.53 dB) and slow_hot (4.53 dB) on the redrawn core, which is why
+slow_cold (9.18 dB) and slow_hot (4.09 dB) on the redrawn core, which is why
 S21 and OP1dB can't be met there with two stages.
 
 In the same CI run the model's own OP1dB at 170 GHz is 8.43 dBm at tt
@@ -89,10 +89,10 @@ the plots use directly) and pytest, which `make` installs into `build/venv`.
 | `make layout` | draws the core into `build/layout/karvo_core.gds` |
 | `make extracted` | extracts the core and names its arrays as the schematic does (`build/layout/karvo_core.spice`), which `signoff/karvo.toml` simulates |
 | `make layout-png` | redraws `doc/karvo_core_layout.png` from the GDS |
-| `make lm-sweep` | records the L_m sweep of the output stage in `doc/records/` |
+| `make lm-sweep` | records the L_m sweep of the output stage at tt in `doc/records/`: S21 in its networks and the maximum available gain at its own terminals, with L_m and tied |
 | `make gmax-bound` | records the chain's gain bound at 170 GHz over the corners in `doc/records/gmax_bound.csv` |
 | `make crossings` | runs the block benches at the corner crossings, outside CI, into `doc/records/crossings.txt` |
-| `make core-current-density` | measures every DC path of the drawn core against the process specification's current-density limits at the currents of the compress bench at tt, and each HBT's distance to a substrate tie, into `doc/records/core_current_density.txt` |
+| `make core-current-density` | measures every DC path of the drawn core against the process specification's current-density limits at the currents of the compress and vcbhold benches at the five corners, at the rated input of 8 dBm, and each HBT's distance to a substrate tie, into `doc/records/core_current_density.txt` |
 | `make step-study` | runs the compress deck at tt at its step, twice it and half of it, into `doc/records/step_study.txt` |
 | `make am-pm` | fits the model at tt, slow_hot and fast_cold and records AM-AM and AM-PM from 160 to 180 GHz in `doc/records/am_pm.csv` and `am_pm.png` |
 | `make im3` | records two-tone IM3 at 170 GHz, tones 100 MHz and 1 GHz apart, from the model in `doc/records/im3.csv` and `im3.png` |
