@@ -369,9 +369,10 @@ the specification does not hold it.
 8. Bias and enable
 ==================
 
-The host sinks 100 uA from iref. A pMOS mirror copies it into 1 mA for the
-driver's mirror, which biases the driver bases through the balun's centre
-tap at 8 mA a side, and 1.2 mA for the core's mirror, which biases the
+The host sinks 100 uA from iref. A pMOS mirror copies it into 2 mA for the
+driver's mirror, whose reference unit runs at the driver units' own density
+and which biases the driver bases through the balun's centre tap at 8 mA a
+side, and 1.2 mA for the core's mirror, which biases the
 output stage at 14.5 mA a side through the interstage's centre tap. A VBE
 multiplier with a pMOS pass device and a sink regulates vcb, the CB bases of
 both stages, to 1.82 to 2.00 V over the corners, so the output CE collector
@@ -386,8 +387,8 @@ from the bias and sp benches.
      - tt
      - Range over corners
    * - Driver collector current, a side (mA)
-     - 8.35
-     - 7.66 to 9.23
+     - 7.98
+     - 7.75 to 8.16
    * - Output CE collector current, a side (mA)
      - 14.5
      - 14.1 to 14.8
@@ -417,11 +418,66 @@ is stitched to every CE emitter, and the CB decap (249 fF a side, 12 pieces)
 lies along the CB base buses and returns to that plane beside each piece.
 The cascode carries the kit's no-fill layers. DRC is clean, LVS matches and
 the extraction adds 504 fF of wiring capacitance (``signoff run
-signoff/karvo_core.toml``). Every DC path holds the current-density limits of
-the process specification at the top of the compress ramp at tt, and every
-HBT is within 17.5 um of a substrate tie
-(``doc/records/core_current_density.txt``). The pins are given in the table
-below, in the core's own coordinates.
+signoff/karvo_core.toml``). Every HBT is within 17.5 um of a substrate tie.
+
+The current density of every DC path is measured from the GDS against the
+process specification (section 2.15, 11 years at 105 C) at the rated input
+of 8 dBm, with the currents of the compress ramp's top and of the same input
+held for 10 ns (``make core-current-density``, extracted core, 2026-12-21,
+``doc/records/core_current_density.txt``). The table below gives each
+corner's least margin. The slow corners draw less under drive and keep wide
+margins. At tt the held drive brings the CB emitter's Metal4 join at mid-row
+to its limit, and at the fast corners a unit carries about 2.6 mA, over the
+unit collector exits and the CB emitter paths. This is listed in section 11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 14 30 12 12
+
+   * - Corner
+     - Drive
+     - mA a unit
+     - Least-margin path
+     - Margin (mA)
+     - Paths over
+   * - tt
+     - ramp top
+     - 1.97
+     - ebp Metal3 strip, 1.6 um
+     - 0.090
+     - 0
+   * - tt
+     - held
+     - 2.00
+     - ebp Metal4 join, 8 um
+     - -0.006
+     - 1
+   * - slow_cold
+     - held
+     - 1.57
+     - gnd Via2
+     - 0.393
+     - 0
+   * - slow_hot
+     - held
+     - 1.50
+     - gnd Via1
+     - 0.393
+     - 0
+   * - fast_cold
+     - held
+     - 2.61
+     - ebp Metal4 join, 8 um
+     - -4.867
+     - 7
+   * - fast_hot
+     - held
+     - 2.50
+     - ebp Metal4 join, 8 um
+     - -3.952
+     - 6
+
+The pins are given in the table below, in the core's own coordinates.
 
 .. list-table::
    :header-rows: 1
@@ -603,19 +659,24 @@ are locked rows.
      - 5 dBm min
      - 1.54 dBm at slow_hot, 4.34 dBm at slow_cold
      - With 2 to 7 dB of chain gain the driver saturates first.
-   * - CE collector swing
+   * - CE collector swing, ramp and held
      - 1.5 V max
-     - 1.60 V at fast_cold
-     - The RF current through L_m swings the CE collector by I_e w L_m.
+     - 1.60 V (ramp) and 1.61 V (held) at fast_cold
+     - The RF current through L_m swings the CE collector by I_e w L_m on a
+       rest of 1.10 V. Each lever that meets 1.5 V raises tt's current under
+       drive past the CB emitter's paths, three attempts recorded
+       (``doc/records/swing_attempt_1.txt`` to 3).
    * - Common-mode K of each stage
      - 1 min
      - -0.25 (driver), -0.92 (output stage)
      - Each stage's common-mode port is nearly lossless with 50 ohm on its
        joined terminals. In the amplifier every kick response decays by
        50.7 dB or more within 1 ns.
-   * - Current density at the fast corners
+   * - Current density at the rated input
      - process specification, section 2.15
-     - 2.6 mA a unit at the top of the ramp
-     - The record holds every path at tt; at fast_cold and fast_hot the same
-       drive draws twice the rest current, more than the five Via1 of the
-       kit cell's collector bar carry.
+     - 2.61 mA a unit held at fast_cold, 7 paths over; 16.006 of 16.0 mA
+       on the CB emitter's join at tt, held
+     - At the fast corners the same input drives the output stage deeper
+       into saturation, which draws twice its rest current. Neither the base
+       feed, the rest and driver currents nor 16 units a side hold it, three
+       attempts recorded (``doc/records/drive_attempt_1.txt`` to 3).
