@@ -326,8 +326,8 @@ stages between the same interstage and output networks (lm bench), and the
 second drives each stage at its own terminals, with differential ports from
 the CE bases to the CB collectors and the bias and CB base feeds as in the
 amplifier (stage bench). The figures are from one run of ``make lm-sweep``
-(extracted core, 2026-12-21) on today's circuit, and
-``doc/records/lm_sweep.csv`` holds the whole sweep from 0 to 60 pH.
+(extracted core, 2026-12-21), and ``doc/records/lm_sweep.csv`` holds the
+whole sweep from 0 to 60 pH.
 
 .. list-table::
    :header-rows: 1
@@ -356,10 +356,10 @@ amplifier (stage bench). The figures are from one run of ``make lm-sweep``
 
 Row lm_gain_step holds the first step, which is read at the netlist's
 15.5 pH and held to the specification's 1.5 dB. At the formula's 15.6 pH it
-is 2.40 dB. Its networks are centred for the stage with L_m, so part of that
-step is the tied stage's mismatch in them. At its own terminals the stage's maximum
-available gain rises by 1.35 dB with L_m at the formula's value and peaks at
-22.8 pH, above that value. K stays above 1 at every swept L_m, with L_m and
+is 2.40 dB. Its networks are centred for the stage with L_m, so part of
+that step is the tied stage's mismatch in them. At its own terminals the
+stage's maximum available gain rises by 1.35 dB with L_m at the formula's
+value and peaks at 22.8 pH, above that value. K stays above 1 at every swept L_m, with L_m and
 tied, so each of these figures is a MAG. Mason's U rises by 1.69 dB at the
 formula's value. Between the networks the stage with L_m stays above the
 tied one from about 1 to 24 pH, and at its own terminals from about 3 to
