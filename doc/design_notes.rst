@@ -1131,7 +1131,7 @@ and 1.49 V held at fast_cold with the trough at 0.46 V at fast_hot. Each of
 these also raises tt's current under drive, and with the 25 fF MIM the held
 drive at tt took the CB emitter's join at mid-row and its strips over their
 limits (16.45 mA on 8 um of Metal4, 3.30 mA on 1.6 um of Metal3), which the
-drawing holds with 0.1 mA to spare today and could not be widened without
+drawing holds only just (section 39) and could not be widened without
 spacing errors. Both rows carry the three records as out of reach in
 signoff/karvo.toml and stay listed with their best figures. A drawing of the
 CB rows and their join for more current would let the 25 fF MIM and the
