@@ -7,7 +7,7 @@ PYTHON  := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp compress lm dcpower startup driver cm kick cbdiv thermal vcbhold model
 
-.PHONY: all venv test pytest layout extracted layout-png signoff pending sim lm-sweep gmax-bound crossings step-study am-pm im3 core-current-density touchstone plots clean
+.PHONY: all venv test pytest layout extracted layout-png signoff pending sim lm-sweep gmax-bound crossings step-study held am-pm im3 core-current-density touchstone plots clean
 
 all: test
 
@@ -101,6 +101,15 @@ crossings: venv extracted
 # the compress deck at tt at its step, twice it and half of it
 step-study: venv extracted
 	$(PYTHON) -m karvo.step_study
+
+# The ramp's peak-PAE level and 1 dB either side, each held 65 ns from rest at
+# tt in its own ngspice run, three side by side. The peak level's settled
+# junction temperatures become benches/held_preset.sp for the CI bench held,
+# and only after that deck, run from them, meets its rows. The record is
+# written even when a level fails or does not settle, and the target then
+# fails.
+held: venv extracted
+	$(PYTHON) -m karvo.held
 
 # the model fitted at tt, slow_hot and fast_cold, swept from 160 to 180 GHz
 am-pm: venv extracted
