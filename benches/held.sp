@@ -100,7 +100,7 @@ let tj_drift_k_ns = tj_ce_drift_k_ns
 if abs(tj_cb_drift_k_ns) > abs(tj_ce_drift_k_ns)
   let tj_drift_k_ns = tj_cb_drift_k_ns
 end
-print tj_ce_drift_k_ns tj_cb_drift_k_ns tj_drift_k_ns
+print tj_ce_k tj_cb_k tj_ce_drift_k_ns tj_cb_drift_k_ns tj_drift_k_ns
 
 * waveforms for make held
 let vs = v(src)

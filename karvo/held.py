@@ -10,6 +10,7 @@ import re
 import shlex
 import subprocess
 import sys
+import textwrap
 import time as clock
 import tomllib
 from pathlib import Path
@@ -329,7 +330,7 @@ def preset_text(pav_dbm, temperatures, stop):
         f"* junction temperature rise in K of every npn13G2 instance, settled after",
         f"* {stop * 1e9:g} ns held at that level (extracted core, tt)",
     ]
-    lines += [f".ic {f'v({node}.t)':<{width}} = {value:.3f}"
+    lines += [f".ic {f'v({node}.t)':<{width}} = {value:7.3f}"
               for node, value in temperatures.items()]
     return "\n".join(lines) + "\n"
 
@@ -527,11 +528,11 @@ class Record:
         if self.check:
             lines += self.check_lines()
         if self.failures:
-            lines += ["Failures:", ""] + [f"- {failure}" for failure in self.failures]
-        if not self.preset_written:
-            lines += ["", f"{self.preset} was left as it was."]
+            lines += ["Failures:", ""] + [f"- {failure}" for failure in self.failures] + [""]
+        lines.append(f"{self.preset} was rewritten." if self.preset_written else
+                     f"{self.preset} was left as it was.")
         if not self.failures:
-            lines.append(f"Every level settled, and {self.preset} passed the CI deck's rows.")
+            lines.append("Every level settled, and the preset met the CI deck's rows.")
         self.path.write_text("\n".join(lines) + "\n")
         print("\n".join(lines))
         return 1 if self.failures else 0
@@ -543,18 +544,17 @@ class Record:
             "",
             "    " + command,
             "",
-            f"Its PAE peaks at {ramp_pae:.3f} % in the window of {peak_dbm:.3f} dBm available.",
-            "Each level below holds that drive, or 1 dB less or more, from rest for",
-            f"{SETTLE_STOP * 1e9:g} ns (five 13 ns time constants) at the compress deck's step of",
-            "0.09 ps. Each runs a copy of the held deck in its own signoff sim, one",
-            "ngspice process each, side by side (build/held/held_LEVEL/). Figures are",
-            "over the last 1 ns (170 periods). A level is settled when every junction",
-            f"temperature moves by less than {SETTLED_K_PER_NS:g} K/ns between the nanosecond that ends",
-            f"{SETTLE_GAP * 1e9:g} ns before the end and the last one, which leaves at most "
-            f"{SETTLED_K_PER_NS * TAU * 1e9:.2f} K",
-            "to go at a 13 ns time constant.",
-            "",
-        ]
+        ] + paragraph(
+            f"Its PAE peaks at {ramp_pae:.3f} % in the window of {peak_dbm:.3f} dBm available. "
+            f"Each level below holds that drive, or 1 dB less or more, from rest for "
+            f"{SETTLE_STOP * 1e9:g} ns (five 13 ns time constants) at the compress deck's step "
+            f"of 0.09 ps. Each level is a copy of the held deck in its own signoff sim, one "
+            f"ngspice process each, side by side (build/held/held_LEVEL/). Figures are over "
+            f"the last {SPAN * 1e9:g} ns ({SPAN * 170e9:.0f} periods). A level is settled when "
+            f"every junction temperature moves by less than {SETTLED_K_PER_NS:g} K/ns between "
+            f"the nanosecond that ends {SETTLE_GAP * 1e9:g} ns before the end and the last "
+            f"one, which leaves at most {SETTLED_K_PER_NS * TAU * 1e9:.2f} K to go at a 13 ns "
+            f"time constant.")
 
     def level_lines(self):
         lines = [
@@ -573,14 +573,18 @@ class Record:
                 f"| {figures['pdc_chip_mw']:.1f} / {figures['pdc_src_mw']:.1f} "
                 f"| {rate:+.4f} ({figures['fastest']}) | {'yes' if figures['settled'] else 'NO'} "
                 f"| {figures['wall_s'] / 60:.1f} |")
+        lines.append("")
+        lines += paragraph(
+            "PAE is Pout less Pav over the supply power, taken at the chip's vcc pin "
+            "(v(vcc) times the bond wire's current) or at the source ahead of the bond wire. "
+            "The windows here interpolate linearly between ngspice's points, which reads Pav "
+            "and Pout about 0.007 dB low at 65 points a period. The deck's own DFT integrates "
+            "the products at the points, and gives PAE at the chip vcc of "
+            + ", ".join(f"{figures['deck_pae_chip_pct']:.3f} %" for figures in self.levels.values())
+            + " and at the source of "
+            + ", ".join(f"{figures['deck_pae_src_pct']:.3f} %" for figures in self.levels.values())
+            + f" ({', '.join(self.levels)}).")
         lines += [
-            "",
-            "PAE is Pout less Pav over the supply power, taken at the chip's vcc pin",
-            "(v(vcc) times the bond wire's current) or at the source ahead of the bond",
-            "wire. The deck's own DFT gives PAE at the chip vcc of "
-            + ", ".join(f"{figures['deck_pae_chip_pct']:.3f} %"
-                        for figures in self.levels.values()) + ".",
-            "",
             "Settled junction temperature rise (K) of every npn13G2 instance, mean of the",
             "last nanosecond:",
             "",
@@ -595,18 +599,22 @@ class Record:
 
     def check_lines(self):
         check = self.check
-        return [
-            f"The peak level's temperatures and drive went into {self.preset}, and the",
-            f"CI deck (held deck, {check['stop_ns']:.0f} ns at 0.09 ps) ran from them in "
-            f"{check['wall_s'] / 60:.1f} min:",
-            f"PAE {check['deck_pae_chip_pct']:.3f} % at the chip vcc and "
-            f"{check['deck_pae_src_pct']:.3f} % at the source,",
-            f"{check['deck_pout_dbm']:.3f} dBm out, junction drift "
-            f"{check['deck_tj_ce_drift_k_ns']:+.4f} K/ns (output CE array) and",
-            f"{check['deck_tj_cb_drift_k_ns']:+.4f} K/ns (output CB array), against the row's "
-            f"{self.bounds[0]:g} to {self.bounds[1]:g} K/ns.",
-            "",
-        ]
+        settled = self.levels["peak"]["deck_pae_chip_pct"]
+        return paragraph(
+            f"The peak level's drive and temperatures were written as a preset, and the CI "
+            f"deck (the held deck, {check['stop_ns']:.0f} ns at 0.09 ps) ran from it in "
+            f"{check['wall_s'] / 60:.1f} min. Its own DFT gives PAE of "
+            f"{check['deck_pae_chip_pct']:.3f} % at the chip vcc "
+            f"({check['deck_pae_chip_pct'] - settled:+.3f} point from the settled run) and "
+            f"{check['deck_pae_src_pct']:.3f} % at the source, {check['deck_pout_dbm']:.3f} dBm "
+            f"out, and a junction drift of {check['deck_tj_ce_drift_k_ns']:+.4f} K/ns in the "
+            f"output CE array and {check['deck_tj_cb_drift_k_ns']:+.4f} K/ns in the output CB "
+            f"array, against the {self.bounds[0]:g} to {self.bounds[1]:g} K/ns of row "
+            f"held_tj_drift.")
+
+
+def paragraph(text):
+    return textwrap.wrap(text, 78) + [""]
 
 
 if __name__ == "__main__":

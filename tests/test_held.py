@@ -240,6 +240,7 @@ def test_preset_names_its_generator_and_every_node():
     assert ".param held_pav=0.8411" in text
     values = dict(re.findall(r"^\.ic v\((\S+)\.t\)\s*=\s*(\S+)$", text, flags=re.M))
     assert values == {"xpa.xcore.xq1": "21.468", "xpa.xcore.xq3": "25.800"}
+    assert text.endswith("\n")
 
 
 def write_run(folder, wave, log):
@@ -305,6 +306,13 @@ def test_run_figures_refuse_a_run_that_stopped_early(tmp_path):
     write_run(tmp_path, wave, LOG)
     with pytest.raises(MeasureError, match="truncated"):
         held.run_figures(tmp_path, 1200 * PERIOD, 400 * PERIOD)
+
+
+def test_run_figures_refuse_a_log_with_measure_lines_only(tmp_path):
+    wave = held_wave(periods=1000, points=64)
+    write_run(tmp_path, wave, LOG.replace("tj_ce_k = 21.0\n", ""))
+    with pytest.raises(MeasureError, match="no line for tj_ce_k"):
+        held.run_figures(tmp_path, 1000 * PERIOD, 400 * PERIOD)
 
 
 def test_run_figures_refuse_a_log_without_figures(tmp_path):
