@@ -8,7 +8,7 @@ CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 comma   := ,
 space   := $(subst ,, )
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp compress lm dcpower startup driver cm kick cbdiv thermal vcbhold model
+BENCHES := sp compress lm dcpower startup driver cm kick cbdiv thermal vcbhold held model
 
 .PHONY: all venv test pytest layout extracted layout-png signoff pending sim lm-sweep gmax-bound crossings step-study held am-pm im3 core-current-density touchstone plots clean
 

@@ -263,10 +263,11 @@ unless a row names another run.
      - 12 CE and 12 CB units a side at 1.2 mA, ten Via1 from each collector
        bar onto a Metal1 plate, buses, joins and pins on TopMetal1 and
        TopMetal2 with via arrays (design notes 29).
-     - ``make core-current-density`` (doc/records/core_current_density.txt,
-       every path within its limit at tt, least margin 0.09 mA). Exists.
-       The fast corners draw 2.6 mA a unit at the ramp's top and are
-       listed (core_drive_fast_corners).
+     - ``make core-current-density`` (doc/records/core_current_density.txt)
+       at five corners, on the ramp and with the rated input held. Exists.
+       tt keeps 0.09 mA on the ramp and its held drive meets the CB
+       emitter's join within 6 uA; the fast corners draw 2.6 mA a unit and
+       are listed (core_drive_fast_corners).
    * - E2
      - No HBT ring was contacted, and the outer CB unit was 35 um from a
        tie; LVS and extraction tie the substrate to gnd.
@@ -378,6 +379,130 @@ unless a row names another run.
      - A held PAE deck of three 25 ns levels would take CI past 30 minutes,
        and one EM sweep over an array-sized ground takes about 18 GB.
      - serious
-     - The core redraw and the EM passives are separate pieces of work; the
-       held PAE is to be a make target.
-     - CI wall time in doc/records/ci_run.txt.
+     - The core redraw and the EM passives are separate pieces of work. The
+       held PAE is a make target (``make held``, three 65 ns levels), and CI
+       holds one level for 12 ns from preset junction temperatures.
+     - CI wall time in doc/records/ci_run.txt; bench held takes 3 to 4
+       minutes. Exists.
+
+Review of the redrawn core
+==========================
+
+The redrawn core was checked by a clean clone's CI run, by the project's
+records read against the Makefile and the netlists, and by runs outside the
+project (findings G1 to G4). One reviewer then read the next four pieces of
+work against each other and the budgets, by reading and hand calculation
+(findings H1 to H8). The table below keeps both sets, and says where a
+finding is left to the EM work or to the release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - Row lm_gain_step compares the stage with L_m and the tied copy
+       between networks centred for the stage with L_m, so part of its step
+       is the tied copy's mismatch.
+     - minor
+     - The stage's maximum available gain at its own terminals (CE bases to
+       CB collectors) is recorded with L_m and tied over the L_m sweep, and
+       datasheet section 7 gives both steps and says which the row holds.
+     - ``make lm-sweep`` (benches/stage.sp): 1.35 dB at the formula's
+       15.6 pH, peaking at 1.60 dB near 22.8 pH, against the row's 2.42 dB.
+       Exists.
+   * - G2
+     - The current-density record was made at tt only, and the fast corners
+       draw 2.6 mA a unit at the ramp's top against the 2.0 mA of the kit
+       cell's collector bar.
+     - serious
+     - The rated input is 8 dBm available, where tt reaches Psat. The record
+       is made at five corners from the ramp and from the drive held at that
+       input. The base feed, the rest and driver currents and 16 units a side
+       were tried and none holds the fast corners.
+     - ``make core-current-density`` at five corners; three attempts
+       (doc/records/drive_attempt_1.txt to 3). Exists; the fast corners are
+       over and listed.
+   * - G3
+     - ``make sim`` ran its benches one after another, 11 min 50 s on eight
+       cores.
+     - minor
+     - The benches run side by side, one ngspice thread each, and the table
+       prints in a fixed order.
+     - Wall time in the README (5 min 22 s on eight cores). Exists.
+   * - G4
+     - \|delta\| peaks at 0.990 at the low end of the sweep, where the
+       transformers are nearly lossless, so fitted passives with less loss
+       there may take it to 1.
+     - minor
+     - Row delta is held at every corner on the fitted passives. Any loss
+       added for it is drawn, never a change to a fitted model.
+     - Row delta at every corner, on the EM-fitted passives when they come.
+       Exists on the lumped models.
+   * - H1
+     - More units for the fast corners' current would raise Cm1 and Cm2,
+       shorten L_m and void coils drawn around the core.
+     - serious
+     - The current under drive and the unit count are settled on the lumped
+       passives before any structure is drawn. The core stays at 12 units a
+       side, because 16 drew more current a unit at fast_cold than the bar
+       carries.
+     - The density record at five corners and drive_attempt_3.txt. Exists.
+   * - H2
+     - Rows s21 and op1db are out of reach as whole rows, so a later change
+       could lose a corner where they are met with CI green.
+     - serious
+     - Project rows s21_met_corners and op1db_met_corners hold both at tt,
+       fast_cold and fast_hot. The gain bound and attempts are made again on
+       the released design.
+     - The two rows. Exist. The attempts on the released design are later
+       work.
+   * - H3
+     - The CE swing's levers collide: stopping the ramp early leaves the
+       rated input untested, a lower CE rest nears row ce_vce_least, and a
+       larger CE MIM needs a shorter coil.
+     - serious
+     - The ramp's top stays at the rated input. The MIM, the rest voltage and
+       both together were tried; each that meets the swing raises tt's
+       current under drive past the CB emitter's paths.
+     - ce_vce_greatest, ce_vce_least, vcbhold_vce_ce; three attempts
+       (doc/records/swing_attempt_1.txt to 3). Exists; both swing rows carry
+       them as out of reach.
+   * - H4
+     - The interstage structure reaches the CE base bus, so a separate model
+       of that bus would count it twice; the decap return and the CE
+       emitter ground lie inside the core's one gnd net.
+     - serious
+     - A table of the model that holds each bus, and sensitivity runs or
+       inserted elements for paths inside one net.
+     - Later work with the EM structures.
+   * - H5
+     - The three structures that reach the arrays take about 18 GB each, so
+       the EM work does not fit one piece of work.
+     - serious
+     - The EM work is split in two, with a mesh check and dense points from
+       140 to 200 GHz.
+     - Later work with the EM structures.
+   * - H6
+     - CI's recorded wall time is 1133 s, so a held bench has about 11
+       minutes of the 30.
+     - minor
+     - The held bench is sized from 1133 s.
+     - CI wall time in doc/records/ci_run.txt. Exists.
+   * - H7
+     - A 'tool:' row and listed common-mode misses can't stand at a release.
+     - minor
+     - The common-mode rows are met or get three attempts before the release;
+       a remaining 'tool:' row blocks it.
+     - ``signoff run --release``. Later work.
+   * - H8
+     - The held bench in CI presets junction temperatures, and a stale
+       preset would pass unseen once the bias changes.
+     - minor
+     - A row bounds the junction temperature's drift over the held bench's
+       last nanoseconds.
+     - Row held_tj_drift. Exists.

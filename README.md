@@ -93,6 +93,7 @@ the plots use directly) and pytest, which `make` installs into `build/venv`.
 | `make gmax-bound` | records the chain's gain bound at 170 GHz over the corners in `doc/records/gmax_bound.csv` |
 | `make crossings` | runs the block benches at the corner crossings, outside CI, into `doc/records/crossings.txt` |
 | `make core-current-density` | measures every DC path of the drawn core against the process specification's current-density limits at the currents of the compress and vcbhold benches at the five corners, at the rated input of 8 dBm, and each HBT's distance to a substrate tie, into `doc/records/core_current_density.txt` |
+| `make held` | holds the 170 GHz drive at tt at the ramp's peak-PAE level and 1 dB either side until the junctions settle (65 ns each, three runs side by side), records PAE at the chip's vcc and at the supply source in `doc/records/held_pae.txt`, and writes the preset junction temperatures of the CI bench held into `benches/held_preset.sp` |
 | `make step-study` | runs the compress deck at tt at its step, twice it and half of it, into `doc/records/step_study.txt` |
 | `make am-pm` | fits the model at tt, slow_hot and fast_cold and records AM-AM and AM-PM from 160 to 180 GHz in `doc/records/am_pm.csv` and `am_pm.png` |
 | `make im3` | records two-tone IM3 at 170 GHz, tones 100 MHz and 1 GHz apart, from the model in `doc/records/im3.csv` and `im3.png` |
