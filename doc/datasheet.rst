@@ -98,6 +98,30 @@ sign-off corners combine them as listed in section 4.
    * - Carrier
      - 165 to 175 GHz band, 170 GHz for the large-signal figures
 
+The absolute maximum ratings are given in the table below. The design is
+simulated up to them and not beyond. The rated input is the top of the
+compress ramp, where tt reaches its saturated output of 11.29 dBm, so a
+user may drive the amplifier into saturation and hold it there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Rating
+     - Value
+   * - Continuous RF input at rfin
+     - 8 dBm available from 50 ohm at 170 GHz. At the fast corners this
+       input takes the output stage's DC paths over the process
+       specification's current density (section 9, section 11).
+   * - Supply vcc
+     - 2.625 V, where the CB collector-base voltage peaks at 2.26 V under
+       that input (fast_hot), against a BVCBO of 3.8 V minimum
+   * - Ambient temperature
+     - 0 to 85 C, with the junctions up to about 31 K above ambient under
+       drive (driver CB arrays, ``make held``)
+   * - iref, en
+     - within gnd and vcc
+
 4. Electrical characteristics
 =============================
 
@@ -108,8 +132,8 @@ fast_cold (ff MOS, bcs HBT, resistors and MIMs, 2.625 V, 0 C) and fast_hot
 ``signoff run signoff/karvo.toml`` in the CI run of 2026-12-21 (the timed
 record of that run is in ``doc/records/ci_run.txt``). Every figure is on the
 schematic blocks with the extracted output stage. A dash marks a figure that
-the specification holds at tt only. The limit column gives the
-specification's bound, and a figure outside it is in bold.
+a row holds at tt only. The limit column gives the specification's bound, or
+a project row's where it says so, and a figure outside it is in bold.
 
 .. list-table::
    :header-rows: 1
@@ -124,25 +148,25 @@ specification's bound, and a figure outside it is in bold.
      - fast_hot
    * - S21, least from 165 to 175 GHz (dB)
      - 11 min
-     - 13.64
-     - **7.29**
-     - **2.42**
-     - 19.70
-     - 16.06
+     - 13.20
+     - **6.98**
+     - **1.99**
+     - 19.25
+     - 15.38
    * - S11, greatest from 165 to 175 GHz (dB)
      - -7 max
-     - -18.67
-     - -20.91
-     - -15.88
-     - -15.47
-     - -13.85
+     - -17.04
+     - -20.46
+     - -15.19
+     - -14.67
+     - -12.77
    * - Rollet K, least from 1 to 300 GHz
      - 1 min
-     - 131.7
-     - 219.1
-     - 388.7
-     - 63.2
-     - 96.3
+     - 144.5
+     - 237.3
+     - 430.8
+     - 69.0
+     - 106.8
    * - \|delta\|, greatest from 1 to 300 GHz
      - 1 max
      - 0.990
@@ -151,43 +175,78 @@ specification's bound, and a figure outside it is in bold.
      - 0.990
      - 0.990
    * - Small-signal gain at 170 GHz, transient (dB)
-     -
-     - 14.10
-     - 8.54
-     - 3.67
-     - 20.62
-     - 16.87
+     - 
+     - 13.64
+     - 8.21
+     - 3.21
+     - 20.17
+     - 16.22
    * - OP1dB at 170 GHz (dBm)
      - 5 min
-     - 8.10
-     - **4.34**
-     - **1.54**
-     - 11.77
-     - 10.82
+     - 8.02
+     - **4.38**
+     - **1.56**
+     - 11.72
+     - 10.60
    * - Psat at 170 GHz (dBm)
-     -
-     - 11.30
-     - 7.29
-     - 5.07
-     - 14.00
-     - 13.62
-   * - Peak PAE at 170 GHz (%)
+     - 
+     - 11.29
+     - 7.28
+     - 5.05
+     - 13.99
+     - 13.60
+   * - Peak PAE at 170 GHz, ramp (%)
      - 5 min at tt
-     - 6.41
-     - 2.44
-     - 0.58
-     - 10.63
-     - 9.24
+     - 6.25
+     - 2.33
+     - 0.49
+     - 10.51
+     - 9.10
+   * - Peak PAE at 170 GHz, drive held, at the chip vcc (%)
+     - 5 min at tt (project)
+     - 6.39
+     - \-
+     - \-
+     - \-
+     - \-
+   * - CE collector voltage, greatest over the ramp (V)
+     - 1.5 max (project)
+     - 1.40
+     - 1.32
+     - 1.17
+     - **1.60**
+     - 1.45
+   * - CE collector voltage, greatest with the rated input held (V)
+     - 1.5 max (project)
+     - 1.40
+     - 1.32
+     - 1.16
+     - **1.61**
+     - 1.46
+   * - CE collector voltage, least over the ramp (V)
+     - 0.4 min (project)
+     - 0.59
+     - 0.75
+     - 0.70
+     - 0.55
+     - 0.49
+   * - CB collector-base voltage, greatest over the ramp (V)
+     - 3.0 max (project)
+     - 1.61
+     - 1.01
+     - 1.04
+     - 2.21
+     - 2.26
    * - Supply current, no drive (mA)
-     -
-     - 50.0
-     - 47.9
+     - 
      - 50.2
-     - 50.5
-     - 52.7
+     - 49.0
+     - 49.5
+     - 50.8
+     - 51.5
    * - DC power, no drive (mW)
      - 200 max at tt
-     - 125.0
+     - 125.5
      - \-
      - \-
      - \-
@@ -201,23 +260,33 @@ specification's bound, and a figure outside it is in bold.
      - 2.5
    * - Start-up settling after en rises (ns)
      - 1000 max
-     - 211
-     - 289
-     - 254
-     - 166
-     - 145
+     - 210
+     - 288
+     - 252
+     - 165
+     - 144
    * - vcb loop phase margin (deg)
      - 45 min
-     - 73.4
+     - 73.3
      - 73.0
-     - 72.6
-     - 79.8
-     - 92.7
+     - 72.8
+     - 80.8
+     - 92.5
 
 At tt, 10 mismatch samples with fixed seeds give a least S21 in the band of
-12.44 dB and a greatest DC power of 135.4 mW. Psat, the small-signal gain of
+11.96 dB and a greatest DC power of 135.7 mW. Psat, the small-signal gain of
 the transient and PAE away from tt are printed by the compress bench and
 held by no row.
+
+The ramp reads PAE in 4 ns, faster than the junctions warm, and takes the
+supply power ahead of the bond wire. With the drive held at the ramp's
+peak-PAE level (1.06 dBm available) until the junctions settle, PAE at tt
+is 6.37 % at the chip's vcc pin and 6.33 % at the supply source, with
+10.96 dBm out and the output CE and CB arrays 21.5 and 25.8 K above ambient
+(``make held``, extracted core, ``doc/records/held_pae.txt``). 1 dB below
+and above that level it is 6.35 and 6.27 %. The CI bench held starts that
+level from the settled junction temperatures and reads 6.39 % in 12 ns,
+with the junctions drifting by 0.013 K/ns at most.
 
 The S-parameters are plotted below, one curve a corner, from the sp bench
 (``make plots``, extracted output stage). ``make touchstone`` writes them as
@@ -651,13 +720,13 @@ are locked rows.
      - Reason
    * - S21 in band
      - 11 dB min
-     - 2.42 dB at slow_hot, 7.29 dB at slow_cold
+     - 1.99 dB at slow_hot, 6.98 dB at slow_cold
      - The gain bound of two stages with L_m at the formula's value is below
        11 dB at the slow corners (``doc/records/gmax_bound.csv``), three
        attempts recorded.
    * - OP1dB
      - 5 dBm min
-     - 1.54 dBm at slow_hot, 4.34 dBm at slow_cold
+     - 1.56 dBm at slow_hot, 4.38 dBm at slow_cold
      - With 2 to 7 dB of chain gain the driver saturates first.
    * - CE collector swing, ramp and held
      - 1.5 V max
@@ -668,10 +737,10 @@ are locked rows.
        (``doc/records/swing_attempt_1.txt`` to 3).
    * - Common-mode K of each stage
      - 1 min
-     - -0.25 (driver), -0.92 (output stage)
+     - -0.18 (driver), -0.92 (output stage)
      - Each stage's common-mode port is nearly lossless with 50 ohm on its
        joined terminals. In the amplifier every kick response decays by
-       50.7 dB or more within 1 ns.
+       50.5 dB or more within 1 ns.
    * - Current density at the rated input
      - process specification, section 2.15
      - 2.61 mA a unit held at fast_cold, 7 paths over; 16.006 of 16.0 mA

@@ -1137,3 +1137,29 @@ signoff/karvo.toml and stay listed with their best figures. A drawing of the
 CB rows and their join for more current would let the 25 fF MIM and the
 lower vcb in.
 
+41. Peak PAE read from a ramp faster than the junctions
+=======================================================
+
+Row pae_peak reads PAE from the 4 ns compress ramp, while the junctions
+warm with a time constant near 13 ns under drive, and the ramp takes the
+supply power ahead of the bond wire. ``make held`` (karvo/held.py) holds
+the drive at tt at the ramp's peak-PAE level (1.06 dBm available) and 1 dB
+either side for 65 ns each, three runs side by side, and judges a level
+settled when every junction moves by less than 0.01 K/ns over its last
+5 ns (doc/records/held_pae.txt, extracted core). Settled, PAE at the
+chip's vcc is 6.35, 6.37 and 6.27 % at the three levels and 0.04 point
+lower at the supply source, against 6.25 % on the ramp, with the output
+CE and CB arrays 21.5 and 25.8 K above ambient.
+
+A 65 ns run takes about 20 minutes, so CI's bench held runs the peak level
+for 12 ns from junction temperatures preset to those settled values (.ic
+on each device's thermal node, released when the transient starts), about
+3 minutes at tt. Row pae_held holds its PAE at the chip's vcc to 5 %
+(6.39 % in the make held check), and row held_tj_drift bounds the drift of
+the output CE and CB junctions over its last 4 ns to 0.05 K/ns. The settled
+preset drifts by 0.013 K/ns at most, and a preset 3 K off every device gave
+-0.110 and +0.125 K/ns on a scratch copy while PAE moved by 0.02 point, so
+the drift row is what catches a preset that the bias has left behind.
+``make held`` rewrites the preset only after the deck run from it meets
+both rows.
+

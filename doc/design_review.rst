@@ -330,9 +330,10 @@ unless a row names another run.
        self-heating settles, and the ramp read the supply ahead of the bond
        wire.
      - serious
-     - Peak PAE raised with margin; a held-drive PAE figure is later work.
-     - Row pae_peak met (6.41 % at tt). No held-drive PAE row or make target
-       exists yet.
+     - Peak PAE raised with margin, and held with the drive held until the
+       junctions settle, at the chip's vcc (design notes 41).
+     - ``make held`` (6.37 % settled at tt, doc/records/held_pae.txt) and
+       bench held with rows pae_held and held_tj_drift at tt. Exist, met.
    * - E9
      - The compress and model transients at 0.18 ps were not converged near
        compression.
@@ -491,7 +492,8 @@ finding is left to the EM work or to the release.
      - CI's recorded wall time is 1133 s, so a held bench has about 11
        minutes of the 30.
      - minor
-     - The held bench is sized from 1133 s.
+     - The held bench runs one level for 12 ns from preset temperatures,
+       about 3 minutes, sized from 1133 s.
      - CI wall time in doc/records/ci_run.txt. Exists.
    * - H7
      - A 'tool:' row and listed common-mode misses can't stand at a release.
@@ -505,4 +507,6 @@ finding is left to the EM work or to the release.
      - minor
      - A row bounds the junction temperature's drift over the held bench's
        last nanoseconds.
-     - Row held_tj_drift. Exists.
+     - Row held_tj_drift (0.05 K/ns; 0.013 K/ns from the settled preset,
+       -0.110 and +0.125 K/ns with every preset 3 K off on a scratch copy).
+       Exists.

@@ -27,7 +27,8 @@ transformer drives a 100 ohm differential load.
 ## Results
 
 The table below is the specification's part of `signoff run signoff/karvo.toml`
-in the CI run recorded in `doc/records/ci_run.txt`. The output stage (the
+in the CI run recorded in `doc/records/ci_run.txt`, with the project's row on
+peak PAE with the drive held beside the ramp's. The output stage (the
 core) is simulated from its extracted layout and every other block from its
 schematic, so each transistor figure is marked extracted. The model's
 figures come from the behavioural model fitted at the same corner. A figure
@@ -37,22 +38,23 @@ met are listed in `signoff/pending` with their reasons, and
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| S21, 165 to 175 GHz | 11 dB min | 2.42 dB (13.64 dB at tt) | slow_hot | extracted | missed, out of reach by the gain bound |
-| S11, 165 to 175 GHz | -7 dB max | -13.85 dB | fast_hot | extracted | met |
-| Rollet K, 1 to 300 GHz | 1 min | 63.2 | fast_cold | extracted | met |
+| S21, 165 to 175 GHz | 11 dB min | 1.99 dB (13.20 dB at tt) | slow_hot | extracted | missed, out of reach by the gain bound |
+| S11, 165 to 175 GHz | -7 dB max | -12.77 dB | fast_hot | extracted | met |
+| Rollet K, 1 to 300 GHz | 1 min | 69.0 | fast_cold | extracted | met |
 | \|delta\|, 1 to 300 GHz | 1 max | 0.990 | every corner | extracted | met |
-| S21 over 10 mismatch samples | 11 dB min | 12.44 dB | tt | extracted | met |
-| OP1dB at 170 GHz | 5 dBm min | 1.54 dBm (8.10 dBm at tt) | slow_hot | extracted | missed, out of reach by the gain bound |
-| OP1dB at 170 GHz, typical | 5 dBm min | 8.10 dBm | tt | extracted | met |
-| Peak PAE, typical | 5 % min | 6.41 % | tt | extracted | met |
+| S21 over 10 mismatch samples | 11 dB min | 11.96 dB | tt | extracted | met |
+| OP1dB at 170 GHz | 5 dBm min | 1.56 dBm (8.02 dBm at tt) | slow_hot | extracted | missed, out of reach by the gain bound |
+| OP1dB at 170 GHz, typical | 5 dBm min | 8.02 dBm | tt | extracted | met |
+| Peak PAE, typical | 5 % min | 6.25 % | tt | extracted | met |
+| Peak PAE with the drive held, typical (project row) | 5 % min | 6.39 % | tt | extracted | met |
 | Gain step from L_m, typical | 1.5 dB min | 2.42 dB | tt | extracted | met |
-| DC power, typical | 200 mW max | 125.0 mW | tt | extracted | met |
-| DC power over 10 mismatch samples | 200 mW max | 135.4 mW | tt | extracted | met |
-| Start-up settling | 1000 ns max | 289 ns | slow_cold | extracted | met |
-| vcb loop phase margin | 45 deg min | 72.6 deg | slow_hot | extracted | met |
-| Model against transistors on OP1dB | 1 dB max | 0.45 dB | fast_cold | model and extracted | met |
-| Stretch: OP1dB, typical | 9 dBm | 8.10 dBm | tt | extracted | missed (gates nothing) |
-| Stretch: Psat, typical | 11 dBm | 11.30 dBm | tt | extracted | met (gates nothing) |
+| DC power, typical | 200 mW max | 125.5 mW | tt | extracted | met |
+| DC power over 10 mismatch samples | 200 mW max | 135.7 mW | tt | extracted | met |
+| Start-up settling | 1000 ns max | 288 ns | slow_cold | extracted | met |
+| vcb loop phase margin | 45 deg min | 72.8 deg | slow_hot | extracted | met |
+| Model against transistors on OP1dB | 1 dB max | 0.47 dB | fast_cold | model and extracted | met |
+| Stretch: OP1dB, typical | 9 dBm | 8.02 dBm | tt | extracted | missed (gates nothing) |
+| Stretch: Psat, typical | 11 dBm | 11.29 dBm | tt | extracted | met (gates nothing) |
 
 The gain bound (`make gmax-bound`, `doc/records/gmax_bound.csv`) adds the
 driver's Gmax and the output stage's Gmax in its networks and subtracts the
@@ -60,8 +62,16 @@ balun's least loss. With L_m at the formula's value it stays below 11 dB at
 slow_cold (9.18 dB) and slow_hot (4.09 dB) on the redrawn core, which is why
 S21 and OP1dB can't be met there with two stages.
 
-In the same CI run the model's own OP1dB at 170 GHz is 8.43 dBm at tt
-(model), and its quiescent supply current 50.0 mA (model), which the
+The absolute maximum continuous input is 8 dBm available at rfin, where tt
+reaches its saturated output. At that input the fast corners draw about
+2.6 mA a unit in the output stage, over the process specification's current
+density in the drawn core's collector exits and CB emitter paths, and the
+CE collector peaks at 1.60 V at fast_cold against the 1.5 V swing budget.
+Both are listed in `signoff/pending` with three recorded attempts each, as
+is the common-mode K of each stage.
+
+In the same CI run the model's own OP1dB at 170 GHz is 8.35 dBm at tt
+(model), and its quiescent supply current 50.2 mA (model), which the
 project's row model_quiescent bands so that a halved output mirror fails it. A fitted
 model is used from Python with the run folder of the model bench:
 
