@@ -1041,7 +1041,8 @@ Psat (stretch), the middle-node gain step, the least CE collector voltage
 and the tied stage's K are now met as well. The chain's gain bound was made
 again on the redrawn core (``make gmax-bound``): 9.53 dB at slow_cold and
 4.53 dB at slow_hot, below 11 dB at both, so no slow corner reopened rows
-s21 and op1db for new attempts.
+s21 and op1db for new attempts. With the driver mirror and base resistors
+of section 25 it is 9.18 and 4.09 dB.
 
 37. Middle-node step met on the redrawn core
 ============================================

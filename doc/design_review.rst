@@ -365,8 +365,8 @@ unless a row names another run.
      - serious
      - The bound is made again on each design; a slow corner at 11 dB or
        more gets three new attempts.
-     - ``make gmax-bound`` on the redrawn core: 9.53 dB at slow_cold and
-       4.53 dB at slow_hot (doc/records/gmax_bound.csv). Exists. The bound
+     - ``make gmax-bound`` on the redrawn core: 9.18 dB at slow_cold and
+       4.09 dB at slow_hot (doc/records/gmax_bound.csv). Exists. The bound
        on EM-fitted passives is later work.
    * - F4
      - Ports across the winding ends can't see the coupling of a winding's
