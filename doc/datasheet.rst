@@ -617,47 +617,47 @@ base voltage, the output stage's from there to the 100 ohm load.
      - fast_cold
      - fast_hot
    * - Driver gain (V/V)
-     - 1.741
-     - 1.266
-     - 0.928
-     - 2.422
-     - 1.958
+     - 1.652
+     - 1.218
+     - 0.881
+     - 2.302
+     - 1.820
    * - Driver saturated amplitude (V)
      - 0.471
      - 0.381
-     - 0.385
-     - 0.551
-     - 0.578
+     - 0.389
+     - 0.552
+     - 0.583
    * - Driver smoothness p
-     - 1.99
-     - 2.04
+     - 1.92
+     - 2.05
      - 1.53
-     - 1.87
-     - 1.77
+     - 1.78
+     - 1.58
    * - Driver AM-PM alpha (rad), beta
-     - -0.256, 0.199
-     - -0.180, 0.168
-     - -0.185, 0.200
-     - -0.323, 0.189
-     - -0.306, 0.189
+     - -0.244, 0.181
+     - -0.179, 0.160
+     - -0.174, 0.158
+     - -0.309, 0.175
+     - -0.276, 0.151
    * - Output stage gain (V/V)
      - 4.083
      - 2.962
      - 2.313
-     - 6.212
+     - 6.211
      - 4.991
    * - Output stage saturated amplitude (V)
-     - 2.043
+     - 2.040
+     - 1.706
      - 1.708
-     - 1.710
-     - 2.425
-     - 2.420
+     - 2.421
+     - 2.415
    * - Output stage smoothness p
-     - 1.56
+     - 1.57
      - 1.38
-     - 1.26
-     - 1.71
-     - 1.82
+     - 1.27
+     - 1.73
+     - 1.84
    * - Output stage AM-PM alpha (rad), beta
      - -0.125, 0.000
      - -0.110, 0.000
@@ -665,29 +665,29 @@ base voltage, the output stage's from there to the 100 ohm load.
      - -0.150, 0.000
      - -0.153, 0.000
    * - Quiescent supply current (mA)
-     - 50.0
-     - 47.8
      - 50.2
-     - 50.6
-     - 52.8
+     - 49.0
+     - 49.5
+     - 50.9
+     - 51.5
    * - Model OP1dB (dBm)
-     - 8.43
-     - 4.74
-     - 1.80
-     - 11.32
-     - 11.03
+     - 8.35
+     - 4.77
+     - 1.86
+     - 11.26
+     - 10.78
    * - Transistors' OP1dB (dBm)
-     - 8.10
-     - 4.34
-     - 1.54
-     - 11.77
-     - 10.82
+     - 8.02
+     - 4.38
+     - 1.56
+     - 11.72
+     - 10.60
    * - Difference (dB), 1 max
      - 0.33
-     - 0.41
-     - 0.25
-     - 0.45
-     - 0.22
+     - 0.39
+     - 0.30
+     - 0.47
+     - 0.18
 
 The model is used from Python as follows, with the folder of a model bench
 run.
@@ -698,7 +698,7 @@ run.
    model = Model.from_run("build/signoff/karvo/spec/model/tt")
    print(model.op1db_dbm(170e9), model.sweep([-20, 0], 165e9)["pout_dbm"])
 
-The AM-AM fits leave 0.07 dB rms or less and the AM-PM fits 2.3 deg rms or
+The AM-AM fits leave 0.07 dB rms or less and the AM-PM fits 2.2 deg rms or
 less. The model carries no memory beyond the networks, and its supply
 current is fitted only up to the drive of its block simulations (u of 1.2 to
 3.4) and held there above it.
