@@ -303,3 +303,54 @@ def test_mirror_reference_stays_at_rest_under_drive(run):
     assert currents.of(("mirror", "C", "-"), "drive") == pytest.approx(expected)
     assert currents.of(("pin", "ib", "-"), "drive") == pytest.approx(rest)
     assert currents.of(("pin", "ib", "-"), "drive") < figures.values["ice_drive_ma"] / 2
+
+
+# ------------------------------------------------------------------------------
+# Each corner on its own
+# ------------------------------------------------------------------------------
+
+def scaled(figures, factor):
+    values = {name: factor * value for name, value in figures.values.items()}
+    return density.Figures(values, {("run", "tt"): values}, ["run"])
+
+
+def test_solve_forgets_the_previous_currents(drawing, run):
+    analysis = density.analyse(drawing)
+    figures = density.read_runs([run])
+    via = element(analysis, "Via1", cuts=2)
+    for first, second in ((2.0, 1.0), (1.0, 2.0)):
+        density.solve(analysis, density.Currents(scaled(figures, first), analysis.units))
+        density.solve(analysis, density.Currents(scaled(figures, second), analysis.units))
+        assert via.current["drive"] == pytest.approx(second * 4.0 / 2)
+
+
+def test_each_corner_has_its_own_margin(drawing, run):
+    log = run / "spec" / "vcbhold" / "fast_cold" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("".join(f"{name} = {2 * value}\n" for name, value in
+                           (("ice_rest_ma", 3.0), ("ice_drive_ma", 4.0), ("icb_rest_ma", 3.1),
+                            ("icb_drive_ma", 4.2), ("ibce_rest_ma", 0.01),
+                            ("ibce_drive_ma", 0.08), ("ibcb_rest_ma", 0.01),
+                            ("ibcb_drive_ma", -0.05))))
+    analysis = density.analyse(drawing)
+    corners = {corner.name: corner for corner in
+               density.by_corner(analysis, density.read_runs([run]))}
+    assert set(corners) == {"tt", "slow_hot", "vcbhold fast_cold"}
+    assert corners["tt"].drive_ma == pytest.approx(4.0)
+    assert corners["slow_hot"].drive_ma == pytest.approx(3.8)
+    assert corners["vcbhold fast_cold"].drive_ma == pytest.approx(8.0)
+
+    # the same path at twice the currents carries twice as much
+    tt, hot = corners["tt"].least, corners["vcbhold fast_cold"].least
+    assert (hot.net, hot.layer, hot.size) == (tt.net, tt.layer, tt.size)
+    assert hot.worst == pytest.approx(2 * tt.worst)
+    assert corners["vcbhold fast_cold"].over >= corners["tt"].over
+
+
+def test_corner_missing_a_figure_fails(drawing, run):
+    log = run / "spec" / "vcbhold" / "fast_cold" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("ice_rest_ma = 3.0\n")
+    analysis = density.analyse(drawing)
+    with pytest.raises(density.DensityError, match="vcbhold fast_cold: no ice_drive_ma"):
+        density.by_corner(analysis, density.read_runs([run]))
