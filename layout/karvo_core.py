@@ -47,6 +47,7 @@ NORTH_BAR = (LAST + 4.5, LAST + 8.5)
 FEED_X    = LAST + 15.0                  # vcb feed beyond the north bar
 INP_TAP   = -2.95                        # inp and cep straps side by side at mid-row
 CEP_TAP   = 2.95
+OUT_SLOT  = (MID - 7.0, MID + 7.0)       # gap in the outer gnd straps for the output transformer
 
 OUTPUT = "build/layout/karvo_core.gds"
 KIT    = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
@@ -485,10 +486,13 @@ for y, orientation in cb_rows:
 
 # gnd strap beyond the outer row, stitched to a TopMetal2 strap that the end
 # bars and ribs between the units join to the plane
+# both straps are cut at mid-row, where the output transformer leaves the
+# outp bus; each piece stays joined to the plane through its end bar
 outer = sorted((across(CB_ROW_2, -1, 5.8 + CB_DECAP[1]), across(CB_ROW_2, -1, 7.8 + CB_DECAP[1])))
-metal(half, TM1, SOUTH_BAR[0] + 0.5, outer[0], NORTH_BAR[1] - 0.5, outer[1])
-metal(half, TM2, SOUTH_BAR[0], outer[0] - 0.5, NORTH_BAR[1], outer[1] + 0.5)
-cuts(half, TM2, SOUTH_BAR[0] + 0.5, outer[0], NORTH_BAR[1] - 0.5, outer[1])
+for x1, x2 in ((SOUTH_BAR[0], OUT_SLOT[0]), (OUT_SLOT[1], NORTH_BAR[1])):
+    metal(half, TM1, max(x1, SOUTH_BAR[0] + 0.5), outer[0], min(x2, NORTH_BAR[1] - 0.5), outer[1])
+    metal(half, TM2, x1, outer[0] - 0.5, x2, outer[1] + 0.5)
+    cuts(half, TM2, max(x1, SOUTH_BAR[0] + 0.5), outer[0], min(x2, NORTH_BAR[1] - 0.5), outer[1])
 for left, right in zip(UNIT_X, UNIT_X[1:]):
     if right - left < PITCH + 0.01:
         metal(half, TM2, (left + right) / 2 - 1.0, shield[1], (left + right) / 2 + 1.0, outer[0])
