@@ -460,6 +460,7 @@ def across(y, orientation, d):
     return y - orientation * d
 
 
+outer = sorted((across(CB_ROW_2, -1, 5.8 + CB_DECAP[1]), across(CB_ROW_2, -1, 7.8 + CB_DECAP[1])))
 piece_x = [MID - 5.2 - CB_DECAP[0] - step * (CB_DECAP[0] + 1.2) for step in range(DECAPS)]
 piece_x += [2 * MID - x - CB_DECAP[0] for x in piece_x]
 risers = []
@@ -479,7 +480,11 @@ for y, orientation in cb_rows:
     for group in (piece_x[:DECAPS], piece_x[DECAPS:]):
         west, east = min(group) - 0.6, max(group) + CB_DECAP[0] + 0.6
         metal(half, M5, west, plate[0], east, plate[1])
-        cuts(half, TM1, west + 0.1, strap[0], east - 0.1, strap[1])
+        first, last = west, east
+        if strap == outer:
+            # the outer strap is cut for the output transformer
+            first, last = (west, min(east, OUT_SLOT[0] - 0.52)) if east < MID else (max(west, OUT_SLOT[1] + 0.52), east)
+        cuts(half, TM1, first + 0.1, strap[0], last - 0.1, strap[1])
         units = [x for x in UNIT_X if west - 2 < x < east + 2]
         metal(half, TM1, min(min(units) - 1.6, west + 0.58), bus[0],
               max(max(units) + 1.6, east - 0.58), bus[1])
@@ -488,7 +493,6 @@ for y, orientation in cb_rows:
 # bars and ribs between the units join to the plane
 # both straps are cut at mid-row, where the output transformer leaves the
 # outp bus; each piece stays joined to the plane through its end bar
-outer = sorted((across(CB_ROW_2, -1, 5.8 + CB_DECAP[1]), across(CB_ROW_2, -1, 7.8 + CB_DECAP[1])))
 for x1, x2 in ((SOUTH_BAR[0], OUT_SLOT[0]), (OUT_SLOT[1], NORTH_BAR[1])):
     metal(half, TM1, max(x1, SOUTH_BAR[0] + 0.5), outer[0], min(x2, NORTH_BAR[1] - 0.5), outer[1])
     metal(half, TM2, x1, outer[0] - 0.5, x2, outer[1] + 0.5)
