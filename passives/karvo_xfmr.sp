@@ -62,3 +62,59 @@ XC7 p1  s1  cparasitic c={cx}
 XC8 p2  s2  cparasitic c={cx}
 
 .ends karvo_xfmr
+
+* ------------------------------------------------------------------------------
+* Fitted form
+* ------------------------------------------------------------------------------
+*
+* The form that the EM fit fills in: each half of a winding is its main
+* inductance (lph, lsh), rdc and a skin branch (rsk parallel to lsk), and only
+* the main inductances are coupled. khp and khs couple a winding's halves, kd
+* each primary half with the secondary half stacked over it, and kx each with
+* the other. The couplings' signs follow the dot at the first node of each
+* half, as in the fit. cx joins p1 to s1 and p2 to s2; the terminal
+* capacitances are the structure's own, without the buses that the extraction
+* holds.
+
+.subckt karvo_xfmr_fit p1 p2 pct s1 s2 sct gnd params: lph=13.5p lsh=15.5p khp=0 khs=0 kd=0.6
++ kx=0 rdcp=0.02 rdcs=0.02 rskp=1 rsks=1 lskp=1p lsks=1p cx=0 cp=0 cs=0 cpct=0 csct=0
+
+* primary halves
+LP1 p1  np1  {lph}
+RP1 np1 mp1  {rdcp}
+RP2 mp1 pct  {rskp}
+LP2 mp1 pct  {lskp}
+LP3 pct np3  {lph}
+RP3 np3 mp3  {rdcp}
+RP4 mp3 p2   {rskp}
+LP4 mp3 p2   {lskp}
+
+* secondary halves
+LS1 s1  ns1  {lsh}
+RS1 ns1 ms1  {rdcs}
+RS2 ms1 sct  {rsks}
+LS2 ms1 sct  {lsks}
+LS3 sct ns3  {lsh}
+RS3 ns3 ms3  {rdcs}
+RS4 ms3 s2   {rsks}
+LS4 ms3 s2   {lsks}
+
+* coupling
+K1 LP1 LP3 {khp}
+K2 LS1 LS3 {khs}
+K3 LP1 LS1 {kd}
+K4 LP3 LS3 {kd}
+K5 LP1 LS3 {kx}
+K6 LP3 LS1 {kx}
+
+* terminal and interwinding capacitance
+XC1 p1  gnd cparasitic c={cp}
+XC2 p2  gnd cparasitic c={cp}
+XC3 pct gnd cparasitic c={cpct}
+XC4 s1  gnd cparasitic c={cs}
+XC5 s2  gnd cparasitic c={cs}
+XC6 sct gnd cparasitic c={csct}
+XC7 p1  s1  cparasitic c={cx}
+XC8 p2  s2  cparasitic c={cx}
+
+.ends karvo_xfmr_fit
