@@ -56,8 +56,8 @@ XLd5  dcbg  0    karvo_coil l=15p
 Rcbp  cctap cinp 1
 Rcbn  cctap cinn 1
 Xcore cinp cinn cctap cep cen ebp ebn cop con ibo enb cvcbp cvcbn vcc 0 karvo_core
-XLm1  cep   ebp  karvo_coil l={karvo_lm}
-XLm2  cen   ebn  karvo_coil l={karvo_lm}
+XLm1  cep   ebp  karvo_coil l={karvo_lm} rdc={karvo_lm_rdc} rsk={karvo_lm_rsk} lsk={karvo_lm_lsk} cpad={karvo_lm_cpad}
+XLm2  cen   ebn  karvo_coil l={karvo_lm} rdc={karvo_lm_rdc} rsk={karvo_lm_rsk} lsk={karvo_lm_lsk} cpad={karvo_lm_cpad}
 Rccp  vcc   cop  1
 Rccn  vcc   con  1
 

@@ -45,8 +45,8 @@ XLd5 dcbg  0     karvo_coil l={lstrap}
 * Output stage with L_m, ports 3 and 4
 * ==============================================================================
 Xcore cci cci cctap cep cen ebp ebn cco cco ibo enb cvcbp cvcbn vcc 0 karvo_core
-XLm1 cep ebp karvo_coil l={karvo_lm}
-XLm2 cen ebn karvo_coil l={karvo_lm}
+XLm1 cep ebp karvo_coil l={karvo_lm} rdc={karvo_lm_rdc} rsk={karvo_lm_rsk} lsk={karvo_lm_lsk} cpad={karvo_lm_cpad}
+XLm2 cen ebn karvo_coil l={karvo_lm} rdc={karvo_lm_rdc} rsk={karvo_lm_rsk} lsk={karvo_lm_lsk} cpad={karvo_lm_cpad}
 
 Lbc  cctap  cci   1u
 Vfc  vcc    ccf   0

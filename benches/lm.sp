@@ -28,8 +28,8 @@ Xdba  ibda enba dtapa vcc 0 karvo_drive_bias
 Xisa  p1a p2a vcc cinpa cinna ctapa 0 karvo_interstage
 Xcorea cinpa cinna ctapa cepa cena ebpa ebna copa cona iboa enba vcbpa vcbna
 + vcc 0 karvo_core
-XLma1 cepa ebpa karvo_coil l={karvo_lm}
-XLma2 cena ebna karvo_coil l={karvo_lm}
+XLma1 cepa ebpa karvo_coil l={karvo_lm} rdc={karvo_lm_rdc} rsk={karvo_lm_rsk} lsk={karvo_lm_lsk} cpad={karvo_lm_cpad}
+XLma2 cena ebna karvo_coil l={karvo_lm} rdc={karvo_lm_rdc} rsk={karvo_lm_rsk} lsk={karvo_lm_lsk} cpad={karvo_lm_cpad}
 XLa1  vcbpa vcb  karvo_coil l={karvo_core_join}
 XLa2  vcbna vcb  karvo_coil l={karvo_core_join}
 Xouta copa cona vcc outpa outna 0 karvo_outmatch

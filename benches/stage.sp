@@ -35,8 +35,8 @@ Lcna fcna  outna 1u
 
 Xcorea inpa inna ctapa cepa cena ebpa ebna outpa outna iboa enba vcbpa vcbna
 + vcc 0 karvo_core
-XLma1 cepa ebpa karvo_coil l={karvo_lm}
-XLma2 cena ebna karvo_coil l={karvo_lm}
+XLma1 cepa ebpa karvo_coil l={karvo_lm} rdc={karvo_lm_rdc} rsk={karvo_lm_rsk} lsk={karvo_lm_lsk} cpad={karvo_lm_cpad}
+XLma2 cena ebna karvo_coil l={karvo_lm} rdc={karvo_lm_rdc} rsk={karvo_lm_rsk} lsk={karvo_lm_lsk} cpad={karvo_lm_cpad}
 XLa1  vcbpa vcb  karvo_coil l={karvo_core_join}
 XLa2  vcbna vcb  karvo_coil l={karvo_core_join}
 

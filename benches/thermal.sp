@@ -57,8 +57,8 @@ XC4   cep   0    cap_cmim w=3.6e-6 l=3.6e-6
 XC5   cen   0    cap_cmim w=3.6e-6 l=3.6e-6
 
 * middle-node inductance
-XLm1  cep   ebp  karvo_coil l={karvo_lm}
-XLm2  cen   ebn  karvo_coil l={karvo_lm}
+XLm1  cep   ebp  karvo_coil l={karvo_lm} rdc={karvo_lm_rdc} rsk={karvo_lm_rsk} lsk={karvo_lm_lsk} cpad={karvo_lm_cpad}
+XLm2  cen   ebn  karvo_coil l={karvo_lm} rdc={karvo_lm_rdc} rsk={karvo_lm_rsk} lsk={karvo_lm_lsk} cpad={karvo_lm_cpad}
 
 * CB pair, p half as 11 + 1
 XQ3a  copa  nbasep ebp 0 npn13G2 Nx=1 m=11

@@ -10,7 +10,7 @@
 .include ../passives/karvo_outmatch.sp
 
 * middle-node inductance, sized by the lm bench from the operating point
-.param karvo_lm=15.5p
+.param karvo_lm=15.5p karvo_lm_rdc=0 karvo_lm_rsk=0 karvo_lm_lsk=0 karvo_lm_cpad=4f
 
 * the vcb lines from the core's pins to the centre line, estimated from the
 * pin positions of the drawn core (design notes, section 33); the core's CB
@@ -52,8 +52,8 @@ Xis   dop don vcc cinp cinn cctap gnd karvo_interstage
 Xcore cinp cinn cctap cep cen ebp ebn cop con ibo enb cvcbp cvcbn vcc gnd karvo_core
 
 * middle-node inductance
-XLm1 cep ebp karvo_coil l={lm}
-XLm2 cen ebn karvo_coil l={lm}
+XLm1 cep ebp karvo_coil l={lm} rdc={karvo_lm_rdc} rsk={karvo_lm_rsk} lsk={karvo_lm_lsk} cpad={karvo_lm_cpad}
+XLm2 cen ebn karvo_coil l={lm} rdc={karvo_lm_rdc} rsk={karvo_lm_rsk} lsk={karvo_lm_lsk} cpad={karvo_lm_cpad}
 
 * CB base feeds to the centre line
 XLc1 cvcbp vcb  karvo_coil l={lcore}

@@ -53,8 +53,8 @@ Xis   dop don vcc cinp cinn cctap gnd karvo_interstage
 Xcore cinp cinn cctap cep cen ebp ebn cop con ibo enb cvcbp cvcbn vcc gnd karvo_core
 
 * middle-node inductance
-XLm1 cep ebp karvo_coil l={karvo_lm}
-XLm2 cen ebn karvo_coil l={karvo_lm}
+XLm1 cep ebp karvo_coil l={karvo_lm} rdc={karvo_lm_rdc} rsk={karvo_lm_rsk} lsk={karvo_lm_lsk} cpad={karvo_lm_cpad}
+XLm2 cen ebn karvo_coil l={karvo_lm} rdc={karvo_lm_rdc} rsk={karvo_lm_rsk} lsk={karvo_lm_lsk} cpad={karvo_lm_cpad}
 
 * CB base feeds
 XLc1 cvcbp vcb  karvo_coil l={karvo_core_join}
