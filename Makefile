@@ -10,7 +10,7 @@ space   := $(subst ,, )
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp compress lm dcpower startup driver cm kick cbdiv thermal vcbhold held model
 
-.PHONY: all venv test pytest layout extracted layout-png signoff pending sim lm-sweep gmax-bound crossings step-study held am-pm im3 core-current-density touchstone plots clean
+.PHONY: all venv test pytest layout extracted layout-png signoff pending sim lm-sweep gmax-bound crossings step-study held am-pm im3 core-current-density touchstone plots clean em-venv em em-lm em-mesh-check
 
 all: test
 
@@ -184,3 +184,37 @@ $(TOUCHSTONES): build/touchstone/karvo_%.s2p: | venv extracted
 
 plots: venv extracted $(TOUCHSTONES)
 	$(PYTHON) -m karvo.plots datasheet
+
+# ------------------------------------------------------------------------------
+# EM structures (never in CI)
+# ------------------------------------------------------------------------------
+
+# EMerge lives in a venv of its own (about 2.3 GB). Its stamp sits beside the
+# venv, so the venv is reinstalled only when em/requirements.txt is newer.
+# Each solve holds the machine's EM lock, so that one large solve at a time
+# is in memory, and runs on two threads.
+EM_PYTHON := build/em-venv/bin/python
+EM_LOCK   := flock /tmp/karvo-em.lock
+
+em-venv: build/em-venv.stamp
+
+build/em-venv.stamp: em/requirements.txt
+	test -x $(EM_PYTHON) || python3 -m venv build/em-venv
+	$(EM_PYTHON) -m pip install --quiet --disable-pip-version-check -r em/requirements.txt
+	touch $@
+
+em: em-lm
+
+# The fit runs after a failed sweep too, so that its record gives the reason,
+# and the target then fails.
+em-lm: em-venv venv layout
+	$(KLAYOUT) -r layout/karvo_lm_coil.py
+	@status=0; \
+	$(EM_LOCK) $(EM_PYTHON) em/lm_coil.py || status=1; \
+	$(PYTHON) -m karvo.em_fit build/em/lm_coil.json --record doc/records/em_lm_coil || status=1; \
+	exit $$status
+
+# the sweep's mesh against a finer one on the coil's metal at 60, 170 and 280 GHz
+em-mesh-check: em-venv layout
+	$(KLAYOUT) -r layout/karvo_lm_coil.py
+	$(EM_LOCK) $(EM_PYTHON) em/mesh_check.py
