@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import glob
 import json
 import os
 import sys
@@ -98,7 +99,7 @@ def crossing(region, dbu, y):
                   (polygon.bbox().to_dtype(dbu) for polygon in (region & line).each_merged()))
 
 
-def structure(coil_mesh_um=3.0, gnd_mesh_um=3.0, name="lm_coil"):
+def structure(coil_mesh_um=1.0, gnd_mesh_um=3.0, name="lm_coil"):
     core = Nets(CORE)
     dbu = core.dbu
     window = core.box(*DOMAIN)
@@ -186,17 +187,23 @@ def structure(coil_mesh_um=3.0, gnd_mesh_um=3.0, name="lm_coil"):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--name", default="lm_coil")
-    parser.add_argument("--coil-mesh", type=float, default=3.0, help="um on the coil's metal")
+    parser.add_argument("--coil-mesh", type=float, default=1.0, help="um on the coil's metal")
     parser.add_argument("--gnd-mesh", type=float, default=3.0, help="um on the gnd metal")
     parser.add_argument("--frequencies", type=float, nargs="*", default=solve.FREQUENCIES_GHZ)
     parser.add_argument("--out", default="build/em")
     options = parser.parse_args()
 
+    # a run that dies must not leave an older result to be fitted
+    for stale in glob.glob(os.path.join(options.out, options.name + ".[js]*")):
+        os.remove(stale)
+
     model_description, terminals, rdc = structure(options.coil_mesh, options.gnd_mesh, options.name)
     with open(JOIN_SIZES) as stream:
         dimensions = json.load(stream)["dimensions_um"]
 
-    model = solve.build(model_description, options.frequencies)
+    # the mesh follows the full list, so that a run at a few points meshes
+    # exactly as the sweep does
+    model = solve.build(model_description, solve.FREQUENCIES_GHZ)
     count = len(model_description.ports)
     print(f"== {options.name}: {solve.tetrahedra(model)} tetrahedra, {count} ports, "
           f"rdc {rdc * 1e3:.2f} mohm", flush=True)

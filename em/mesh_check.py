@@ -47,9 +47,11 @@ def run(name, coil_mesh, gnd_mesh):
     command = [sys.executable, os.path.join(HERE, "lm_coil.py"), "--name", name,
                "--coil-mesh", str(coil_mesh), "--gnd-mesh", str(gnd_mesh),
                "--frequencies", *[str(f) for f in FREQUENCIES_GHZ], "--out", OUT]
+    path = os.path.join(OUT, name + ".json")
+    if os.path.exists(path):
+        os.remove(path)
     print("== " + " ".join(command), flush=True)
     status = subprocess.call(command)
-    path = os.path.join(OUT, name + ".json")
     if not os.path.exists(path):
         raise SystemExit(f"mesh check: {name} wrote no record (exit {status})")
     with open(path) as stream:
@@ -70,8 +72,8 @@ def figures(record):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--coarse", type=float, nargs=2, default=(3.0, 3.0), metavar=("COIL", "GND"))
-    parser.add_argument("--fine", type=float, nargs=2, default=(1.5, 1.5), metavar=("COIL", "GND"))
+    parser.add_argument("--coarse", type=float, nargs=2, default=(1.0, 3.0), metavar=("COIL", "GND"))
+    parser.add_argument("--fine", type=float, nargs=2, default=(0.7, 1.5), metavar=("COIL", "GND"))
     options = parser.parse_args()
 
     runs = []
