@@ -19,8 +19,8 @@ FREQUENCIES_GHZ = [60, 170, 280]
 OUT = "build/em"
 RECORD = "doc/records/em_mesh_check.txt"
 
-# the fit's error bound is not known here; a move of more than this between
-# the meshes fails the check
+# largest change from the sweep's mesh to the finer one; L must hold well
+# inside the 3 % that L_m is judged by
 L_BOUND = 0.02
 Q_BOUND = 0.10
 

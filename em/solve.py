@@ -97,7 +97,9 @@ def _prism(hull, holes, bottom, top):
 def _conductor_volume(conductor):
     solids = [_prism(piece.hull, piece.holes, piece.bottom, piece.top) for piece in conductor.pieces]
     volume = solids[0] if len(solids) == 1 else em.geo.unite(*solids)
-    volume.set_material(em.Material(cond=stack.METALS["TopMetal2"].conductivity, name=conductor.name))
+    # only its being over the limit counts, as every face gets its own
+    # surface impedance after the geometry is committed
+    volume.set_material(em.Material(cond=10 * stack.SURFACE_IMPEDANCE_LIMIT, name=conductor.name))
     volume.prio_set(20)
     volume.max_meshsize = conductor.mesh_um * UM
     return volume

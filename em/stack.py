@@ -135,5 +135,7 @@ AIR_HEIGHT = 20.0
 AIR = Dielectric("air", DIELECTRICS[-1].top, DIELECTRICS[-1].top + AIR_HEIGHT, 1.0)
 
 # EMerge leaves a volume above this conductivity out of the solve and gives
-# its faces a surface impedance, which suits every metal here above 10 GHz
+# its faces a surface impedance, which suits every metal here above 10 GHz.
+# The kit's FEM flow models metal loss the same way (EM Simulation Overview
+# for IHP SG13G2 OPDK, Inductor 400pH @ 40 GHz, Palace simulation).
 SURFACE_IMPEDANCE_LIMIT = 1e4
