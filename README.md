@@ -109,6 +109,9 @@ the plots use directly) and pytest, which `make` installs into `build/venv`.
 | `make im3` | records two-tone IM3 at 170 GHz, tones 100 MHz and 1 GHz apart, from the model in `doc/records/im3.csv` and `im3.png` |
 | `make touchstone` | runs the sp bench at every corner and writes `build/touchstone/karvo_CORNER.s2p` |
 | `make plots` | redraws the datasheet's S-parameter and compression plots in `doc/plots/` |
+| `make em-venv` | builds the EM venv `build/em-venv` (EMerge, about 2.3 GB) from `em/requirements.txt` when it is missing or older than that file |
+| `make em` | sweeps every EM structure from 10 to 300 GHz under the machine's EM lock on two threads and fits it (`karvo.em_fit`), for now the L_m coil (`make em-lm`: `build/em/lm_coil.s24p` and `doc/records/em_lm_coil.txt`); it fails when a frequency or a fit fails. Never in CI |
+| `make em-mesh-check` | solves the L_m structure on the sweep's mesh and a finer one at 60, 170 and 280 GHz into `doc/records/em_mesh_check.txt` |
 | `signoff sim signoff/karvo.toml model --corner tt` | fits the behavioural model at one corner and compares its OP1dB with the transistors' |
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
