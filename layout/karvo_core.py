@@ -336,9 +336,12 @@ metal(half, TM2, inp_x - 1.95, base_mid - 1.95, inp_x + 1.95, base_mid + 1.95)
 # cep: the two buses joined beside it on TopMetal2, the pin at the upper one
 cep_x = MID + CEP_TAP
 cep_low, cep_high = cep_buses[0][0], cep_buses[1][1]
+# each bus is also covered down to the ebp pad's row, so that four TopVia2
+# a bus carry the L_m current (1.1 ohm a cut)
 metal(half, TM2, cep_x - 1.95, cep_low, cep_x + 1.95, cep_high)
 for low, high in cep_buses:
-    line_of_cuts(half, TM2, 2, cep_x, (low + high) / 2 - 0.45, (low + high) / 2 + 0.45)
+    metal(half, TM2, MID - 2.9, low, cep_x + 1.95, high)
+    line_of_cuts(half, TM2, 4, (MID - 2.9 + cep_x + 1.95) / 2, (low + high) / 2 - 0.45, (low + high) / 2 + 0.45)
 
 # CE collector MIM at mid-row, its top plate on the inner cep bus and its
 # bottom plate tied to the inner emitter strip on Metal5
@@ -428,9 +431,11 @@ for level in (M3, M4, M5):
         cuts(half, level, MID - 4.0, ebp_tm1[0] + 0.32, MID + 4.0, CB_ROW_1 - 3.3)
 metal(half, TM1, MID - 3.0, ebp_tm1[0], MID + 3.0, ebp_tm1[1])
 cuts(half, TM1, MID - 3.0, ebp_tm1[0] + 0.32, MID + 3.0, ebp_tm1[1] - 0.1)
-ebp_pad = (cep_high + 2.0, cep_high + 5.86)
-metal(half, TM2, MID - 2.4, ebp_pad[0], MID + 2.4, ebp_pad[1])
-cuts(half, TM2, MID - 2.4, ebp_pad[0], MID + 2.4, ebp_pad[1])
+# the pad sits at the column's far end, which leaves room between it and
+# the cep bar for the drawn L_m join to loop round it
+ebp_pad = (cep_high + 6.14, cep_high + 10.02)
+metal(half, TM2, MID - 3.0, ebp_pad[0], MID + 0.9, ebp_pad[1])
+cuts(half, TM2, MID - 3.0, ebp_pad[0], MID + 0.9, ebp_pad[1])
 
 # outp pin at mid-row on the bus, opposite ebp
 metal(half, TM2, MID - 2.91, outp_low, MID + 2.91, outp_high)

@@ -11,13 +11,16 @@ import klayout.db as db
 # ==============================================================================
 # Dimensions, um, in the core's coordinates (p half)
 # ==============================================================================
-# The join leaves the ebp pad southwards along the pad's east edge, runs east
-# below the gap between the pads and turns north into the cep bar. Its run
-# sits on the spacing to the ground plane's opening and its leg on the
-# spacing to the inp pad, which is as long as the opening allows.
-WIDTH = 2.0       # TopMetal2 line
-RUN_Y = 17.35     # centre of the eastward run
-LEG_X = -17.78    # centre of the northward leg into the cep bar
+# The join leaves the cep bar westwards above the ebp pad, turns south past
+# the pad's west side, runs back east below it and enters the pad from the
+# south, so it loops once round the pad. Every leg sits on the spacing to the
+# ground plane's opening, the outp pad or the ebp pad, which makes the loop
+# as large as the opening allows.
+WIDTH   = 2.0       # TopMetal2 line
+ARM_Y   = 25.15     # centre of the westward arm from the cep bar
+WEST_X  = -34.18    # centre of the southward leg
+SOUTH_Y = 14.05     # centre of the eastward run below the pad
+EAST_X  = -28.3     # centre of the northward leg into the ebp pad
 
 CORE   = "build/layout/karvo_core.gds"
 OUTPUT = "build/layout/karvo_lm_coil.gds"
@@ -25,7 +28,7 @@ OUTPUT = "build/layout/karvo_lm_coil.gds"
 TM2, TM2_PIN = (134, 0), (134, 25)
 TM1          = (126, 0)
 RULES = {TM2: (2.0, 2.0), TM1: (1.64, 1.64)}   # TM2.a/b and TM1.a/b: width, space
-OUTPUT_LEAD_X = -34.0                          # the output lead runs west of this
+OUTPUT_LEAD_X = -35.18                         # 2 um east of the outp pad
 
 # ==============================================================================
 # Pads of the core
@@ -57,9 +60,9 @@ layout = db.Layout()
 layout.dbu = core.dbu
 cell = layout.create_cell("karvo_lm_coil")
 
-drop_x = ebp.right - WIDTH / 2
-points = [db.DPoint(drop_x, ebp.bottom + WIDTH / 2), db.DPoint(drop_x, RUN_Y),
-          db.DPoint(LEG_X, RUN_Y), db.DPoint(LEG_X, cep.bottom + WIDTH / 2)]
+points = [db.DPoint(cep.left + WIDTH / 2, ARM_Y), db.DPoint(WEST_X, ARM_Y),
+          db.DPoint(WEST_X, SOUTH_Y), db.DPoint(EAST_X, SOUTH_Y),
+          db.DPoint(EAST_X, ebp.bottom + WIDTH / 2)]
 join = db.DPath(points, WIDTH)
 cell.shapes(layout.layer(*TM2)).insert(join)
 
@@ -91,7 +94,7 @@ if errors:
 # ==============================================================================
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
-dimensions = {"width": WIDTH, "run_y": RUN_Y, "leg_x": LEG_X}
+dimensions = {"width": WIDTH, "arm_y": ARM_Y, "west_x": WEST_X, "south_y": SOUTH_Y, "east_x": EAST_X}
 with open(OUTPUT.replace(".gds", ".json"), "w") as stream:
     json.dump({"drawing": "layout/karvo_lm_coil.py", "cell": "karvo_lm_coil",
                "dimensions_um": dimensions,
