@@ -16,22 +16,24 @@ import numpy as np
 import skrf
 from scipy.optimize import least_squares
 
-F0          = 170e9
-BAND        = (140e9, 200e9)
-WIDE        = (10e9, 300e9)
-BAND_BOUND  = 0.05
-WIDE_BOUND  = 0.15
-BAND_WEIGHT = 4.0
-PASSIVE_SPAN = (1e9, 300e9)
-PASSIVE_POINTS = 300
-Z0          = 50.0
+F0                = 170e9
+BAND              = (140e9, 200e9)
+WIDE              = (10e9, 300e9)
+BAND_BOUND        = 0.05
+WIDE_BOUND        = 0.15
+BAND_WEIGHT       = 4.0
+PASSIVE_SPAN      = (1e9, 300e9)
+PASSIVE_POINTS    = 300
+Z0                = 50.0
+MIN_POINTS        = 8
+MIN_BAND_POINTS   = 3
+SCOUT_EVALUATIONS = 300
+MAX_EVALUATIONS   = 4000
+TOLERANCE         = 1e-10
 
-# A lossless network gives singular values of 1 within rounding, which must
+# a lossless network gives singular values of 1 within rounding, which must
 # not read as gain
 PASSIVE_TOLERANCE = 1e-9
-MIN_POINTS  = 8
-MIN_BAND_POINTS = 3
-MAX_EVALUATIONS = 4000
 
 # the kit's wire load that karvo_coil and karvo_xfmr put on every terminal
 CPAD = 4e-15
@@ -68,10 +70,10 @@ def load_result(path):
     if result["model"] not in MODELS:
         raise FitError(f"{path}: model '{result['model']}' is neither of {', '.join(MODELS)}")
 
-    model = MODELS[result["model"]]
+    model = select_model(result)
     terminals = result["terminals"]
     if not isinstance(terminals, dict) or set(terminals) != set(model.TERMINALS):
-        raise FitError(f"{path}: terminals {sorted(terminals)} are not the {result['model']}'s "
+        raise FitError(f"{path}: terminals {sorted(terminals)} are not the model's "
                        f"{', '.join(model.TERMINALS)}")
     for name, ports in terminals.items():
         if not ports or not all(isinstance(port, int) and port >= 1 for port in ports):
@@ -250,6 +252,11 @@ class Coil:
     GROUNDED  = ("b",)
     RDC       = ("coil",)
     NETLIST   = ("l0", "rdc", "rsk", "lsk")
+    HALF      = False
+
+    @classmethod
+    def terminal_caps(cls, values):
+        return {name: CPAD for name in cls.TERMINALS}
 
     @staticmethod
     def series_y(values, frequency):
@@ -305,6 +312,11 @@ class Transformer:
     RDC       = ("primary", "secondary")
     NETLIST   = ("lph", "lsh", "khp", "khs", "kd", "kx", "rdcp", "rdcs", "rskp", "rsks",
                  "lskp", "lsks", "cx")
+    HALF      = False
+
+    @classmethod
+    def terminal_caps(cls, values):
+        return {name: CPAD for name in cls.TERMINALS}
 
     # halves in the order p1 to pct, pct to p2, s1 to sct, sct to s2; as
     # terminal rows, each half's start then its end
@@ -429,17 +441,141 @@ class Transformer:
         }
 
 
+# ==============================================================================
+# Half transformer
+# ==============================================================================
+
+class HalfTransformer:
+    """One side of a transformer drawn as two mirrored halves.
+
+    The secondary ends on gnd, which is the reference of every port, so the
+    row sums of the terminal Y carry the secondary's current through kd and
+    are not the terminals' shunts. The shunts of p1 and s1 are fitted with
+    the windings instead, and that of pct is what its row sum holds beyond
+    the fitted network.
+    """
+
+    TERMINALS = ("p1", "pct", "s1")
+    GROUNDED  = ("pct",)
+    RDC       = ("primary", "secondary")
+    NETLIST   = Transformer.NETLIST + ("cs", "cpct")
+    HALF      = True
+
+    @staticmethod
+    def series_y(values, frequency):
+        """Nodal Y of p1, pct and s1: both halves, kd and cx, no shunts."""
+        omega = 2 * np.pi * np.asarray(frequency)
+        lp, ls = values["lph"], values["lsh"]
+        mutual = values["kd"] * math.sqrt(lp * ls)
+        loss_p = values["rdcp"] + skin(values["rskp"], values["lskp"], omega)
+        loss_s = values["rdcs"] + skin(values["rsks"], values["lsks"], omega)
+        branch = 1j * omega[:, None, None] * np.array([[lp, mutual], [mutual, ls]])
+        branch = branch + np.stack([loss_p, loss_s], axis=-1)[:, :, None] * np.eye(2)
+
+        # primary p1 to pct, secondary s1 to gnd
+        incidence = np.array([[1.0, 0.0], [-1.0, 0.0], [0.0, 1.0]])
+        nodal = incidence @ np.linalg.inv(branch) @ incidence.T
+        y = 1j * omega * values["cx"]
+        nodal[:, 0, 0] += y
+        nodal[:, 2, 2] += y
+        nodal[:, 0, 2] -= y
+        nodal[:, 2, 0] -= y
+        return nodal
+
+    @classmethod
+    def fit_y(cls, values, frequency):
+        """The series part with the fitted shunts of p1 and s1."""
+        omega = 2 * np.pi * np.asarray(frequency)
+        shunts = np.array([values["cp1"], 0.0, values["cs"]])
+        return cls.series_y(values, frequency) + 1j * omega[:, None, None] * np.diag(shunts)
+
+    @classmethod
+    def terminal_caps(cls, values):
+        return {"p1": 0.0, "pct": values["cpct"], "s1": values["cs"]}
+
+    @staticmethod
+    def unpack(x, fixed):
+        return {"lph": math.exp(x[0]), "lsh": math.exp(x[1]), "khp": 0.0, "khs": 0.0,
+                "kd": math.tanh(x[2]), "kx": 0.0, "rdcp": fixed["rdcp"], "rdcs": fixed["rdcs"],
+                "rskp": math.exp(x[3]), "rsks": math.exp(x[4]),
+                "lskp": math.exp(x[5]), "lsks": math.exp(x[6]), "cx": math.exp(x[7]),
+                "cp1": math.exp(x[8]), "cs": math.exp(x[9])}
+
+    @staticmethod
+    def fixed(rdc_ohm):
+        return {"rdcp": rdc_ohm["primary"], "rdcs": rdc_ohm["secondary"]}
+
+    @staticmethod
+    def starts(frequency, z_em, fixed):
+        """Initial points from the Z of p1 and s1 at the band's centre."""
+        z = at(frequency, z_em)
+        omega = 2 * np.pi * F0
+        ratio = ((z[0, 1] + z[1, 0]) / 2).imag / math.sqrt(abs(z[0, 0].imag * z[1, 1].imag))
+        kd = float(np.clip(ratio, -0.9, 0.9))
+        skins = []
+        for self_z, rdc in ((z[0, 0], fixed["rdcp"]), (z[1, 1], fixed["rdcs"])):
+            rsk = max((self_z.real - rdc) / 0.9, 0.05 * rdc + 1e-3)
+            lh = max((self_z.imag - 0.3 * rsk) / omega, 0.2 * abs(self_z.imag) / omega)
+            skins.append((lh, rsk, 3 * rsk / omega))
+        starts = []
+        for cp1 in (3e-15, 15e-15, 50e-15):
+            for cs in (3e-15, 15e-15):
+                starts.append(np.array([
+                    math.log(skins[0][0]), math.log(skins[1][0]), math.atanh(kd),
+                    math.log(skins[0][1]), math.log(skins[1][1]),
+                    math.log(skins[0][2]), math.log(skins[1][2]),
+                    math.log(1e-15), math.log(cp1), math.log(cs)]))
+        return starts
+
+    @staticmethod
+    def inductance_ok(values):
+        return (values["lph"] > 0 and values["lsh"] > 0 and abs(values["kd"]) < 1
+                and values["lskp"] > 0 and values["lsks"] > 0)
+
+    @staticmethod
+    def figures(frequency, z):
+        """Differential lp, ls (H), k, Qp and Qs of the two mirrored halves."""
+        omega = 2 * np.pi * np.asarray(frequency)
+        zp, zs = z[..., 0, 0], z[..., 1, 1]
+        zm = (z[..., 0, 1] + z[..., 1, 0]) / 2
+        return {
+            "lp": 2 * zp.imag / omega,
+            "ls": 2 * zs.imag / omega,
+            "k":  zm.imag / np.sqrt(zp.imag * zs.imag),
+            "Qp": zp.imag / zp.real,
+            "Qs": zs.imag / zs.real,
+        }
+
+
 MODELS = {"coil": Coil, "xfmr": Transformer}
+
+
+def select_model(result):
+    """The model class for the JSON's model and half keys."""
+    if result.get("half", False):
+        if result["model"] != "xfmr":
+            raise FitError(f"a half structure must be a transformer, not '{result['model']}'")
+        return HalfTransformer
+    return MODELS[result["model"]]
 
 
 # ==============================================================================
 # Fit and checks
 # ==============================================================================
 
+def kept(model):
+    return [index for index, name in enumerate(model.TERMINALS) if name not in model.GROUNDED]
+
+
 def model_z(model, values, frequency):
-    """Z of the model's kept terminals, the grounded ones tied to the reference."""
-    keep = [index for index, name in enumerate(model.TERMINALS) if name not in model.GROUNDED]
-    return grounded_z(model.series_y(values, frequency), keep)
+    """Z of the series part's kept terminals, the grounded ones tied to the reference."""
+    return grounded_z(model.series_y(values, frequency), kept(model))
+
+
+def fitted_z(model, values, frequency):
+    """Z of the network the fit follows, which holds a half's own shunts."""
+    nodal = model.fit_y(values, frequency) if model.HALF else model.series_y(values, frequency)
+    return grounded_z(nodal, kept(model))
 
 
 def fit(model, frequency, z_em, rdc_ohm):
@@ -450,17 +586,21 @@ def fit(model, frequency, z_em, rdc_ohm):
 
     def residual(x):
         with np.errstate(all="ignore"):
-            misfit = (model_z(model, model.unpack(x, fixed), frequency) - z_em)
+            misfit = fitted_z(model, model.unpack(x, fixed), frequency) - z_em
         misfit = (misfit.reshape(len(z_em), -1) * weight[:, None]).ravel()
         values = np.concatenate([misfit.real, misfit.imag])
         return np.where(np.isfinite(values), values, 1e3)
 
-    best = None
-    for start in model.starts(frequency, z_em, fixed):
-        outcome = least_squares(residual, start, method="trf", x_scale="jac",
-                                max_nfev=MAX_EVALUATIONS, xtol=1e-12, ftol=1e-12, gtol=1e-12)
-        if best is None or outcome.cost < best.cost:
-            best = outcome
+    # every start runs briefly and only the best is carried to convergence,
+    # because a start on the wrong side of a resonance crawls
+    def solve(start, evaluations):
+        return least_squares(residual, start, method="trf", x_scale="jac",
+                             max_nfev=evaluations, xtol=TOLERANCE, ftol=TOLERANCE, gtol=TOLERANCE)
+
+    trials = [solve(start, SCOUT_EVALUATIONS) for start in model.starts(frequency, z_em, fixed)]
+    best = min(trials, key=lambda trial: trial.cost)
+    if best.status == 0:
+        best = solve(best.x, MAX_EVALUATIONS)
     if best.status <= 0:
         raise FitError(f"the fit did not converge ({best.message})")
     values = model.unpack(best.x, fixed)
@@ -480,15 +620,14 @@ def fit_errors(frequency, z_fit, z_em):
     }
 
 
-def largest_singular_value(model, values, cpad=CPAD, z0=Z0, span=PASSIVE_SPAN,
-                           points=PASSIVE_POINTS):
-    """Largest singular value of S, every terminal with cpad to the reference."""
+def largest_singular_value(model, values, z0=Z0, span=PASSIVE_SPAN, points=PASSIVE_POINTS):
+    """Largest singular value of S, with the shunts the model carries at its terminals."""
     frequency = np.linspace(span[0], span[1], points)
     omega = 2 * np.pi * frequency
+    caps = model.terminal_caps(values)
     nodal = model.series_y(values, frequency)
-    size = nodal.shape[-1]
-    nodal = nodal + 1j * omega[:, None, None] * cpad * np.eye(size)
-    identity = np.eye(size)
+    nodal = nodal + 1j * omega[:, None, None] * np.diag([caps[name] for name in model.TERMINALS])
+    identity = np.eye(len(model.TERMINALS))
     scattering = np.linalg.solve(identity + z0 * nodal, identity - z0 * nodal)
     sigma = np.linalg.svd(scattering, compute_uv=False)[:, 0]
     if not np.all(np.isfinite(sigma)):
@@ -522,11 +661,30 @@ class Outcome:
         return self.values is not None and not self.failures
 
 
+def fit_half(outcome, frequency, z_terminal):
+    """Fit a half with its shunts, then take them off the EM Y."""
+    model = outcome.model
+    omega = 2 * np.pi * frequency
+    admittance = np.linalg.inv(z_terminal)
+    keep = kept(model)
+    values = fit(model, frequency, grounded_z(admittance, keep), outcome.result["rdc_ohm"])
+
+    # pct's shunt is what its row sum holds beyond the fitted network
+    rest = admittance.sum(axis=-1)[:, 1] - model.fit_y(values, frequency).sum(axis=-1)[:, 1]
+    values["cpct"] = float(at(frequency, rest).imag / (2 * np.pi * F0))
+    outcome.values = values
+    outcome.shunts = {"p1": values["cp1"], "pct": values["cpct"], "s1": values["cs"]}
+
+    shunts = np.array([values["cp1"], 0.0, values["cs"]])
+    series = admittance - 1j * omega[:, None, None] * np.diag(shunts)
+    outcome.z_em = grounded_z(series, keep)
+
+
 def run(json_path, command=""):
     outcome = Outcome(json_path, command)
     try:
         outcome.result = load_result(json_path)
-        outcome.model = MODELS[outcome.result["model"]]
+        outcome.model = select_model(outcome.result)
         failed = outcome.result.get("failed_ghz", [])
         if failed:
             raise FitError("the EM run failed at " +
@@ -537,14 +695,16 @@ def run(json_path, command=""):
 
         model = outcome.model
         z_terminal = terminal_z(impedance, outcome.result["terminals"], model.TERMINALS)
-        series, shunt = series_part(z_terminal)
-        shunt_f0 = at(frequency, shunt)
-        outcome.shunts = {name: float(shunt_f0[index].imag / (2 * np.pi * F0))
-                          for index, name in enumerate(model.TERMINALS)}
-        keep = [index for index, name in enumerate(model.TERMINALS) if name not in model.GROUNDED]
-        outcome.z_em = grounded_z(series, keep)
+        if model.HALF:
+            fit_half(outcome, frequency, z_terminal)
+        else:
+            series, shunt = series_part(z_terminal)
+            shunt_f0 = at(frequency, shunt)
+            outcome.shunts = {name: float(shunt_f0[index].imag / (2 * np.pi * F0))
+                              for index, name in enumerate(model.TERMINALS)}
+            outcome.z_em = grounded_z(series, kept(model))
+            outcome.values = fit(model, frequency, outcome.z_em, outcome.result["rdc_ohm"])
 
-        outcome.values = fit(model, frequency, outcome.z_em, outcome.result["rdc_ohm"])
         errors = fit_errors(frequency, model_z(model, outcome.values, frequency), outcome.z_em)
         outcome.errors = errors
         if errors["band"][0] > BAND_BOUND:
@@ -596,6 +756,7 @@ UNITS = {
     "lskp": ("pH", 1e12), "lsks": ("pH", 1e12), "rdc": ("ohm", 1), "rsk": ("ohm", 1),
     "rdcp": ("ohm", 1), "rdcs": ("ohm", 1), "rskp": ("ohm", 1), "rsks": ("ohm", 1),
     "khp": ("", 1), "khs": ("", 1), "kd": ("", 1), "kx": ("", 1), "cx": ("fF", 1e15),
+    "cs": ("fF", 1e15), "cpct": ("fF", 1e15),
 }
 
 MEANINGS = {
@@ -616,6 +777,8 @@ MEANINGS = {
     "lskp": "primary half, skin branch inductance",
     "lsks": "secondary half, skin branch inductance",
     "cx":   "interwinding capacitance, each side",
+    "cs":   "secondary end to gnd, each side",
+    "cpct": "primary centre tap to gnd, each half",
 }
 
 
@@ -673,6 +836,21 @@ def _run(outcome):
 
 def _shunts(outcome):
     lines = _heading("3 Terminal shunts")
+    if outcome.model.HALF:
+        lines += _paragraph(
+            "The ports of a terminal share its current equally and the terminal's voltage is "
+            "their mean. The secondary ends on gnd, which is the reference of every port, so "
+            "the row sums of the terminal Y carry the secondary's current through kd and do not "
+            "give the shunts. The shunts of p1 and s1 are fitted with the windings instead, and "
+            "the shunt of pct is what its row sum holds beyond the fitted network at "
+            f"{F0 / 1e9:g} GHz. The shunt of p1 is removed, because the bus capacitance stays "
+            "with the extraction. The shunts of s1 and pct are in no extraction, so they go "
+            "into the model as terminal capacitances (cs and cpct). They are listed below.")
+        rows = [("p1", f"{outcome.shunts['p1'] * 1e15:.2f}", "removed, with the extraction"),
+                ("pct", f"{outcome.shunts['pct'] * 1e15:.2f}", "cpct, in the model"),
+                ("s1", f"{outcome.shunts['s1'] * 1e15:.2f}", "cs, in the model")]
+        lines += _table(("Terminal", "Shunt (fF)", "Use"), rows)
+        return lines
     lines += _paragraph(
         "The ports of a terminal share its current equally and the terminal's voltage is their "
         "mean. Each terminal's admittance to the reference (its row sum of the terminal Y) is "
@@ -686,7 +864,20 @@ def _shunts(outcome):
 def _fit_section(outcome):
     model = outcome.model
     lines = _heading("4 Fit")
-    if model is Coil:
+    if model.HALF:
+        lines += _paragraph(
+            "The structure is one of two mirrored half-transformers, each beside its half of "
+            "the core and referenced to the local gnd. The halves are more than 110 um apart, "
+            "so khp, khs and kx are zero in the model. With pct tied to gnd, the Z of p1 and "
+            "s1 is fitted with a primary half from p1 to pct and a secondary half from s1 to "
+            "gnd, each a main inductor in series with rdc and rsk || jw lsk, the main "
+            "inductors coupled by kd, cx from p1 to s1, and the shunts of p1 and s1. rdc of "
+            "each half is its own sheet resistance. The fit covers Re Z and Im Z of every "
+            f"element from {WIDE[0] / 1e9:g} to {WIDE[1] / 1e9:g} GHz, the points from "
+            f"{BAND[0] / 1e9:g} to {BAND[1] / 1e9:g} GHz weighted {BAND_WEIGHT:g} times. A "
+            "tap lead in series with pct is folded into the primary half. The fitted values "
+            "are listed below.")
+    elif model is Coil:
         lines += _paragraph(
             "The series Z between a and b is fitted with Z = jw l0 + rdc + (rsk || jw lsk). "
             "rdc is fixed from the sheet resistance, and l0, rsk and lsk are fitted to Re Z and "
@@ -711,6 +902,18 @@ def _fit_section(outcome):
         rows.append((name, f"{outcome.values[name] * scale:.4g}", unit, MEANINGS[name]))
     lines += _table(("Name", "Value", "Unit", "Meaning"), rows)
 
+    if model.HALF:
+        values = outcome.values
+        lines += _paragraph(
+            f"The two halves give lp = 2 lph = {2 * values['lph'] * 1e12:.2f} pH, "
+            f"ls = 2 lsh = {2 * values['lsh'] * 1e12:.2f} pH and k = kd = {values['kd']:.4f}, "
+            f"with rdc of {2 * values['rdcp']:.4g} ohm (primary) and "
+            f"{2 * values['rdcs']:.4g} ohm (secondary) differential.")
+        if values["kd"] < 0:
+            lines += _paragraph(
+                "kd is negative because the secondary runs against the primary from its "
+                "ports, so s1 is in antiphase with p1. The differential model takes k = |kd| "
+                "with outp and outn of the secondary exchanged.")
     if model is Transformer:
         values = outcome.values
         lp = 2 * values["lph"] * (1 + values["khp"])
@@ -736,10 +939,14 @@ def _fit_section(outcome):
 
 def _checks(outcome):
     lines = _heading("5 Checks")
+    if outcome.model and outcome.model.HALF:
+        carried = "pct carrying cpct and s1 carrying cs"
+    else:
+        carried = f"every terminal carrying {CPAD * 1e15:g} fF (cpad)"
     lines += _paragraph(
         "The fit error is the Frobenius norm of the fitted Z less the EM Z over that of the EM "
-        "Z, at each frequency. The model is passive when S of the fitted network, every "
-        f"terminal carrying {CPAD * 1e15:g} fF to the reference, has no singular value above 1 "
+        "Z, at each frequency, both without the removed shunts. The model is passive when S "
+        f"of the fitted network, {carried} to the reference, has no singular value above 1 "
         f"at {Z0:g} ohm from {PASSIVE_SPAN[0] / 1e9:g} to {PASSIVE_SPAN[1] / 1e9:g} GHz "
         f"({PASSIVE_POINTS} points). The checks are listed below.")
     rows = []
@@ -786,6 +993,8 @@ def write_record(outcome, record):
     lines += _heading("Values for the netlist")
     if outcome.passed:
         lines += _paragraph("The values below are in SI units, per half for a transformer.")
+        if outcome.model.HALF:
+            lines += _paragraph("They are those of one half, the other being its mirror.")
         lines += [f"{key:<5} = {outcome.values[key]:.6e}" for key in outcome.model.NETLIST]
     else:
         lines += ["None, because the run failed."]

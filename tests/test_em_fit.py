@@ -11,7 +11,7 @@ import pytest
 import skrf
 
 from karvo import em_fit
-from karvo.em_fit import Coil, FitError, Transformer
+from karvo.em_fit import Coil, FitError, HalfTransformer, Transformer
 
 FREQUENCIES_GHZ = [10, 30, 50, 70, 90, 110, 130, 140, 150, 160, 170, 180, 190, 200,
                    220, 240, 260, 280, 300]
@@ -24,6 +24,11 @@ XFMR = {"lph": 14e-12, "lsh": 12e-12, "khp": 0.32, "khs": 0.28, "kd": 0.62, "kx"
         "cx": 6e-15}
 XFMR_PORTS = {"p1": [1, 2, 3], "p2": [4, 5, 6], "pct": [7], "s1": [8, 9], "s2": [10, 11],
               "sct": [12]}
+
+# the secondary runs against the primary, so kd is negative
+HALF = {"lph": 9e-12, "lsh": 8e-12, "kd": -0.55, "rdcp": 0.10, "rdcs": 0.12, "rskp": 0.9,
+        "rsks": 1.1, "lskp": 2.5e-12, "lsks": 3e-12, "cx": 3e-15}
+HALF_PORTS = {"p1": [1, 2, 3, 4, 5, 6], "pct": [7], "s1": [8]}
 
 
 # ------------------------------------------------------------------------------
@@ -63,11 +68,13 @@ def synthetic(folder, model, values, terminals, name="case", frequencies_ghz=FRE
     touchstone = folder / f"{name}.s{ports}p"
     assert touchstone.exists()
 
-    if rdc_ohm is None:
-        rdc_ohm = ({"coil": values["rdc"]} if model is Coil else
-                   {"primary": 2 * values["rdcp"], "secondary": 2 * values["rdcs"]})
+    if rdc_ohm is None and model is Coil:
+        rdc_ohm = {"coil": values["rdc"]}
+    elif rdc_ohm is None:
+        halves = 1 if model.HALF else 2
+        rdc_ohm = {"primary": halves * values["rdcp"], "secondary": halves * values["rdcs"]}
     result = {
-        "structure": name, "model": "coil" if model is Coil else "xfmr",
+        "structure": name, "model": "coil" if model is Coil else "xfmr", "half": model.HALF,
         "touchstone": str(touchstone), "drawing": "layout/synthetic.py",
         "dimensions_um": {"width": 6.0}, "terminals": terminals, "rdc_ohm": rdc_ohm,
         "mesh": {"metal_um": 3.0, "tetrahedra": 1000}, "frequencies_ghz": list(frequencies_ghz),
@@ -120,6 +127,32 @@ def test_transformer_recovers_known_values(tmp_path):
     outcome = em_fit.run(json_path)
     for terminal, known in shunts.items():
         assert outcome.shunts[terminal] == pytest.approx(known, rel=0.01)
+
+
+def test_half_transformer_recovers_known_values(tmp_path):
+    json_path, _, shunts = synthetic(tmp_path, HalfTransformer, HALF, HALF_PORTS)
+    status, text, picture = fit_and_read(tmp_path, json_path)
+    assert status == 0, text.read_text()
+    assert picture.exists()
+
+    values = em_fit.read_record(text)
+    assert set(values) == set(HalfTransformer.NETLIST)
+    for name, known in HALF.items():
+        assert values[name] == pytest.approx(known, rel=0.01), name
+    for name in ("khp", "khs", "kx"):
+        assert values[name] == 0.0
+    assert values["cs"] == pytest.approx(shunts["s1"], rel=0.01)
+    assert values["cpct"] == pytest.approx(shunts["pct"], rel=0.01)
+
+    outcome = em_fit.run(json_path)
+    assert outcome.shunts["p1"] == pytest.approx(shunts["p1"], rel=0.01)
+
+    # the row sums hold the secondary's current, far from the shunts
+    z_terminal = em_fit.terminal_z(skrf.Network(str(outcome.result["touchstone"])).z,
+                                   HALF_PORTS, HalfTransformer.TERMINALS)
+    _, rows = em_fit.series_part(z_terminal)
+    row_p1 = em_fit.at(outcome.frequency, rows)[0].imag / (2 * np.pi * em_fit.F0)
+    assert abs(row_p1 - shunts["p1"]) > 0.5 * shunts["p1"]
 
 
 def test_transformer_differential_figures():
