@@ -198,9 +198,19 @@ def terminal_z(impedance, terminals, order):
     return share.T @ impedance @ share
 
 
-def series_part(z_terminal):
+def terminal_y(z_terminal, frequency=None):
+    """Y of the terminals; a singular Z (terminals shorted together) fails."""
+    for index, matrix in enumerate(z_terminal):
+        if not np.linalg.cond(matrix) < 1e12:
+            where = f" at {frequency[index] / 1e9:g} GHz" if frequency is not None else ""
+            raise FitError(f"the terminal Z is singular{where}, so terminals are shorted "
+                           "together or to the reference")
+    return np.linalg.inv(z_terminal)
+
+
+def series_part(z_terminal, frequency=None):
     """Y with each terminal's shunt to the reference removed, and those shunts."""
-    admittance = np.linalg.inv(z_terminal)
+    admittance = terminal_y(z_terminal, frequency)
     shunt = admittance.sum(axis=-1)
     series = admittance.copy()
     index = np.arange(admittance.shape[-1])
@@ -239,6 +249,11 @@ def within(frequency, span):
            (frequency <= span[1] * (1 + FREQUENCY_TOLERANCE))
 
 
+def _exp(value):
+    """exp of a fitted logarithm, bounded so that a wild step stays finite."""
+    return math.exp(min(max(value, -90.0), 30.0))
+
+
 def skin(rsk, lsk, omega):
     return rsk * 1j * omega * lsk / (rsk + 1j * omega * lsk)
 
@@ -268,8 +283,8 @@ class Coil:
 
     @staticmethod
     def unpack(x, fixed):
-        return {"l0": math.exp(x[0]), "rdc": fixed["rdc"], "rsk": math.exp(x[1]),
-                "lsk": math.exp(x[2])}
+        return {"l0": _exp(x[0]), "rdc": fixed["rdc"], "rsk": _exp(x[1]),
+                "lsk": _exp(x[2])}
 
     @staticmethod
     def fixed(rdc_ohm):
@@ -371,10 +386,10 @@ class Transformer:
     def unpack(cls, x, fixed):
         khp, khs, k, kc = (math.tanh(value) for value in x[2:6])
         kd, kx = cls.couplings(khp, khs, k, kc)
-        return {"lph": math.exp(x[0]), "lsh": math.exp(x[1]), "khp": khp, "khs": khs,
+        return {"lph": _exp(x[0]), "lsh": _exp(x[1]), "khp": khp, "khs": khs,
                 "kd": kd, "kx": kx, "rdcp": fixed["rdcp"], "rdcs": fixed["rdcs"],
-                "rskp": math.exp(x[6]), "rsks": math.exp(x[7]),
-                "lskp": math.exp(x[8]), "lsks": math.exp(x[9]), "cx": math.exp(x[10])}
+                "rskp": _exp(x[6]), "rsks": _exp(x[7]),
+                "lskp": _exp(x[8]), "lsks": _exp(x[9]), "cx": _exp(x[10])}
 
     @staticmethod
     def fixed(rdc_ohm):
@@ -495,11 +510,11 @@ class HalfTransformer:
 
     @staticmethod
     def unpack(x, fixed):
-        return {"lph": math.exp(x[0]), "lsh": math.exp(x[1]), "khp": 0.0, "khs": 0.0,
+        return {"lph": _exp(x[0]), "lsh": _exp(x[1]), "khp": 0.0, "khs": 0.0,
                 "kd": math.tanh(x[2]), "kx": 0.0, "rdcp": fixed["rdcp"], "rdcs": fixed["rdcs"],
-                "rskp": math.exp(x[3]), "rsks": math.exp(x[4]),
-                "lskp": math.exp(x[5]), "lsks": math.exp(x[6]), "cx": math.exp(x[7]),
-                "cp1": math.exp(x[8]), "cs": math.exp(x[9])}
+                "rskp": _exp(x[3]), "rsks": _exp(x[4]),
+                "lskp": _exp(x[5]), "lsks": _exp(x[6]), "cx": _exp(x[7]),
+                "cp1": _exp(x[8]), "cs": _exp(x[9])}
 
     @staticmethod
     def fixed(rdc_ohm):
@@ -585,8 +600,11 @@ def fit(model, frequency, z_em, rdc_ohm):
     weight = weights(frequency) / scale
 
     def residual(x):
-        with np.errstate(all="ignore"):
-            misfit = fitted_z(model, model.unpack(x, fixed), frequency) - z_em
+        try:
+            with np.errstate(all="ignore"):
+                misfit = fitted_z(model, model.unpack(x, fixed), frequency) - z_em
+        except np.linalg.LinAlgError:
+            return np.full(2 * z_em.size, 1e3)
         misfit = (misfit.reshape(len(z_em), -1) * weight[:, None]).ravel()
         values = np.concatenate([misfit.real, misfit.imag])
         return np.where(np.isfinite(values), values, 1e3)
@@ -665,7 +683,7 @@ def fit_half(outcome, frequency, z_terminal):
     """Fit a half with its shunts, then take them off the EM Y."""
     model = outcome.model
     omega = 2 * np.pi * frequency
-    admittance = np.linalg.inv(z_terminal)
+    admittance = terminal_y(z_terminal, frequency)
     keep = kept(model)
     values = fit(model, frequency, grounded_z(admittance, keep), outcome.result["rdc_ohm"])
 
@@ -698,7 +716,7 @@ def run(json_path, command=""):
         if model.HALF:
             fit_half(outcome, frequency, z_terminal)
         else:
-            series, shunt = series_part(z_terminal)
+            series, shunt = series_part(z_terminal, frequency)
             shunt_f0 = at(frequency, shunt)
             outcome.shunts = {name: float(shunt_f0[index].imag / (2 * np.pi * F0))
                               for index, name in enumerate(model.TERMINALS)}
@@ -820,6 +838,7 @@ def _run(outcome):
         ("Ports", sum(len(ports) for ports in terminals.values())),
         ("Ports a terminal", ", ".join(f"{name} {len(ports)}" for name, ports in terminals.items())),
         ("Mesh on metal (um)", mesh.get("metal_um", "not given")),
+        *([("Mesh on gnd metal (um)", mesh["gnd_metal_um"])] if "gnd_metal_um" in mesh else []),
         ("Tetrahedra", mesh.get("tetrahedra", "not given")),
         ("Frequencies (GHz)", span),
         ("Failed frequencies (GHz)", ", ".join(f"{f:g}" for f in failed) if failed else "none"),
@@ -912,7 +931,7 @@ def _fit_section(outcome):
         if values["kd"] < 0:
             lines += _paragraph(
                 "kd is negative because the secondary runs against the primary from its "
-                "ports, so s1 is in antiphase with p1. The differential model takes k = |kd| "
+                "ports, so s1 is in antiphase with p1. The differential model can take k = |kd| "
                 "with outp and outn of the secondary exchanged.")
     if model is Transformer:
         values = outcome.values

@@ -246,6 +246,14 @@ def test_too_few_frequencies_fail(tmp_path):
     failing(tmp_path, json_path, "at least")
 
 
+def test_shorted_ports_fail(tmp_path):
+    json_path, touchstone, _ = synthetic(tmp_path, Coil, COIL, COIL_PORTS)
+    network = skrf.Network(str(touchstone))
+    network.s = -np.tile(np.eye(7), (len(network.f), 1, 1)).astype(complex)
+    network.write_touchstone(str(touchstone.with_suffix("")), form="ri", skrf_comment=False)
+    failing(tmp_path, json_path, "the terminal Z is singular at 10 GHz")
+
+
 def test_decreasing_frequencies_fail(tmp_path):
     json_path, touchstone, _ = synthetic(tmp_path, Coil, COIL, COIL_PORTS)
     lines = touchstone.read_text().splitlines()
