@@ -10,7 +10,7 @@ space   := $(subst ,, )
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp compress lm dcpower startup driver cm kick cbdiv thermal vcbhold held model
 
-.PHONY: all venv test pytest layout extracted layout-png signoff pending sim lm-sweep gmax-bound crossings step-study held am-pm im3 core-current-density touchstone plots clean em-venv em em-lm em-mesh-check
+.PHONY: all venv test pytest layout extracted layout-png signoff pending sim lm-sweep gmax-bound crossings step-study held am-pm im3 core-current-density touchstone plots clean em-venv em em-lm em-out-xfmr em-mesh-check
 
 all: test
 
@@ -203,7 +203,7 @@ build/em-venv.stamp: em/requirements.txt
 	$(EM_PYTHON) -m pip install --quiet --disable-pip-version-check -r em/requirements.txt
 	touch $@
 
-em: em-lm
+em: em-lm em-out-xfmr
 
 # The fit runs after a failed sweep too, so that its record gives the reason,
 # and the target then fails.
@@ -212,6 +212,14 @@ em-lm: em-venv venv layout
 	@status=0; \
 	$(EM_LOCK) $(EM_PYTHON) em/lm_coil.py || status=1; \
 	$(PYTHON) -m karvo.em_fit build/em/lm_coil.json --record doc/records/em_lm_coil || status=1; \
+	exit $$status
+
+# the output transformer's p half with the outp bus it leaves from
+em-out-xfmr: em-venv venv layout
+	$(KLAYOUT) -r layout/karvo_out_xfmr.py
+	@status=0; \
+	$(EM_LOCK) $(EM_PYTHON) em/out_xfmr.py || status=1; \
+	$(PYTHON) -m karvo.em_fit build/em/out_xfmr.json --record doc/records/em_out_xfmr || status=1; \
 	exit $$status
 
 # the sweep's mesh against a finer one on the coil's metal at 60, 170 and 280 GHz

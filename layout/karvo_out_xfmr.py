@@ -14,15 +14,18 @@ import klayout.db as db
 # The n half is the mirror (x -> -x). Each half is a TopMetal1 primary strip
 # that leaves the core's outp bus westwards through the slot in the outer gnd
 # straps, under a TopMetal2 secondary strip whose east end is tied to the gnd
-# plane. Both strips end at the same x, a port gap short of a gnd bar.
+# plane. A gnd bar stands a port gap beyond the secondary's west end, and
+# the pct port spans from the primary's end to the bar.
 AXIS_Y        = 21.25    # strip centre line, mid-slot
-PRIMARY_W     = 6.0      # TopMetal1
-SECONDARY_W   = 6.0      # TopMetal2
-WEST_END      = -64.0    # west end of both strips: pct below, s1 above
+PRIMARY_W     = 7.0      # TopMetal1
+SECONDARY_W   = 2.0      # TopMetal2
+PRIMARY_END   = -58.5    # primary's west end, pct
+SECONDARY_END = -58.5    # secondary's west end, s1, at or beyond the primary's
 PORT_GAP      = 4.0      # strip ends to the gnd bar
 BAR_W         = 4.0      # gnd bar, TopMetal2 over TopMetal1
 ARM_W         = 4.0      # gnd arms from the bar to the core's outer straps
-STUB_W        = 4.0      # secondary's gnd stub north to the plane
+ARM_GAP       = 12.0     # widest strip's edge to each arm
+STUB_W        = 2.0      # secondary's gnd stub north to the plane
 
 # ==============================================================================
 # Core shapes met here (karvo_core, p half)
@@ -32,6 +35,7 @@ PAD_X         = (-39.18, -37.18)     # outp pad, TopMetal2, y 18.34 to 24.16
 STRAP_TM1_X   = (-53.56, -51.56)     # outer gnd strap, cut from y 14.25 to 28.25
 STRAP_TM2_X   = (-54.06, -51.06)
 SLOT_Y        = (14.25, 28.25)
+TM1_GAP_Y     = (16.07, 26.43)       # gap between the TopMetal1 shapes at x -49.92 to -45.06
 OPENING_NORTH = 31.45                # plane opening's north edge, x -51.06 to -25.3
 TAP_Y         = (0.0, 6.7, 13.4, 29.1, 35.8, 42.5)
 
@@ -39,8 +43,9 @@ TM1_SPACE, TM2_SPACE = 1.64, 2.0     # TM1.b, TM2.b
 
 SECONDARY_EAST = PAD_X[0] - TM2_SPACE
 STUB_X         = (SECONDARY_EAST - STUB_W, SECONDARY_EAST)
-BAR_X          = (WEST_END - PORT_GAP - BAR_W, WEST_END - PORT_GAP)
-ARMS_Y         = ((SLOT_Y[0] - ARM_W, SLOT_Y[0]), (SLOT_Y[1], SLOT_Y[1] + ARM_W))
+BAR_X          = (SECONDARY_END - PORT_GAP - BAR_W, SECONDARY_END - PORT_GAP)
+REACH          = max(PRIMARY_W, SECONDARY_W) / 2 + ARM_GAP
+ARMS_Y         = ((AXIS_Y - REACH - ARM_W, AXIS_Y - REACH), (AXIS_Y + REACH, AXIS_Y + REACH + ARM_W))
 BAR_Y          = (ARMS_Y[0][0], ARMS_Y[1][1])
 
 OUTPUT = "build/layout/karvo_out_xfmr.gds"
@@ -92,12 +97,18 @@ def label(cell, layer, text, x, y):
 # Checks on the dimensions
 # ==============================================================================
 low, high = AXIS_Y - PRIMARY_W / 2, AXIS_Y + PRIMARY_W / 2
-if low - SLOT_Y[0] < TM1_SPACE or SLOT_Y[1] - high < TM1_SPACE:
-    raise ValueError(f"primary {PRIMARY_W} um wide is within {TM1_SPACE} um of the cut strap")
+if low - TM1_GAP_Y[0] < TM1_SPACE or TM1_GAP_Y[1] - high < TM1_SPACE:
+    raise ValueError(f"primary {PRIMARY_W} um wide is within {TM1_SPACE} um of the core's TopMetal1")
 if AXIS_Y - SECONDARY_W / 2 - SLOT_Y[0] < TM2_SPACE:
-    raise ValueError(f"secondary {SECONDARY_W} um wide is within {TM2_SPACE} um of the gnd arms")
-if WEST_END > STRAP_TM2_X[0] - TM2_SPACE:
+    raise ValueError(f"secondary {SECONDARY_W} um wide is within {TM2_SPACE} um of the cut strap")
+if ARM_GAP < TM2_SPACE:
+    raise ValueError(f"the gnd arms must be {TM2_SPACE} um or more from the strips")
+if ARMS_Y[0][1] > SLOT_Y[0] or ARMS_Y[1][0] < SLOT_Y[1]:
+    raise ValueError("the gnd arms must meet the outer strap beyond the slot")
+if PRIMARY_END > STRAP_TM2_X[0] - TM2_SPACE:
     raise ValueError("the strips must end west of the core's outer strap")
+if SECONDARY_END > PRIMARY_END:
+    raise ValueError("the secondary must reach at least as far west as the primary")
 
 # ==============================================================================
 # One half, p side
@@ -105,11 +116,11 @@ if WEST_END > STRAP_TM2_X[0] - TM2_SPACE:
 half = layout.create_cell("karvo_out_xfmr_half")
 
 # primary from the outp bus to pct
-box(half, TM1, WEST_END, AXIS_Y - PRIMARY_W / 2, BUS_X[1], AXIS_Y + PRIMARY_W / 2)
+box(half, TM1, PRIMARY_END, AXIS_Y - PRIMARY_W / 2, BUS_X[1], AXIS_Y + PRIMARY_W / 2)
 
 # secondary from s1 to its gnd stub
 secondary = (AXIS_Y - SECONDARY_W / 2, AXIS_Y + SECONDARY_W / 2)
-box(half, TM2, WEST_END, secondary[0], SECONDARY_EAST, secondary[1])
+box(half, TM2, SECONDARY_END, secondary[0], SECONDARY_EAST, secondary[1])
 box(half, TM2, STUB_X[0], secondary[1], STUB_X[1], OPENING_NORTH + 1.0)
 
 # gnd bar beyond the ends, joined to both pieces of the outer strap
@@ -129,8 +140,8 @@ for trans in (db.DTrans.R0, db.DTrans.M90):
 
 for suffix, sign in (("p", 1), ("n", -1)):
     label(top, TM1, "p1" if suffix == "p" else "p2", sign * sum(BUS_X) / 2, AXIS_Y)
-    label(top, TM1, "pct", sign * (WEST_END + 1.0), AXIS_Y)
-    label(top, TM2, "out" + suffix, sign * (WEST_END + 1.0), AXIS_Y)
+    label(top, TM1, "pct", sign * (PRIMARY_END + 1.0), AXIS_Y)
+    label(top, TM2, "out" + suffix, sign * (SECONDARY_END + 1.0), AXIS_Y)
     label(top, TM2, "gnd", sign * sum(BAR_X) / 2, AXIS_Y)
 
 # ==============================================================================
@@ -145,15 +156,16 @@ layout.write(OUTPUT, options)
 ports = {
     "dimensions_um": {
         "primary_width": PRIMARY_W, "secondary_width": SECONDARY_W,
-        "primary_length": round(BUS_X[0] - WEST_END, 3),
-        "secondary_length": round(SECONDARY_EAST - WEST_END, 3),
+        "primary_length": round(BUS_X[0] - PRIMARY_END, 3),
+        "secondary_length": round(SECONDARY_EAST - SECONDARY_END, 3),
         "stub_width": STUB_W, "port_gap": PORT_GAP, "bar_width": BAR_W, "arm_width": ARM_W,
-        "axis_y": AXIS_Y, "west_end_x": WEST_END,
+        "arm_gap": ARM_GAP,
+        "axis_y": AXIS_Y, "primary_end_x": PRIMARY_END, "secondary_end_x": SECONDARY_END,
     },
     "taps": [[sum(BUS_X) / 2, y] for y in TAP_Y],
     "bus_x": list(BUS_X),
-    "pct": {"x": [BAR_X[1], WEST_END], "y": [AXIS_Y - PRIMARY_W / 2, AXIS_Y + PRIMARY_W / 2]},
-    "s1": {"x": [BAR_X[1], WEST_END], "y": list(secondary)},
+    "pct": {"x": [BAR_X[1], PRIMARY_END], "y": [AXIS_Y - PRIMARY_W / 2, AXIS_Y + PRIMARY_W / 2]},
+    "s1": {"x": [BAR_X[1], SECONDARY_END], "y": list(secondary)},
     "bar_x": list(BAR_X),
 }
 with open(PORTS, "w") as stream:
