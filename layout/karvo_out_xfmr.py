@@ -40,6 +40,8 @@ OPENING_NORTH = 31.45                # plane opening's north edge, x -51.06 to -
 TAP_Y         = (0.0, 6.7, 13.4, 29.1, 35.8, 42.5)
 
 TM1_SPACE, TM2_SPACE = 1.64, 2.0     # TM1.b, TM2.b
+TM1_DENSITY     = 15.0               # mA/um, TopMetal1
+PRIMARY_CURRENT = 24.0               # mA a side under drive
 
 SECONDARY_EAST = PAD_X[0] - TM2_SPACE
 STUB_X         = (SECONDARY_EAST - STUB_W, SECONDARY_EAST)
@@ -99,6 +101,8 @@ def label(cell, layer, text, x, y):
 low, high = AXIS_Y - PRIMARY_W / 2, AXIS_Y + PRIMARY_W / 2
 if low - TM1_GAP_Y[0] < TM1_SPACE or TM1_GAP_Y[1] - high < TM1_SPACE:
     raise ValueError(f"primary {PRIMARY_W} um wide is within {TM1_SPACE} um of the core's TopMetal1")
+if PRIMARY_W * TM1_DENSITY < PRIMARY_CURRENT:
+    raise ValueError(f"primary {PRIMARY_W} um wide carries less than {PRIMARY_CURRENT} mA")
 if AXIS_Y - SECONDARY_W / 2 - SLOT_Y[0] < TM2_SPACE:
     raise ValueError(f"secondary {SECONDARY_W} um wide is within {TM2_SPACE} um of the cut strap")
 if ARM_GAP < TM2_SPACE:
