@@ -40,7 +40,7 @@ def run(gds, topcell, folder):
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.lyrdb"):
         old.unlink()
-    command = [os.environ.get("PYTHON_EXE", "python3"), os.path.expandvars(DECK),
+    command = [sys.executable, os.path.expandvars(DECK),
                f"--path={gds}", f"--topcell={topcell}", "--mp=1", "--no_density",
                f"--run_dir={folder}"]
     result = subprocess.run(command, capture_output=True, text=True)
