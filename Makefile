@@ -10,7 +10,7 @@ space   := $(subst ,, )
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp compress lm dcpower startup driver cm kick cbdiv thermal vcbhold held model
 
-.PHONY: all venv test pytest layout extracted layout-png signoff pending sim lm-sweep gmax-bound crossings step-study held am-pm im3 core-current-density touchstone plots clean em-venv em em-lm em-out-xfmr em-mesh-check
+.PHONY: all venv test pytest layout passives-drc extracted layout-png signoff pending sim lm-sweep gmax-bound crossings step-study held am-pm im3 core-current-density touchstone plots clean em-venv em em-lm em-out-xfmr em-mesh-check
 
 all: test
 
@@ -36,9 +36,19 @@ OWN_TMP := TMPDIR=$(CURDIR)/build/layout/tmp
 KLAYOUT := $(OWN_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # always rebuilt, so a patched copy of the generator never keeps an old GDS
+# the drawn L_m joins and output transformer read the core's pads
 layout:
 	mkdir -p build/layout/tmp
 	$(KLAYOUT) -r layout/karvo_core.py
+	$(KLAYOUT) -r layout/karvo_lm_coil.py
+	$(KLAYOUT) -r layout/karvo_out_xfmr.py
+	$(KLAYOUT) -r layout/karvo_output_stage.py
+
+# signoff's lvs and pex need a device in a cell's schematic, which a drawn
+# coil has none of, so the structures are checked with the core by the kit's
+# DRC deck on one thread
+passives-drc: venv layout
+	$(PYTHON) -m karvo.drc build/layout/karvo_output_stage.gds karvo_output_stage --folder build/drc/output_stage
 
 # the benches probe the core's arrays and MIMs by their schematic names
 # regroup.py needs no package, so a planted fault's copy rebuilds this
@@ -73,7 +83,8 @@ pending:
 	@cat signoff/pending
 
 test: pytest extracted
-	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	@status=0; $(MAKE) --no-print-directory passives-drc || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # ------------------------------------------------------------------------------

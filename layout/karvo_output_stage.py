@@ -5,25 +5,26 @@
 
 import klayout.db as db
 
-PARTS  = ["build/layout/karvo_core.gds", "build/layout/karvo_lm_coil.gds",
-          "build/layout/karvo_out_xfmr.gds"]
+# each part with whether its mirror is placed too: the L_m join is drawn for
+# the p half, the output transformer with both halves
+PARTS  = [("build/layout/karvo_core.gds", False), ("build/layout/karvo_lm_coil.gds", True),
+          ("build/layout/karvo_out_xfmr.gds", False)]
 OUTPUT = "build/layout/karvo_output_stage.gds"
 
-# the structures are drawn for the p half in the core's coordinates; the n
-# half is their mirror about the centre line
+# the n half is the p half's mirror about the centre line
 MIRROR = db.DTrans(db.DTrans.M90)
 
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("karvo_output_stage")
 
-for part in PARTS:
+for part, mirrored in PARTS:
     source = db.Layout()
     source.read(part)
     cell = layout.create_cell(source.top_cell().name)
     cell.copy_tree(source.top_cell())
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans()))
-    if "karvo_core" not in part:
+    if mirrored:
         top.insert(db.DCellInstArray(cell.cell_index(), MIRROR))
 
 layout.write(OUTPUT)
