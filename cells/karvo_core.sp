@@ -20,12 +20,12 @@ XQ1 cep inp gnd gnd npn13G2 Nx=1 m=12
 XQ2 cen inn gnd gnd npn13G2 Nx=1 m=12
 
 * middle-node capacitors
-* 19 fF of MIM on each CE collector, from the first cut (10 CE and 8 CB
-* units), where it gave the most Gmax at the formula's L_m at tt and
-* slow_hot; 40 fF shortened the coil further but cost more gain than the
-* shorter swing saved. Not yet re-centred for 12 units a side
-XC4 cep gnd cap_cmim w=3.6e-6 l=3.6e-6
-XC5 cen gnd cap_cmim w=3.6e-6 l=3.6e-6
+* 42 fF of MIM on each CE collector, so that the formula comes within 10 %
+* of the 12.2 pH that the drawn join and the core's own buses give (the join
+* can't loop further inside the ground plane's opening); a larger MIM matches
+* the formula more closely but costs peak PAE and gain
+XC4 cep gnd cap_cmim w=7.8e-6 l=3.6e-6
+XC5 cen gnd cap_cmim w=7.8e-6 l=3.6e-6
 
 * ==============================================================================
 * Common-base pair

@@ -9,8 +9,13 @@
 .include ../passives/karvo_interstage.sp
 .include ../passives/karvo_outmatch.sp
 
-* middle-node inductance, sized by the lm bench from the operating point
-.param karvo_lm=15.5p karvo_lm_rdc=0 karvo_lm_rsk=0 karvo_lm_lsk=0 karvo_lm_cpad=4f
+* middle-node inductance: the drawn join with the core's middle-node buses,
+* fitted to EM (doc/records/em_lm_coil.txt), l at 170 GHz; cpad is the
+* join's own 2.6 fF to the substrate from the kit's TopMetal2 area and fringe
+* capacitance, half at each end, because the buses' shunt stays with the
+* extraction
+.param karvo_lm=12.0925p karvo_lm_rdc=0.615095 karvo_lm_rsk=0.9982818 karvo_lm_lsk=2.835568p
++ karvo_lm_cpad=1.3f
 
 * the vcb lines from the core's pins to the centre line, estimated from the
 * pin positions of the drawn core (design notes, section 33); the core's CB

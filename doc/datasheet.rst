@@ -326,14 +326,57 @@ within 1.5 GHz of the carrier.
 6. Passives
 ===========
 
-Every coil and transformer is a lumped model. A coil's series resistance
-rises from a tenth of its 170 GHz value at DC through a skin branch, so its
+L_m and the output transformer are drawn and fitted to EM. The input balun,
+the interstage transformer and the coils at the level above the core are
+still lumped models with an assumed Q of 12.
+
+Each drawn structure is a klayout.db script (layout/karvo_lm_coil.py and
+layout/karvo_out_xfmr.py) that draws TopMetal1 and TopMetal2 between the
+core's pads and reaches down to the unit taps of the core's buses that it
+feeds, so its fit holds those buses' inductance. ``make em`` simulates it
+with EMerge (a finite-element solver) on the kit's stack from 10 to 300 GHz,
+with a port at every unit tap and every terminal, and fits the lumped model
+to the series part of the result. The shunt capacitance of the core's buses
+stays with the extraction. The DC resistance comes from the metals' sheet
+and cut resistance. The fitted models are passive from 1 to 300 GHz. The
+table below gives each drawn structure at 170 GHz from its EM record, whose
+run made the values in the netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 36 10 10 20
+
+   * - Structure
+     - Values at 170 GHz
+     - Q
+     - k
+     - EM record
+   * - L_m, each half: the join looped round the ebp pad with the core's
+       middle-node buses
+     - LM_VALUES
+     - LM_Q
+     - 
+     - doc/records/em_lm_coil.txt
+   * - Output transformer, two mirrored halves beside the core, each from
+       the outp bus to its own vcc tap
+     - primary 27.5 pH, secondary 29.7 pH differential; 42 fF MIM from each
+       output to the plane
+     - 17.6 and 13.7
+     - -0.37
+     - doc/records/em_out_xfmr.txt
+
+The halves of the output transformer are more than 110 um apart, so they
+do not couple (kh 0). The drawing of both structures with the core is
+checked by the kit's DRC deck (``make passives-drc``), because the sign-off
+tool's LVS and extraction need a device in a cell.
+
+The lumped models below are not drawn yet. A coil's series resistance rises
+from a tenth of its 170 GHz value at DC through a skin branch, so its
 quality factor is the given Q at 170 GHz, and each terminal carries 4 fF of
 the kit's wire load to the substrate. A transformer is two centre-tapped
 windings, each made of two coupled halves (coupling kh between halves), with
 coupling k between the windings and 5 fF between each primary end and the
-secondary end above it. The table below lists the passives of the signal
-path and the coils at the level above the core.
+secondary end above it.
 
 .. list-table::
    :header-rows: 1
@@ -354,16 +397,6 @@ path and the coils at the level above the core.
      - 12
      - 0.7
      - 0.4
-   * - Output match
-     - primary 27.04 pH, secondary 24.19 pH, 4.566 fF MIM across the outputs
-     - 12
-     - 0.7
-     - 0.4
-   * - L_m, each half
-     - 15.5 pH
-     - 12
-     -
-     -
    * - Core vcb lines, from each vcb pin to the centre line
      - 42 pH each (estimate from the pin positions)
      - 12

@@ -1164,3 +1164,132 @@ the drift row is what catches a preset that the bias has left behind.
 ``make held`` rewrites the preset only after the deck run from it meets
 both rows.
 
+
+42. Drawn L_m join short of the formula
+=======================================
+
+The first drawn join ran from the ebp pad to the cep bar in the 2 um
+between them, and its EM fit gave 8.29 pH at 170 GHz with Q 6.9 against the
+formula's 15.5 pH (doc/records/em_lm_coil.txt, first run). The core's own
+middle-node buses gave 7.3 pH of it, close to the 6.7 pH hand estimate of
+section 33, so the join added only about 1 pH. The cause is the ground
+plane's opening: the CE units' stitches bound it at 14.35 and 28.15 um
+beside the cep bar, and the ebp pad sat 2 um from the bar, so no legal
+TopMetal2 route could be longer. Most of the loss was TopVia2 (1.1 ohm a
+cut, two a bus under the cep bar and four under the ebp pad).
+
+The ebp pad was moved to the far end of its TopMetal1 column and the join
+now loops once round it (layout/karvo_lm_coil.py, every leg on a spacing
+rule). The cep bar covers both CE collector buses down to the pad's row
+with four TopVia2 a bus, and the ebp pad holds eight. The fit then gives
+12.2 pH with Q 8, which is as long as the opening allows. The formula is
+brought to the drawing by the CE MIM instead: 42 fF on each CE collector in
+place of 19 fF, which puts it within 10 % (row lm_sizing). A 52 fF MIM
+matched the formula within 4 % but cost 0.7 point of peak PAE and 0.6 dB of
+S21 at tt against 42 fF, and 38 fF left the formula 12 % away. A longer
+join needs a larger opening between the CE stitches, which is a redraw of
+the core.
+
+43. One output transformer across 76 um
+=======================================
+
+The CB collector buses of the two halves are 76 um apart, so a primary
+loop from outp to outn round the core would hold about 100 pH, against the
+27 pH differential that the output stage's load line needs. With 60 pH or
+more in the lumped match, S21 at tt fell below 7 dB whatever the secondary
+and its capacitor. The output transformer is therefore drawn as two mirrored
+halves (layout/karvo_out_xfmr.py). Each half takes a 7 um TopMetal1 primary
+from its outp bus west through a gap cut in the core's outer gnd straps to
+its own vcc tap, under a 2 um TopMetal2 secondary that is tied to the
+ground plane at its inner end. The halves are more than 110 um apart and
+do not couple, so khp, khs and kx are zero in the model, and the two
+primary taps meet at pct in the netlist. The secondary's tuning is one MIM
+from each output to the plane.
+
+The fit gives 27.5 and 29.7 pH differential at 170 GHz, with Q 17.6 and
+13.7 (doc/records/em_out_xfmr.txt). The coupling is only -0.37 (negative
+because the secondary's current runs against the primary's), since about a
+third of the primary is the core's own bus, which nothing couples to. Once
+the output MIM is re-centred, a coupling of 0.37 costs little: with the
+assumed model, k 0.5 against 0.7 lost 0.4 dB of S21.
+
+44. Which model holds each bus
+==============================
+
+Magic extracts capacitance and no inductance, so each bus of the core must
+get its inductance from exactly one model. The table below names it for
+every bus of the drawn core. A bus held by an EM structure is in that
+structure's fit, with its shunt capacitance removed, because the extraction
+holds it. A hand estimate (section 33) is in no netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 34 30
+
+   * - Bus, one side
+     - Model that holds its inductance
+     - Value
+   * - CE collector buses to the cep bar
+     - L_m structure (em_lm_coil)
+     - in the 12.2 pH of L_m
+   * - CB emitter strips and the ebp column
+     - L_m structure (em_lm_coil)
+     - in the 12.2 pH of L_m
+   * - CB collector bus (outp)
+     - output transformer (em_out_xfmr)
+     - in the 12.9 pH primary half
+   * - CE base bus with the inp stack
+     - none yet; the interstage structure will reach it
+     - 5.9 pH estimate
+   * - CB base to its decap
+     - none (inside the core's gnd net)
+     - 0.12 pH estimate
+   * - Decap bottom plate to the ground plane
+     - none (inside the core's gnd net)
+     - 1.8 pH estimate
+   * - CE emitter to the ground plane
+     - none (inside the core's gnd net)
+     - 0.34 pH estimate
+   * - Common-mode ground, plane to the gnd pin
+     - none
+     - 6.9 pH estimate
+   * - vcb lines from the core's pins to the centre line
+     - karvo_core_join in karvo_pa.sp (lumped, Q 12)
+     - 42 pH estimate
+
+No bus is held twice. The vcb lines lie outside the core and are the only
+estimate that a netlist carries.
+
+45. EM flow and its checks
+==========================
+
+``make em`` runs each structure in EMerge, a finite-element solver from
+PyPI, in a venv of its own under build/ (em/requirements.txt pins it), on
+two threads and under a lock that keeps one large solve on the machine at a
+time. The kit's stack is written once in em/stack.py from the SG13G2 process
+specification (section 2.16, thicknesses and oxide), with 20 ohm cm epi over
+50 ohm cm bulk. Metals are surface-impedance walls, which is poor below
+about 10 GHz, so each structure's DC resistance comes from the sheet and
+cut resistances of its drawn nets (em/resistance.py) and is fixed in the
+fit. The nets of the core that a structure reaches are taken from the
+core's GDS by connectivity, so what is simulated is what is drawn; dense via
+arrays become solid blocks that carry their cuts' resistance, and the
+devices' ground under an array is a PEC plane at the top of Metal1. Every
+sweep has the same 20 points from 10 to 300 GHz, dense from 140 to
+200 GHz.
+
+The first L_m structure was solved on a 3 um mesh, which read L 9.6 % low
+at 170 GHz against 1.5 um, so the sweeps mesh the structure's own metal at
+1 um and gnd at 2 to 3 um. Against 0.7 and 1.5 um that mesh moves L by 1.4,
+1.9 and 2.6 % and Q by at most 1.8 % at 60, 170 and 280 GHz
+(doc/records/em_mesh_check.txt, first L_m drawing), so it passes its 2 %
+bound in the band and misses it at 280 GHz only.
+
+karvo/em_fit.py reduces the ports of each terminal to one, with its
+current shared equally, takes the series part and fits the lumped model with
+scipy. The fit must stay within 5 % of the EM impedance from 140 to 200 GHz
+and 15 % from 10 to 300 GHz, and the fitted model must be passive from 1 to
+300 GHz, or the target fails and the record says why. tests/test_em_fit.py
+recovers known lumped values from synthetic Touchstones and fails garbled
+or truncated ones. tests/test_em_values.py ties every fitted value in
+passives/ and karvo_pa.sp to its record.

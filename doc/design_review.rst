@@ -281,11 +281,13 @@ unless a row names another run.
        not fit the lumped values.
      - serious
      - Pins on TopMetal2 with via arrays, every tap at mid-row, pin spacing
-       independent of the unit count (design notes 33). The coils and
-       transformers drawn between them and fitted to EM are later work.
-     - Pin positions and bus estimates in the design notes; lm_sizing
-       (0.65 %). EM records do not exist yet (pending row
-       core_inductance).
+       independent of the unit count (design notes 33). The L_m join and the
+       output transformer are drawn between them and fitted to EM (design
+       notes 42 and 43); the interstage and the balun are the next piece of
+       work.
+     - doc/records/em_lm_coil.txt and em_out_xfmr.txt; every bench at every
+       corner on the fitted models (design notes 46). Exists for L_m and
+       the output transformer.
    * - E4
      - The CB emitter coupled to its collector by 8.44 fF and the CE
        collector to the output by 1.09 fF, which made the tied copy
@@ -347,19 +349,23 @@ unless a row names another run.
        rises, and rows of six carry more middle-node bus than the formula
        leaves for a coil.
      - serious
-     - cep and ebp tapped at mid-row side by side on TopMetal2; the middle
-       node's buses come to 6.7 pH of the formula's 15.6 pH.
-     - lm_sizing on the redrawn core (0.65 %). Exists. The EM record of the
-       L_m structure is later work.
+     - cep and ebp tapped at mid-row side by side on TopMetal2. EM put the
+       middle node's buses at 7.3 pH, and the longest join that the ground
+       plane's opening allows brings L_m to LM_L; the CE MIM (42 fF) brings
+       the formula within 10 % of it (design notes 42). The fit takes the
+       series part only.
+     - lm_sizing (LM_ERR) on the drawn value; the L_m record; the pytest of
+       fitted values (tests/test_em_values.py). Exists.
    * - F2
      - The CE base and CB collector buses are in no model, in series with
        the interstage secondary and the output primary.
      - serious
-     - inp and outp tapped at mid-row: CE base bus 5.9 pH and CB collector
-       bus 3.7 pH by estimate; each transformer's EM structure is to reach
-       the unit taps.
-     - Design notes 33. The EM records do not exist yet (pending row
-       core_inductance).
+     - inp and outp tapped at mid-row. The output transformer's structure
+       reaches the CB collector bus's six tap positions; the interstage's
+       will reach the CE base bus (5.9 pH estimate until then).
+     - doc/records/em_out_xfmr.txt and the bus table (design notes 44).
+       Exists for the CB collector bus; the CE base bus is the next piece of
+       work.
    * - F3
      - The slow-corner bound was made with Q 12 passives on the first core.
      - serious
@@ -372,10 +378,12 @@ unless a row names another run.
      - Ports across the winding ends can't see the coupling of a winding's
        halves, which sets a centre tap's common-mode inductance.
      - serious
-     - A port on every terminal of each EM structure, with kh and the tap
-       lead fitted.
-     - Later work with the EM structures; cm and kick run at every corner
-       on the present models.
+     - A port on every terminal and unit tap of each EM structure. The
+       output transformer's halves are 110 um apart, so kh is zero and each
+       primary tap has its own port; a tap lead can't be told from kh at the
+       terminals, so it is folded into the fit.
+     - The EM records; cm and kick at every corner on the fitted models
+       (design notes 46). Exists for the two drawn structures.
    * - F5
      - A held PAE deck of three 25 ns levels would take CI past 30 minutes,
        and one EM sweep over an array-sized ground takes about 18 GB.
@@ -480,14 +488,17 @@ finding is left to the EM work or to the release.
      - serious
      - A table of the model that holds each bus, and sensitivity runs or
        inserted elements for paths inside one net.
-     - Later work with the EM structures.
+     - The bus table (design notes 44). Exists; the paths inside the gnd net
+       are closed at the release.
    * - H5
      - The three structures that reach the arrays take about 18 GB each, so
        the EM work does not fit one piece of work.
      - serious
      - The EM work is split in two, with a mesh check and dense points from
        140 to 200 GHz.
-     - Later work with the EM structures.
+     - doc/records/em_mesh_check.txt and the run time and memory in each EM
+       record: the structures that reach the arrays took 4 to 8 GB and 14 to
+       33 minutes on two threads. Exists.
    * - H6
      - CI's recorded wall time is 1133 s, so a held bench has about 11
        minutes of the 30.

@@ -12,7 +12,7 @@ import klayout.db as db
 # ==============================================================================
 UNITS      = 12     # XQ1 to XQ4 m: 1.2 mA a unit at rest
 ROWS       = 2      # rows a device, so that pins stay put as units are added
-CE_MIM     = 3.6    # XC4, XC5 side, um: 19 fF on each CE collector
+CE_MIM     = (7.8, 3.6)   # XC4, XC5 along and across the row, um: 42 fF on each CE collector
 CB_DECAP   = (4.8, 2.8)   # XC1, XC2 piece w, l, um: 20.8 fF
 DECAPS     = 3      # pieces a half-row: 12 a side, 249 fF on each CB base
 CTAP_DECAP = 20.0   # XC3 side, um
@@ -149,7 +149,7 @@ npn = layout.create_cell("npn13G2")
 npn.copy_tree(kit.cell("npn13G2"))
 
 # one PCell at a time, parameters as strings
-ce_mim = pcell("cmim", w=f"{CE_MIM}u", l=f"{CE_MIM}u")
+ce_mim = pcell("cmim", w=f"{CE_MIM[0]}u", l=f"{CE_MIM[1]}u")
 cb_decap = pcell("cmim", w=f"{CB_DECAP[0]}u", l=f"{CB_DECAP[1]}u")
 ctap_decap = pcell("cmim", w=f"{CTAP_DECAP}u", l=f"{CTAP_DECAP}u")
 cb_feed = pcell("rsil", w="2u", l="7.3u", b=0)
@@ -344,11 +344,13 @@ for low, high in cep_buses:
     line_of_cuts(half, TM2, 4, (MID - 2.9 + cep_x + 1.95) / 2, (low + high) / 2 - 0.45, (low + high) / 2 + 0.45)
 
 # CE collector MIM at mid-row, its top plate on the inner cep bus and its
-# bottom plate tied to the inner emitter strip on Metal5
-mim_y = cep_buses[0][0] - CE_MIM + 0.03
-place(half, ce_mim, MID - CE_MIM / 2, mim_y)
-metal(half, TM1, MID - CE_MIM / 2 + 0.54, mim_y + 0.54, MID + CE_MIM / 2 - 0.54, cep_buses[0][1])
-metal(half, M5, MID - 1.0, mim_y + CE_MIM + 0.4, MID + 1.0, ce_strips[0][0] + 0.1)
+# bottom plate tied to the inner emitter strip on Metal5; the strap to the
+# bus follows the kit cell's own TopMetal1, whose inset varies with w
+mim_y = cep_buses[0][0] - CE_MIM[1] + 0.03
+place(half, ce_mim, MID - CE_MIM[0] / 2, mim_y)
+plate = ce_mim.dbbox_per_layer(layout.layer(*METALS[TM1]))
+metal(half, TM1, MID - CE_MIM[0] / 2 + plate.left, mim_y + 0.54, MID - CE_MIM[0] / 2 + plate.right, cep_buses[0][1])
+metal(half, M5, MID - 1.0, mim_y + CE_MIM[1] + 0.4, MID + 1.0, ce_strips[0][0] + 0.1)
 
 # ------------------------------------------------------------------------------
 # Common-base rows, collector bus between them, bases outside
@@ -431,9 +433,9 @@ for level in (M3, M4, M5):
         cuts(half, level, MID - 4.0, ebp_tm1[0] + 0.32, MID + 4.0, CB_ROW_1 - 3.3)
 metal(half, TM1, MID - 3.0, ebp_tm1[0], MID + 3.0, ebp_tm1[1])
 cuts(half, TM1, MID - 3.0, ebp_tm1[0] + 0.32, MID + 3.0, ebp_tm1[1] - 0.1)
-# the pad sits at the column's far end, which leaves room between it and
-# the cep bar for the drawn L_m join to loop round it
-ebp_pad = (cep_high + 6.14, cep_high + 10.02)
+# the pad is kept south of the column's middle, which leaves room above it
+# for the drawn L_m join to loop round it, and holds eight TopVia2
+ebp_pad = (cep_high + 2.14, cep_high + 10.02)
 metal(half, TM2, MID - 3.0, ebp_pad[0], MID + 0.9, ebp_pad[1])
 cuts(half, TM2, MID - 3.0, ebp_pad[0], MID + 0.9, ebp_pad[1])
 

@@ -3,17 +3,29 @@
 * Output transformer match to 100 ohm differential
 * ------------------------------------------------------------------------------
 
-.subckt karvo_outmatch p1 p2 pct outp outn gnd params: lp=27.04p ls=24.19p c2=4.566f
+* Two mirrored half-transformers, one beside each half of the core, fitted to
+* EM (doc/records/em_out_xfmr.txt). The CB collector buses are 76 um apart, so
+* one loop across them would be about 100 pH; each half instead takes its
+* primary from the outp bus to its own vcc tap and its secondary from the
+* output to the plane. The halves are too far apart to couple. Values are per
+* half; the primary taps of both halves meet at pct.
+.param out_lph=12.91986p  out_lsh=13.83806p out_kd=-0.340807
+.param out_rdcp=0.088124  out_rdcs=0.139151 out_rskp=0.7763291 out_rsks=1.043851
+.param out_lskp=2.281305p out_lsks=3.041056p out_cx=1.65636f out_cs=0 out_cpct=3.894895f
+
+.subckt karvo_outmatch p1 p2 pct outp outn gnd params: csh=42f cstrip=2.7f
 
 * transformer
-* presents the output stage with its load line at 15 mA a side and tunes out
-* its collector capacitance; 36 and 35.5 pH with 6.7 fF gave the highest
-* peak PAE at tt on the extracted core in a grid over the windings and the
-* tuning capacitor. The secondary centre tap is at gnd, so the
-* outputs sit at 0 V DC
-XT1 p1 p2 pct outp outn gnd gnd karvo_xfmr lp={lp} ls={ls} k=0.7 kh=0.4 q=12
+* the bus's shunt at p1 stays with the extraction; cstrip is the primary
+* strip beyond the core, 7 by 19 um of TopMetal1, from the kit's area and
+* fringe capacitance to the substrate
+XT1 p1 p2 pct outp outn gnd gnd karvo_xfmr_fit lph={out_lph} lsh={out_lsh} khp=0 khs=0
++ kd={out_kd} kx=0 rdcp={out_rdcp} rdcs={out_rdcs} rskp={out_rskp} rsks={out_rsks}
++ lskp={out_lskp} lsks={out_lsks} cx={out_cx} cp={cstrip} cs={out_cs} cpct={2*out_cpct} csct=0
 
-* secondary tuning
-XC2 outp outn cap_cmim w={sqrt(c2/1.5e-3)} l={sqrt(c2/1.5e-3)}
+* output tuning, one MIM from each output to the plane; 42 fF keeps row
+* s21_mismatch at tt, which binds, while 36 to 40 fF gave more S21 at tt
+XC1 outp gnd cap_cmim w={sqrt(csh/1.5e-3)} l={sqrt(csh/1.5e-3)}
+XC2 outn gnd cap_cmim w={sqrt(csh/1.5e-3)} l={sqrt(csh/1.5e-3)}
 
 .ends karvo_outmatch

@@ -95,8 +95,9 @@ the plots use directly) and pytest, which `make` installs into `build/venv`.
 | Command | What it does |
 |---|---|
 | `make sim` | runs the typical benches (`signoff sim ... --corner tt`) side by side, one core each and no more at once than the machine has cores, and prints the results table in the order of `BENCHES` in the Makefile. It exits 1 while a row is missed at tt. A whole run took 5 min 22 s of wall time (12 min 49 s of CPU) on 2026-12-21 on a machine of 8 cores that other jobs shared, at commit 6261334 |
-| `make test` | pytest, then the core's layout and extraction, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
-| `make layout` | draws the core into `build/layout/karvo_core.gds` |
+| `make test` | pytest, then the core's layout and extraction, the kit's DRC deck on the drawn output stage (`make passives-drc`), then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | draws the core into `build/layout/karvo_core.gds`, then the L_m joins and the output transformer from its pads, and the three together into `build/layout/karvo_output_stage.gds` |
+| `make passives-drc` | runs the kit's KLayout DRC deck on one thread on `karvo_output_stage` (core, L_m joins and output transformer) and fails on any violation |
 | `make extracted` | extracts the core and names its arrays as the schematic does (`build/layout/karvo_core.spice`), which `signoff/karvo.toml` simulates |
 | `make layout-png` | redraws `doc/karvo_core_layout.png` from the GDS |
 | `make lm-sweep` | records the L_m sweep of the output stage at tt in `doc/records/`: S21 in its networks and the maximum available gain at its own terminals, with L_m and tied |
@@ -110,7 +111,7 @@ the plots use directly) and pytest, which `make` installs into `build/venv`.
 | `make touchstone` | runs the sp bench at every corner and writes `build/touchstone/karvo_CORNER.s2p` |
 | `make plots` | redraws the datasheet's S-parameter and compression plots in `doc/plots/` |
 | `make em-venv` | builds the EM venv `build/em-venv` (EMerge, about 2.3 GB) from `em/requirements.txt` when it is missing or older than that file |
-| `make em` | sweeps every EM structure from 10 to 300 GHz under the machine's EM lock on two threads and fits it (`karvo.em_fit`), for now the L_m coil (`make em-lm`: `build/em/lm_coil.s24p` and `doc/records/em_lm_coil.txt`); it fails when a frequency or a fit fails. Never in CI |
+| `make em` | sweeps every EM structure from 10 to 300 GHz under the machine's EM lock on two threads and fits it (`karvo.em_fit`): the L_m coil (`make em-lm`: `build/em/lm_coil.s24p`, `doc/records/em_lm_coil.txt`) and the output transformer (`make em-out-xfmr`: `build/em/out_xfmr.s8p`, `doc/records/em_out_xfmr.txt`); it fails when a frequency or a fit fails. Never in CI |
 | `make em-mesh-check` | solves the L_m structure on the sweep's mesh and a finer one at 60, 170 and 280 GHz into `doc/records/em_mesh_check.txt` |
 | `signoff sim signoff/karvo.toml model --corner tt` | fits the behavioural model at one corner and compares its OP1dB with the transistors' |
 
@@ -121,10 +122,11 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`.
 | Folder | Content |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `karvo_pa.sp` is the top level |
-| `passives/` | lumped coil and transformer models, balun, interstage and output match |
+| `passives/` | lumped coil and transformer models (with the form that the EM fit fills in), balun, interstage and output match |
 | `benches/` | ngspice decks that the sign-off runs; `benches/model/` holds the model bench's block decks |
-| `karvo/` | measurement code (K, delta, compression, PAE, L_m sizing), the behavioural model and its bench, and record scripts |
-| `layout/` | klayout.db generator of the core, the extraction's renaming and the layout picture |
+| `karvo/` | measurement code (K, delta, compression, PAE, L_m sizing), the behavioural model and its bench, the EM fit (`em_fit.py`), the DRC report reader and record scripts |
+| `em/` | EM structures of the drawn passives on the kit's stack (EMerge, own venv, never in CI) and the venv's pinned requirements |
+| `layout/` | klayout.db generators of the core, the L_m join and the output transformer, their assembly, the extraction's renaming and the layout picture |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest of the measurement code, the model, the records and the plots; planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes, plots and records |
