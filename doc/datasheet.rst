@@ -148,60 +148,60 @@ a project row's where it says so, and a figure outside it is in bold.
      - fast_hot
    * - S21, least from 165 to 175 GHz (dB)
      - 11 min
-     - 13.20
-     - **6.98**
-     - **1.99**
-     - 19.25
-     - 15.38
+     - 12.36
+     - **5.93**
+     - **0.85**
+     - 18.62
+     - 14.60
    * - S11, greatest from 165 to 175 GHz (dB)
      - -7 max
-     - -17.04
-     - -20.46
-     - -15.19
-     - -14.67
-     - -12.77
+     - -17.19
+     - -20.41
+     - -15.16
+     - -14.71
+     - -12.84
    * - Rollet K, least from 1 to 300 GHz
      - 1 min
-     - 144.5
-     - 237.3
-     - 430.8
-     - 69.0
-     - 106.8
+     - 169.1
+     - 301.9
+     - 569.4
+     - 70.6
+     - 115.8
    * - \|delta\|, greatest from 1 to 300 GHz
      - 1 max
-     - 0.990
-     - 0.990
-     - 0.990
-     - 0.990
-     - 0.990
+     - 0.989
+     - 0.989
+     - 0.989
+     - 0.989
+     - 0.989
    * - Small-signal gain at 170 GHz, transient (dB)
      - 
-     - 13.64
-     - 8.21
-     - 3.21
-     - 20.17
-     - 16.22
+     - 12.83
+     - 7.12
+     - 2.01
+     - 19.70
+     - 15.56
    * - OP1dB at 170 GHz (dBm)
      - 5 min
-     - 8.02
-     - **4.38**
-     - **1.56**
-     - 11.72
-     - 10.60
+     - 7.50
+     - **3.39**
+     - **0.49**
+     - 11.53
+     - 10.46
    * - Psat at 170 GHz (dBm)
      - 
-     - 11.29
-     - 7.28
-     - 5.05
-     - 13.99
-     - 13.60
+     - 10.71
+     - 6.16
+     - 3.87
+     - 13.57
+     - 13.11
    * - Peak PAE at 170 GHz, ramp (%)
      - 5 min at tt
-     - 6.25
-     - 2.33
-     - 0.49
-     - 10.51
-     - 9.10
+     - 5.09
+     - 1.59
+     - 0.19
+     - 9.12
+     - 7.77
    * - Peak PAE at 170 GHz, drive held, at the chip vcc (%)
      - 5 min at tt (project)
      - 6.39
@@ -211,46 +211,46 @@ a project row's where it says so, and a figure outside it is in bold.
      - \-
    * - CE collector voltage, greatest over the ramp (V)
      - 1.5 max (project)
-     - 1.40
-     - 1.32
-     - 1.17
-     - **1.60**
-     - 1.45
+     - 1.29
+     - 1.24
+     - 1.11
+     - 1.44
+     - 1.33
    * - CE collector voltage, greatest with the rated input held (V)
      - 1.5 max (project)
-     - 1.40
-     - 1.32
-     - 1.16
-     - **1.61**
-     - 1.46
+     - 1.29
+     - 1.24
+     - 1.09
+     - 1.45
+     - 1.34
    * - CE collector voltage, least over the ramp (V)
      - 0.4 min (project)
-     - 0.59
-     - 0.75
-     - 0.70
-     - 0.55
-     - 0.49
+     - 0.65
+     - 0.80
+     - 0.74
+     - 0.57
+     - 0.53
    * - CB collector-base voltage, greatest over the ramp (V)
      - 3.0 max (project)
-     - 1.61
-     - 1.01
-     - 1.04
-     - 2.21
-     - 2.26
+     - 1.47
+     - 0.85
+     - 0.92
+     - 2.12
+     - 2.17
    * - Supply current, no drive (mA)
      - 
      - 50.2
      - 49.0
-     - 49.5
-     - 50.8
+     - 49.4
+     - 50.7
      - 51.5
    * - DC power, no drive (mW)
      - 200 max at tt
-     - 125.5
-     - \-
-     - \-
-     - \-
-     - \-
+     - 125.4
+     - 116.4
+     - 117.4
+     - 133.2
+     - 135.1
    * - Supply current with en low, less iref (uA)
      - 20 max
      - 2.3
@@ -270,11 +270,11 @@ a project row's where it says so, and a figure outside it is in bold.
      - 73.3
      - 73.0
      - 72.8
-     - 80.8
+     - 80.9
      - 92.5
 
 At tt, 10 mismatch samples with fixed seeds give a least S21 in the band of
-11.96 dB and a greatest DC power of 135.7 mW. Psat, the small-signal gain of
+11.01 dB and a greatest DC power of 135.6 mW. Psat, the small-signal gain of
 the transient and PAE away from tt are printed by the compress bench and
 held by no row.
 
@@ -353,8 +353,8 @@ run made the values in the netlist.
      - EM record
    * - L_m, each half: the join looped round the ebp pad with the core's
        middle-node buses
-     - LM_VALUES
-     - LM_Q
+     - 12.09 pH, 0.62 ohm at DC; the core's own buses hold about 7.3 pH
+     - 8.5
      - 
      - doc/records/em_lm_coil.txt
    * - Output transformer, two mirrored halves beside the core, each from
@@ -414,59 +414,28 @@ secondary end above it.
 L_m is sized by L_m = (Cm1 + Cm2) / (w^2 Cm1 Cm2) at 170 GHz, where Cm1 is
 the capacitance of the CB emitter side to AC ground and Cm2 that of the CE
 collector side. The lm bench reads both at the operating point from the
-extracted core at tt: Cm1 is 183.0 fF and Cm2 is 81.1 fF, of which 19 fF is
-the MIM on each CE collector and 62.9 and 38.5 fF are the extracted wiring of
-ebp and cep. The formula then gives 15.60 pH, and the netlist carries
-15.5 pH (0.65 % off). About 6.7 pH of it lies in the core's own middle-node
-buses, which no netlist holds yet.
+extracted core at tt: Cm1 is 180.3 fF and Cm2 is 102.7 fF, of which 42 fF
+is the MIM on each CE collector and 63.0 and 39.8 fF are the extracted
+wiring of ebp and cep. The formula then gives 13.40 pH. The drawn join
+with the core's own middle-node buses gives 12.09 pH with Q 8.5 at 170 GHz
+(section 6), which the netlist carries, 9.7 % under the formula. About
+7.3 pH of it lies in the buses, and the join loops as far round the ebp pad
+as the ground plane's opening allows, so the CE MIM brings the formula to
+the drawing.
 
-The CB emitter side carries 183 fF, which the tied node leaves to shunt the
-CE's current, and L_m resonates it with the CE collector side. The gain that
-L_m adds over the same stage with its middle nodes tied is measured in two
-ways, given in the table below at 170 GHz and tt. The first places both
-stages between the same interstage and output networks (lm bench), and the
-second drives each stage at its own terminals, with differential ports from
-the CE bases to the CB collectors and the bias and CB base feeds as in the
-amplifier (stage bench). The figures are from one run of ``make lm-sweep``
-(extracted core, 2026-12-21), and ``doc/records/lm_sweep.csv`` holds the
-whole sweep from 0 to 60 pH.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Figure
-     - L_m
-     - With L_m
-     - Tied
-     - Step
-   * - S21 between the same networks
-     - 15.5 pH
-     - -0.51 dB
-     - -2.92 dB
-     - 2.42 dB
-   * - MAG at the stage's own terminals
-     - 15.6 pH
-     - 8.80 dB (K 3.64)
-     - 7.45 dB (K 4.92)
-     - 1.35 dB
-   * - MAG at the stage's own terminals, at its peak
-     - 22.8 pH
-     - 9.05 dB
-     - 7.45 dB
-     - 1.60 dB
-
-Row lm_gain_step holds the first step, which is read at the netlist's
-15.5 pH and held to the specification's 1.5 dB. At the formula's 15.6 pH it
-is 2.40 dB. Its networks are centred for the stage with L_m, so part of
-that step is the tied stage's mismatch in them. At its own terminals the
-stage's maximum available gain rises by 1.35 dB with L_m at the formula's
-value and peaks at 22.8 pH, above that value. K stays above 1 at every swept L_m, with L_m and
-tied, so each of these figures is a MAG. Mason's U rises by 1.69 dB at the
-formula's value. Between the networks the stage with L_m stays above the
-tied one from about 1 to 24 pH, and at its own terminals from about 3 to
-42 pH. The S21 step falls at the fast corners (0.77 dB at fast_cold), where
-the specification does not hold it.
+The CB emitter side carries 180 fF, which the tied node leaves to shunt the
+CE's current, and L_m resonates it with the CE collector side. Between the
+same interstage and output networks at tt (lm bench, extracted core, the
+CI configuration's run at commit 6b11db7), S21 at 170 GHz is -1.71 dB with
+L_m and -3.67 dB with the middle nodes tied, a step of 1.96 dB, which row
+lm_gain_step holds to the specification's 1.5 dB. The step in each stage's
+Gmax between the networks is 1.13 dB. The networks are centred for the
+stage with L_m, so part of the step is the tied stage's mismatch in them.
+The step falls at the fast corners (0.48 dB at fast_cold), where the
+specification does not hold it. The sweep of L_m at the stage's own
+terminals (``make lm-sweep``, doc/records/lm_sweep.csv) was made on the
+lumped L_m of 15.5 pH and the 19 fF MIM and has not been made again on the
+drawn one.
 
 8. Bias and enable
 ==================
@@ -525,12 +494,15 @@ signoff/karvo_core.toml``). Every HBT is within 17.5 um of a substrate tie.
 The current density of every DC path is measured from the GDS against the
 process specification (section 2.15, 11 years at 105 C) at the rated input
 of 8 dBm, with the currents of the compress ramp's top and of the same input
-held for 10 ns (``make core-current-density``, extracted core, 2026-12-21,
+held for 10 ns (``python -m karvo.current_density`` on the CI
+configuration's run at commit 6b11db7, extracted core, 2026-12-21,
 ``doc/records/core_current_density.txt``). The table below gives each
 corner's least margin. The slow corners draw less under drive and keep wide
-margins. At tt the held drive brings the CB emitter's Metal4 join at mid-row
-to its limit, and at the fast corners a unit carries about 2.6 mA, over the
-unit collector exits and the CB emitter paths. This is listed in section 11.
+margins. The 42 fF CE MIM draws about 0.4 mA more a side under drive at tt,
+which takes the CB emitter's Metal4 join at mid-row over its limit on the
+ramp and held, and at the fast corners a unit carries about 2.7 mA, over the
+unit collector exits and the CB emitter paths. This is listed in
+section 11.
 
 .. list-table::
    :header-rows: 1
@@ -544,40 +516,40 @@ unit collector exits and the CB emitter paths. This is listed in section 11.
      - Paths over
    * - tt
      - ramp top
-     - 1.97
-     - ebp Metal3 strip, 1.6 um
-     - 0.090
-     - 0
+     - 2.04
+     - ebp Metal4 join, 8 um
+     - -0.276
+     - 2
    * - tt
      - held
-     - 2.00
+     - 2.08
      - ebp Metal4 join, 8 um
-     - -0.006
-     - 1
+     - -0.636
+     - 2
    * - slow_cold
      - held
-     - 1.57
-     - gnd Via2
-     - 0.393
+     - 1.61
+     - gnd Via1
+     - 0.392
      - 0
    * - slow_hot
      - held
-     - 1.50
+     - 1.54
      - gnd Via1
      - 0.393
      - 0
    * - fast_cold
      - held
-     - 2.61
+     - 2.76
      - ebp Metal4 join, 8 um
-     - -4.867
-     - 7
+     - -6.042
+     - 9
    * - fast_hot
      - held
-     - 2.50
+     - 2.64
      - ebp Metal4 join, 8 um
-     - -3.952
-     - 6
+     - -5.198
+     - 7
 
 The pins are given in the table below, in the core's own coordinates.
 
@@ -596,9 +568,9 @@ The pins are given in the table below, in the core's own coordinates.
      - (-20.16, 24.20), (20.16, 24.20)
    * - ebp, ebn
      - TopMetal2
-     - (-25.09, 21.25), (25.09, 21.25)
+     - (-29.24, 21.25), (29.24, 21.25)
    * - outp, outn
-     - TopMetal2
+     - TopMetal2, on the TopMetal1 bus that the output transformer's primary joins
      - (-38.18, 21.25), (38.18, 21.25)
    * - gnd
      - TopMetal2
@@ -650,77 +622,77 @@ base voltage, the output stage's from there to the 100 ohm load.
      - fast_cold
      - fast_hot
    * - Driver gain (V/V)
-     - 1.652
-     - 1.218
-     - 0.881
-     - 2.302
-     - 1.820
+     - 1.772
+     - 1.286
+     - 0.919
+     - 2.510
+     - 1.960
    * - Driver saturated amplitude (V)
-     - 0.471
-     - 0.381
-     - 0.389
-     - 0.552
-     - 0.583
+     - 0.485
+     - 0.391
+     - 0.399
+     - 0.571
+     - 0.601
    * - Driver smoothness p
-     - 1.92
-     - 2.05
-     - 1.53
-     - 1.78
-     - 1.58
+     - 1.96
+     - 2.06
+     - 1.54
+     - 1.87
+     - 1.64
    * - Driver AM-PM alpha (rad), beta
-     - -0.244, 0.181
-     - -0.179, 0.160
-     - -0.174, 0.158
-     - -0.309, 0.175
-     - -0.276, 0.151
+     - -0.253, 0.195
+     - -0.179, 0.170
+     - -0.173, 0.163
+     - -0.332, 0.191
+     - -0.294, 0.165
    * - Output stage gain (V/V)
-     - 4.083
-     - 2.962
-     - 2.313
-     - 6.211
-     - 4.991
+     - 3.464
+     - 2.478
+     - 1.928
+     - 5.387
+     - 4.294
    * - Output stage saturated amplitude (V)
-     - 2.040
-     - 1.706
-     - 1.708
-     - 2.421
-     - 2.415
+     - 2.074
+     - 1.995
+     - 1.725
+     - 2.275
+     - 2.217
    * - Output stage smoothness p
      - 1.57
-     - 1.38
-     - 1.27
-     - 1.73
-     - 1.84
+     - 1.15
+     - 1.25
+     - 1.92
+     - 2.29
    * - Output stage AM-PM alpha (rad), beta
-     - -0.125, 0.000
-     - -0.110, 0.000
-     - -0.135, 0.000
-     - -0.150, 0.000
-     - -0.153, 0.000
+     - -0.142, 0.000
+     - -0.164, 0.000
+     - -0.180, 0.000
+     - -0.158, 0.000
+     - -0.161, 0.000
    * - Quiescent supply current (mA)
-     - 50.2
+     - 50.1
      - 49.0
-     - 49.5
-     - 50.9
+     - 49.4
+     - 50.8
      - 51.5
    * - Model OP1dB (dBm)
-     - 8.35
-     - 4.77
-     - 1.86
-     - 11.26
-     - 10.78
+     - 7.86
+     - 3.63
+     - 0.75
+     - 11.14
+     - 10.69
    * - Transistors' OP1dB (dBm)
-     - 8.02
-     - 4.38
-     - 1.56
-     - 11.72
-     - 10.60
+     - 7.50
+     - 3.39
+     - 0.49
+     - 11.53
+     - 10.46
    * - Difference (dB), 1 max
-     - 0.33
+     - 0.36
+     - 0.24
+     - 0.26
      - 0.39
-     - 0.30
-     - 0.47
-     - 0.18
+     - 0.23
 
 The model is used from Python as follows, with the folder of a model bench
 run.
@@ -753,32 +725,33 @@ are locked rows.
      - Reason
    * - S21 in band
      - 11 dB min
-     - 1.99 dB at slow_hot, 6.98 dB at slow_cold
-     - The gain bound of two stages with L_m at the formula's value is below
-       11 dB at the slow corners (``doc/records/gmax_bound.csv``), three
-       attempts recorded.
+     - 0.85 dB at slow_hot, 5.93 dB at slow_cold
+     - The gain bound of two stages on the fitted design is below 11 dB at
+       the slow corners (8.17 and 2.96 dB, ``doc/records/gmax_bound.csv``),
+       three attempts recorded.
    * - OP1dB
      - 5 dBm min
-     - 1.56 dBm at slow_hot, 4.38 dBm at slow_cold
+     - 0.49 dBm at slow_hot, 3.39 dBm at slow_cold
      - With 2 to 7 dB of chain gain the driver saturates first.
-   * - CE collector swing, ramp and held
-     - 1.5 V max
-     - 1.60 V (ramp) and 1.61 V (held) at fast_cold
-     - The RF current through L_m swings the CE collector by I_e w L_m on a
-       rest of 1.10 V. Each lever that meets 1.5 V raises tt's current under
-       drive past the CB emitter's paths, three attempts recorded
-       (``doc/records/swing_attempt_1.txt`` to 3).
    * - Common-mode K of each stage
      - 1 min
-     - -0.18 (driver), -0.92 (output stage)
+     - -0.18 (driver), -0.93 (output stage)
      - Each stage's common-mode port is nearly lossless with 50 ohm on its
        joined terminals. In the amplifier every kick response decays by
        50.5 dB or more within 1 ns.
    * - Current density at the rated input
      - process specification, section 2.15
-     - 2.61 mA a unit held at fast_cold, 7 paths over; 16.006 of 16.0 mA
-       on the CB emitter's join at tt, held
+     - 2.76 mA a unit held at fast_cold, 9 paths over; 16.6 of 16.0 mA on
+       the CB emitter's join at tt, held
      - At the fast corners the same input drives the output stage deeper
-       into saturation, which draws twice its rest current. Neither the base
-       feed, the rest and driver currents nor 16 units a side hold it, three
-       attempts recorded (``doc/records/drive_attempt_1.txt`` to 3).
+       into saturation, which draws twice its rest current, and the 42 fF
+       CE MIM that the drawn L_m needs adds about 0.4 mA a side at tt.
+       Neither the base feed, the rest and driver currents nor 16 units a
+       side hold it, three attempts recorded
+       (``doc/records/drive_attempt_1.txt`` to 3).
+   * - Sign-off of the drawn passives
+     - sign-off tool
+     - DRC clean with the core (kit deck)
+     - The tool's LVS and extraction need a device in a cell, and a drawn
+       coil or transformer has none, so ``make passives-drc`` runs the
+       kit's KLayout deck on them with the core in CI (a 'tool:' row).

@@ -1182,13 +1182,53 @@ The ebp pad was moved to the far end of its TopMetal1 column and the join
 now loops once round it (layout/karvo_lm_coil.py, every leg on a spacing
 rule). The cep bar covers both CE collector buses down to the pad's row
 with four TopVia2 a bus, and the ebp pad holds eight. The fit then gives
-12.2 pH with Q 8, which is as long as the opening allows. The formula is
-brought to the drawing by the CE MIM instead: 42 fF on each CE collector in
-place of 19 fF, which puts it within 10 % (row lm_sizing). A 52 fF MIM
-matched the formula within 4 % but cost 0.7 point of peak PAE and 0.6 dB of
-S21 at tt against 42 fF, and 38 fF left the formula 12 % away. A longer
-join needs a larger opening between the CE stitches, which is a redraw of
-the core.
+12.09 pH with Q 8.5 (rdc 0.62 ohm), which is as long as the opening allows.
+The formula is brought to the drawing by the CE MIM instead, which is 42 fF
+on each CE collector in place of 19 fF and puts the formula 9.7 % above the
+drawn value (row lm_sizing, at most 10 %). On the drawing before the eight
+TopVia2 (12.16 pH, Q 7.9), scratch runs at tt with the output MIM
+re-centred gave the results below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 18 18 18 18
+
+   * - CE MIM
+     - Output MIM
+     - L_m against the formula
+     - S21 at tt
+     - S21, worst mismatch sample
+     - Peak PAE at tt
+   * - 52 fF
+     - 34 fF
+     - 3.9 %
+     - 12.02 dB
+     - 9.99 dB
+     - 4.23 %
+   * - 46 fF
+     - 42 fF
+     - 6.9 %
+     - 12.07 dB
+     - 10.69 dB
+     - 4.71 %
+   * - 42 fF
+     - 42 fF
+     - 9.4 %
+     - 12.27 dB
+     - 10.93 dB
+     - 4.99 %
+   * - 38 fF
+     - 42 fF
+     - 11.9 %
+     - 12.48 dB
+     - 11.17 dB
+     - 5.29 %
+
+A larger MIM matches the formula more closely but carries more circulating
+current through the join's loss, and every fF costs PAE and gain at tt. 42 fF
+is the largest step below the bound, and with the eight TopVia2 it meets
+rows s21_mismatch and pae_peak by little. A longer join needs a larger
+opening between the CE stitches, which is a redraw of the core.
 
 43. One output transformer across 76 um
 =======================================
@@ -1293,3 +1333,153 @@ and 15 % from 10 to 300 GHz, and the fitted model must be passive from 1 to
 recovers known lumped values from synthetic Touchstones and fails garbled
 or truncated ones. tests/test_em_values.py ties every fitted value in
 passives/ and karvo_pa.sp to its record.
+
+46. Figures before and after the fitted passives
+================================================
+
+Every bench ran at every corner on the fitted L_m and output transformer
+(``signoff run signoff/karvo.toml`` at commit 6b11db7, extracted core, cm
+and kick included), against the same run on the tree before them with the
+outer straps already cut (the lumped L_m of 15.5 pH at Q 12 and the lumped
+output match). The table below gives each figure as before / after. Every
+locked row that was met is still met, K stays above 1 and |delta| below 1
+at every corner, and the CE swing rows are now met because the CE MIM
+shortened L_m. The price is 0.84 dB of S21 and 1.15 points of peak PAE at
+tt, with rows s21_mismatch and pae_peak met by 0.005 dB and 0.09 point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - Figure, before / after
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - S21 least, 165 to 175 GHz (dB)
+     - 13.20 / 12.36
+     - 6.97 / 5.93
+     - 1.99 / 0.85
+     - 19.24 / 18.62
+     - 15.37 / 14.60
+   * - S11 greatest (dB)
+     - -17.0 / -17.2
+     - -20.5 / -20.4
+     - -15.2 / -15.2
+     - -14.7 / -14.7
+     - -12.8 / -12.8
+   * - K least, amplifier
+     - 144.6 / 169.1
+     - 237.5 / 301.9
+     - 431.2 / 569.4
+     - 69.1 / 70.6
+     - 106.9 / 115.8
+   * - |delta| greatest
+     - 0.9904 / 0.9892
+     - 0.9904 / 0.9892
+     - 0.9904 / 0.9892
+     - 0.9904 / 0.9892
+     - 0.9904 / 0.9892
+   * - OP1dB (dBm)
+     - 8.02 / 7.50
+     - 4.38 / 3.39
+     - 1.56 / 0.49
+     - 11.72 / 11.53
+     - 10.60 / 10.46
+   * - Psat (dBm)
+     - 11.29 / 10.71
+     - 7.27 / 6.16
+     - 5.04 / 3.87
+     - 13.99 / 13.57
+     - 13.60 / 13.11
+   * - Peak PAE, ramp (%)
+     - 6.24 / 5.09
+     - 2.33 / 1.59
+     - 0.49 / 0.19
+     - 10.51 / 9.12
+     - 9.09 / 7.77
+   * - CE VCE greatest, ramp (V)
+     - 1.40 / 1.29
+     - 1.32 / 1.24
+     - 1.17 / 1.11
+     - 1.60 / 1.44
+     - 1.45 / 1.33
+   * - CE VCE least, ramp (V)
+     - 0.59 / 0.65
+     - 0.75 / 0.80
+     - 0.70 / 0.74
+     - 0.55 / 0.57
+     - 0.49 / 0.53
+   * - CB VCB greatest (V)
+     - 1.61 / 1.47
+     - 1.01 / 0.85
+     - 1.04 / 0.92
+     - 2.21 / 2.12
+     - 2.26 / 2.17
+   * - DC power (mW)
+     - 125.5 / 125.4
+     - 116.5 / 116.4
+     - 117.5 / 117.4
+     - 133.3 / 133.2
+     - 135.2 / 135.1
+   * - Driver K least
+     - 3.23 / 3.23
+     - 3.49 / 3.49
+     - 5.23 / 5.23
+     - 1.74 / 1.74
+     - 3.02 / 3.02
+   * - Driver common-mode K least
+     - 0.07 / 0.07
+     - 0.24 / 0.24
+     - 0.59 / 0.59
+     - -0.18 / -0.18
+     - 0.00 / 0.00
+   * - Output stage common-mode K least
+     - -0.91 / -0.91
+     - -0.92 / -0.92
+     - -0.92 / -0.93
+     - -0.90 / -0.90
+     - -0.85 / -0.85
+   * - Kick decay least (dB)
+     - 58.1 / 58.1
+     - 58.4 / 58.4
+     - 59.2 / 59.2
+     - 54.9 / 54.9
+     - 50.5 / 50.5
+   * - vcb loop phase margin (deg)
+     - 73.3 / 73.3
+     - 73.0 / 73.0
+     - 72.8 / 72.8
+     - 80.8 / 80.9
+     - 92.5 / 92.5
+   * - Output stage K with L_m
+     - 9.81 / 13.01
+     - 13.09 / 18.11
+     - 16.55 / 23.24
+     - 6.50 / 8.19
+     - 7.77 / 9.81
+   * - CE VCE held at the rated input (V)
+     - 1.40 / 1.29
+     - 1.32 / 1.24
+     - 1.16 / 1.09
+     - 1.61 / 1.45
+     - 1.46 / 1.34
+   * - Middle-node step (dB)
+     - 2.40 / 1.96
+     - 3.09 / 2.40
+     - 3.53 / 2.80
+     - 0.76 / 0.48
+     - 1.48 / 1.10
+   * - L_m against the formula (%)
+     - 0.68 / 9.74
+     - 5.73 / 3.21
+     - 5.60 / 3.81
+     - 6.96 / 15.90
+     - 7.17 / 16.40
+
+The preset of the held bench was made again by ``make held`` on the fitted
+design, because the output stage's junctions settle at other temperatures
+and the old preset drifted by 0.118 K/ns (row held_tj_drift). The gain bound
+and the current-density record were made again on the same design
+(sections 22 and 39).

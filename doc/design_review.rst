@@ -351,10 +351,10 @@ unless a row names another run.
      - serious
      - cep and ebp tapped at mid-row side by side on TopMetal2. EM put the
        middle node's buses at 7.3 pH, and the longest join that the ground
-       plane's opening allows brings L_m to LM_L; the CE MIM (42 fF) brings
+       plane's opening allows brings L_m to 12.09 pH with Q 8.5; the CE MIM (42 fF) brings
        the formula within 10 % of it (design notes 42). The fit takes the
        series part only.
-     - lm_sizing (LM_ERR) on the drawn value; the L_m record; the pytest of
+     - lm_sizing (9.7 %) on the drawn value; the L_m record; the pytest of
        fitted values (tests/test_em_values.py). Exists.
    * - F2
      - The CE base and CB collector buses are in no model, in series with
@@ -479,8 +479,10 @@ finding is left to the EM work or to the release.
        both together were tried; each that meets the swing raises tt's
        current under drive past the CB emitter's paths.
      - ce_vce_greatest, ce_vce_least, vcbhold_vce_ce; three attempts
-       (doc/records/swing_attempt_1.txt to 3). Exists; both swing rows carry
-       them as out of reach.
+       (doc/records/swing_attempt_1.txt to 3). Exists. The drawn L_m's
+       42 fF CE MIM now meets both swing rows (1.44 and 1.45 V at
+       fast_cold), so neither carries out of reach; the current under drive
+       it adds is listed (core_drive_fast_corners).
    * - H4
      - The interstage structure reaches the CE base bus, so a separate model
        of that bus would count it twice; the decap return and the CE

@@ -63,29 +63,6 @@ NOTES = [
 # ==============================================================================
 # Shapes
 # ==============================================================================
-def drawn(path, layer):
-    layout = db.Layout()
-    layout.read(path)
-    top = layout.top_cell()
-    return db.Region(top.begin_shapes_rec(layout.layer(*stack.METALS[layer].gds))).merged()
-
-
-def pieces(region, dbu, layer, bottom, top):
-    return [solve.Piece(hull, holes, bottom, top, layer) for hull, holes in polygons_um(region, dbu)]
-
-
-def via_pieces(blocks, cuts, dbu, via, bottom, top):
-    """Merged via blocks, each with the resistance of the drawn cuts in it."""
-    found = []
-    for polygon in blocks.each_merged():
-        count = cuts.interacting(db.Region(polygon)).count()
-        if count == 0:
-            raise ValueError(f"a {via} block at {polygon.bbox().to_dtype(dbu)} holds no cut")
-        (hull, holes), = polygons_um(db.Region(polygon), dbu)
-        found.append(solve.Piece(hull, holes, bottom, top, via, stack.VIAS[via].ohms / count))
-    return found
-
-
 def centres(region, dbu):
     return sorted(((box.center().x, box.center().y) for box in
                    (polygon.bbox().to_dtype(dbu) for polygon in region.each_merged())),
@@ -110,18 +87,18 @@ def structure(coil_mesh_um=1.0, gnd_mesh_um=3.0, name="lm_coil"):
     def coil_vias(via):
         return core.merged_vias("cep", via) + core.merged_vias("ebp", via)
 
-    tm2 = (coil("TopMetal2") + drawn(JOIN, "TopMetal2")).merged()
+    tm2 = (coil("TopMetal2") + solve.drawn(JOIN, "TopMetal2")).merged()
 
     strips_low = (core.region("ebp", "Metal3") + core.region("ebp", "Metal4")).merged()
     strips_high = core.region("ebp", "Metal5")
     coil_pieces = (
-        pieces(strips_low, dbu, "Metal3", M3.bottom, M4.top)
-        + pieces(strips_high, dbu, "Metal5", M4.top, M5.top)
-        + via_pieces(core.merged_vias("ebp", "TopVia1"), core.region("ebp", "TopVia1"), dbu, "TopVia1",
+        solve.pieces(strips_low, dbu, "Metal3", M3.bottom, M4.top)
+        + solve.pieces(strips_high, dbu, "Metal5", M4.top, M5.top)
+        + solve.via_pieces(core.merged_vias("ebp", "TopVia1"), core.region("ebp", "TopVia1"), dbu, "TopVia1",
                      M5.top, TM1.bottom)
-        + pieces(coil("TopMetal1"), dbu, "TopMetal1", TM1.bottom, TM1.top)
-        + via_pieces(coil_vias("TopVia2"), coil("TopVia2"), dbu, "TopVia2", TM1.top, TM2.bottom)
-        + pieces(tm2, dbu, "TopMetal2", TM2.bottom, TM2.top))
+        + solve.pieces(coil("TopMetal1"), dbu, "TopMetal1", TM1.bottom, TM1.top)
+        + solve.via_pieces(coil_vias("TopVia2"), coil("TopVia2"), dbu, "TopVia2", TM1.top, TM2.bottom)
+        + solve.pieces(tm2, dbu, "TopMetal2", TM2.bottom, TM2.top))
 
     # gnd: TopMetal1 and TopMetal2 in the domain, TopVia2 between, and posts
     # down to the sheet wherever the net goes on down through Metal3
@@ -133,10 +110,10 @@ def structure(coil_mesh_um=1.0, gnd_mesh_um=3.0, name="lm_coil"):
     if not (posts - sheet_box).is_empty():
         raise ValueError("a gnd post stands outside the PEC plane")
     gnd_pieces = (
-        via_pieces(posts, core.region("gnd", "TopVia1"), dbu, "TopVia1", SHEET_Z, TM1.bottom)
-        + pieces(gnd_tm1, dbu, "TopMetal1", TM1.bottom, TM1.top)
-        + via_pieces(gnd_tv2, core.region("gnd", "TopVia2"), dbu, "TopVia2", TM1.top, TM2.bottom)
-        + pieces(gnd_tm2, dbu, "TopMetal2", TM2.bottom, TM2.top))
+        solve.via_pieces(posts, core.region("gnd", "TopVia1"), dbu, "TopVia1", SHEET_Z, TM1.bottom)
+        + solve.pieces(gnd_tm1, dbu, "TopMetal1", TM1.bottom, TM1.top)
+        + solve.via_pieces(gnd_tv2, core.region("gnd", "TopVia2"), dbu, "TopVia2", TM1.top, TM2.bottom)
+        + solve.pieces(gnd_tm2, dbu, "TopMetal2", TM2.bottom, TM2.top))
 
     # terminal a: each CE unit's collector TopVia1 on its bus, faced by the
     # unit's gnd stitch pad on TopMetal1 (the one on a post)

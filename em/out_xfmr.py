@@ -84,29 +84,6 @@ def joined_layout():
     layout.write(JOINED)
 
 
-def drawn(path, layer):
-    layout = db.Layout()
-    layout.read(path)
-    top = layout.top_cell()
-    return db.Region(top.begin_shapes_rec(layout.layer(*stack.METALS[layer].gds))).merged()
-
-
-def pieces(region, dbu, layer, bottom, top):
-    return [solve.Piece(hull, holes, bottom, top, layer) for hull, holes in polygons_um(region, dbu)]
-
-
-def via_pieces(blocks, cuts, dbu, via, bottom, top):
-    """Merged via blocks, each with the resistance of the drawn cuts in it."""
-    found = []
-    for polygon in blocks.each_merged():
-        count = cuts.interacting(db.Region(polygon)).count()
-        if count == 0:
-            raise ValueError(f"a {via} block at {polygon.bbox().to_dtype(dbu)} holds no cut")
-        (hull, holes), = polygons_um(db.Region(polygon), dbu)
-        found.append(solve.Piece(hull, holes, bottom, top, via, stack.VIAS[via].ohms / count))
-    return found
-
-
 def centres(region, dbu):
     return sorted((box.center().x, box.center().y) for box in
                   (polygon.bbox().to_dtype(dbu) for polygon in region.each_merged()))
@@ -123,10 +100,10 @@ def structure(outp_mesh_um=1.0, gnd_mesh_um=2.0, name="out_xfmr"):
 
     # outp: the bus, its pad and the primary
     outp_pieces = (
-        pieces(core.region("outp", "TopMetal1") & window, dbu, "TopMetal1", TM1.bottom, TM1.top)
-        + via_pieces(core.merged_vias("outp", "TopVia2") & window, core.region("outp", "TopVia2"), dbu,
+        solve.pieces(core.region("outp", "TopMetal1") & window, dbu, "TopMetal1", TM1.bottom, TM1.top)
+        + solve.via_pieces(core.merged_vias("outp", "TopVia2") & window, core.region("outp", "TopVia2"), dbu,
                      "TopVia2", TM1.top, TM2.bottom)
-        + pieces(core.region("outp", "TopMetal2") & window, dbu, "TopMetal2", TM2.bottom, TM2.top))
+        + solve.pieces(core.region("outp", "TopMetal2") & window, dbu, "TopMetal2", TM2.bottom, TM2.top))
 
     # gnd: plane, straps, the secondary, its bar and arms, and posts down to
     # the sheet wherever the net goes on down through Metal3
@@ -138,10 +115,10 @@ def structure(outp_mesh_um=1.0, gnd_mesh_um=2.0, name="out_xfmr"):
     if posts.is_empty() or not (posts - sheet_box).is_empty():
         raise ValueError("the gnd posts must stand on the PEC plane")
     gnd_pieces = (
-        via_pieces(posts, core.region("gnd", "TopVia1"), dbu, "TopVia1", SHEET_Z, TM1.bottom)
-        + pieces(gnd_tm1, dbu, "TopMetal1", TM1.bottom, TM1.top)
-        + via_pieces(gnd_tv2, core.region("gnd", "TopVia2"), dbu, "TopVia2", TM1.top, TM2.bottom)
-        + pieces(gnd_tm2, dbu, "TopMetal2", TM2.bottom, TM2.top))
+        solve.via_pieces(posts, core.region("gnd", "TopVia1"), dbu, "TopVia1", SHEET_Z, TM1.bottom)
+        + solve.pieces(gnd_tm1, dbu, "TopMetal1", TM1.bottom, TM1.top)
+        + solve.via_pieces(gnd_tv2, core.region("gnd", "TopVia2"), dbu, "TopVia2", TM1.top, TM2.bottom)
+        + solve.pieces(gnd_tm2, dbu, "TopMetal2", TM2.bottom, TM2.top))
 
     # p1: each CB unit's collector TopVia1 on the bus, down to the sheet
     ports, taps = [], []
@@ -175,7 +152,7 @@ def structure(outp_mesh_um=1.0, gnd_mesh_um=2.0, name="out_xfmr"):
     rdc_primary = dc_resistance({"TopMetal1": primary}, {}, taps,
                                 [("TopMetal1", core.box(x, y1, x + 1.0, y2))], dbu)
     x, y1, y2 = ends["s1"]
-    secondary = drawn(XFMR, "TopMetal2").interacting(core.box(x, y1, x + 1.0, y2))
+    secondary = solve.drawn(XFMR, "TopMetal2").interacting(core.box(x, y1, x + 1.0, y2))
     stub_top = secondary.bbox().to_dtype(dbu).top
     rdc_secondary = dc_resistance({"TopMetal2": secondary}, {},
                                   [("TopMetal2", core.box(x, y1, x + 1.0, y2))],

@@ -16,10 +16,12 @@ for variable in ("OMP_NUM_THREADS", "MKL_NUM_THREADS", "NUMBA_NUM_THREADS"):
     os.environ[variable] = str(THREADS)
 
 import gmsh
+import klayout.db as db
 import numpy as np
 import emerge as em
 
 import stack
+from nets import polygons_um
 
 UM = 1e-6
 Z0 = 50.0
@@ -76,6 +78,32 @@ class Structure:
     conductors: list
     ports:      list
     sheets:     list = field(default_factory=list)   # PEC (x1, y1, x2, y2, z)
+
+
+# ==============================================================================
+# Shapes from the drawing
+# ==============================================================================
+def drawn(path, layer):
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    return db.Region(top.begin_shapes_rec(layout.layer(*stack.METALS[layer].gds))).merged()
+
+
+def pieces(region, dbu, layer, bottom, top):
+    return [Piece(hull, holes, bottom, top, layer) for hull, holes in polygons_um(region, dbu)]
+
+
+def via_pieces(blocks, cuts, dbu, via, bottom, top):
+    """Merged via blocks, each with the resistance of the drawn cuts in it."""
+    found = []
+    for polygon in blocks.each_merged():
+        count = cuts.interacting(db.Region(polygon)).count()
+        if count == 0:
+            raise ValueError(f"a {via} block at {polygon.bbox().to_dtype(dbu)} holds no cut")
+        (hull, holes), = polygons_um(db.Region(polygon), dbu)
+        found.append(Piece(hull, holes, bottom, top, via, stack.VIAS[via].ohms / count))
+    return found
 
 
 # ==============================================================================

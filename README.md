@@ -38,40 +38,44 @@ met are listed in `signoff/pending` with their reasons, and
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| S21, 165 to 175 GHz | 11 dB min | 1.99 dB (13.20 dB at tt) | slow_hot | extracted | missed, out of reach by the gain bound |
-| S11, 165 to 175 GHz | -7 dB max | -12.77 dB | fast_hot | extracted | met |
-| Rollet K, 1 to 300 GHz | 1 min | 69.0 | fast_cold | extracted | met |
-| \|delta\|, 1 to 300 GHz | 1 max | 0.990 | every corner | extracted | met |
-| S21 over 10 mismatch samples | 11 dB min | 11.96 dB | tt | extracted | met |
-| OP1dB at 170 GHz | 5 dBm min | 1.56 dBm (8.02 dBm at tt) | slow_hot | extracted | missed, out of reach by the gain bound |
-| OP1dB at 170 GHz, typical | 5 dBm min | 8.02 dBm | tt | extracted | met |
-| Peak PAE, typical | 5 % min | 6.25 % | tt | extracted | met |
-| Peak PAE with the drive held, typical (project row) | 5 % min | 6.39 % | tt | extracted | met |
-| Gain step from L_m, typical | 1.5 dB min | 2.42 dB | tt | extracted | met |
-| DC power, typical | 200 mW max | 125.5 mW | tt | extracted | met |
-| DC power over 10 mismatch samples | 200 mW max | 135.7 mW | tt | extracted | met |
+| S21, 165 to 175 GHz | 11 dB min | 0.85 dB (12.36 dB at tt) | slow_hot | extracted | missed, out of reach by the gain bound |
+| S11, 165 to 175 GHz | -7 dB max | -12.84 dB | fast_hot | extracted | met |
+| Rollet K, 1 to 300 GHz | 1 min | 70.6 | fast_cold | extracted | met |
+| \|delta\|, 1 to 300 GHz | 1 max | 0.989 | every corner | extracted | met |
+| S21 over 10 mismatch samples | 11 dB min | 11.01 dB | tt | extracted | met |
+| OP1dB at 170 GHz | 5 dBm min | 0.49 dBm (7.50 dBm at tt) | slow_hot | extracted | missed, out of reach by the gain bound |
+| OP1dB at 170 GHz, typical | 5 dBm min | 7.50 dBm | tt | extracted | met |
+| Peak PAE, typical | 5 % min | 5.09 % | tt | extracted | met |
+| Peak PAE with the drive held, typical (project row) | 5 % min | HELD_PAE | tt | extracted | met |
+| Gain step from L_m, typical | 1.5 dB min | 1.96 dB | tt | extracted | met |
+| L_m against the formula | 10 % max | 9.74 % | tt | extracted, L_m fitted to EM | met |
+| DC power, typical | 200 mW max | 125.4 mW | tt | extracted | met |
+| DC power over 10 mismatch samples | 200 mW max | 135.6 mW | tt | extracted | met |
 | Start-up settling | 1000 ns max | 288 ns | slow_cold | extracted | met |
 | vcb loop phase margin | 45 deg min | 72.8 deg | slow_hot | extracted | met |
-| Model against transistors on OP1dB | 1 dB max | 0.47 dB | fast_cold | model and extracted | met |
-| Stretch: OP1dB, typical | 9 dBm | 8.02 dBm | tt | extracted | missed (gates nothing) |
-| Stretch: Psat, typical | 11 dBm | 11.29 dBm | tt | extracted | met (gates nothing) |
+| Model against transistors on OP1dB | 1 dB max | 0.39 dB | fast_cold | model and extracted | met |
+| Stretch: OP1dB, typical | 9 dBm | 7.50 dBm | tt | extracted | missed (gates nothing) |
+| Stretch: Psat, typical | 11 dBm | 10.71 dBm | tt | extracted | missed (gates nothing) |
 
-The gain bound (`make gmax-bound`, `doc/records/gmax_bound.csv`) adds the
-driver's Gmax and the output stage's Gmax in its networks and subtracts the
-balun's least loss. With L_m at the formula's value it stays below 11 dB at
-slow_cold (9.18 dB) and slow_hot (4.09 dB) on the redrawn core, which is why
-S21 and OP1dB can't be met there with two stages.
+L_m and the output transformer are drawn and fitted to EM (`make em`,
+`doc/records/em_lm_coil.txt` and `em_out_xfmr.txt`); the balun and the
+interstage are still lumped models with an assumed Q of 12. The gain bound
+(`make gmax-bound`, `doc/records/gmax_bound.csv`) adds the driver's Gmax and
+the output stage's Gmax in its networks and subtracts the balun's least
+loss. On the fitted design it stays below 11 dB at slow_cold (8.17 dB) and
+slow_hot (2.96 dB), which is why S21 and OP1dB can't be met there with two
+stages.
 
 The absolute maximum continuous input is 8 dBm available at rfin, where tt
 reaches its saturated output. At that input the fast corners draw about
-2.6 mA a unit in the output stage, over the process specification's current
-density in the drawn core's collector exits and CB emitter paths, and the
-CE collector peaks at 1.60 V at fast_cold against the 1.5 V swing budget.
-Both are listed in `signoff/pending` with three recorded attempts each, as
-is the common-mode K of each stage.
+2.7 mA a unit in the output stage, and tt about 2.1 mA, over the process
+specification's current density in the drawn core's CB emitter join (and at
+the fast corners its collector exits). This is listed in `signoff/pending`
+with three recorded attempts, as is the common-mode K of each stage. The CE
+collector now peaks at 1.44 V (fast_cold), within the 1.5 V swing budget.
 
-In the same CI run the model's own OP1dB at 170 GHz is 8.35 dBm at tt
-(model), and its quiescent supply current 50.2 mA (model), which the
+In the same CI run the model's own OP1dB at 170 GHz is 7.86 dBm at tt
+(model), and its quiescent supply current 50.1 mA (model), which the
 project's row model_quiescent bands so that a halved output mirror fails it. A fitted
 model is used from Python with the run folder of the model bench:
 
