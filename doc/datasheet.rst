@@ -204,7 +204,7 @@ a project row's where it says so, and a figure outside it is in bold.
      - 7.77
    * - Peak PAE at 170 GHz, drive held, at the chip vcc (%)
      - 5 min at tt (project)
-     - 6.39
+     - 5.24
      - \-
      - \-
      - \-
@@ -280,13 +280,13 @@ held by no row.
 
 The ramp reads PAE in 4 ns, faster than the junctions warm, and takes the
 supply power ahead of the bond wire. With the drive held at the ramp's
-peak-PAE level (1.06 dBm available) until the junctions settle, PAE at tt
-is 6.37 % at the chip's vcc pin and 6.33 % at the supply source, with
-10.96 dBm out and the output CE and CB arrays 21.5 and 25.8 K above ambient
+peak-PAE level (1.29 dBm available) until the junctions settle, PAE at tt
+is 5.23 % at the chip's vcc pin and 5.20 % at the supply source, with
+10.34 dBm out and the output CE and CB arrays 22.9 and 28.5 K above ambient
 (``make held``, extracted core, ``doc/records/held_pae.txt``). 1 dB below
-and above that level it is 6.35 and 6.27 %. The CI bench held starts that
-level from the settled junction temperatures and reads 6.39 % in 12 ns,
-with the junctions drifting by 0.013 K/ns at most.
+and above that level it is 5.22 and 5.14 %. The CI bench held starts that
+level from the settled junction temperatures and reads 5.24 % in 12 ns,
+with the junctions drifting by 0.019 K/ns at most.
 
 The S-parameters are plotted below, one curve a corner, from the sp bench
 (``make plots``, extracted output stage). ``make touchstone`` writes them as

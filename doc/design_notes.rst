@@ -1480,6 +1480,9 @@ tt, with rows s21_mismatch and pae_peak met by 0.005 dB and 0.09 point.
 
 The preset of the held bench was made again by ``make held`` on the fitted
 design, because the output stage's junctions settle at other temperatures
-and the old preset drifted by 0.118 K/ns (row held_tj_drift). The gain bound
+and the old preset drifted by 0.118 K/ns (row held_tj_drift). Settled, PAE
+at tt is 5.23 % at the chip's vcc at the ramp's peak-PAE level (1.29 dBm
+available), against 6.37 % before, and the CI bench reads 5.24 % with a
+drift of 0.019 K/ns (doc/records/held_pae.txt). The gain bound
 and the current-density record were made again on the same design
 (sections 22 and 39).

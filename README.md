@@ -46,7 +46,7 @@ met are listed in `signoff/pending` with their reasons, and
 | OP1dB at 170 GHz | 5 dBm min | 0.49 dBm (7.50 dBm at tt) | slow_hot | extracted | missed, out of reach by the gain bound |
 | OP1dB at 170 GHz, typical | 5 dBm min | 7.50 dBm | tt | extracted | met |
 | Peak PAE, typical | 5 % min | 5.09 % | tt | extracted | met |
-| Peak PAE with the drive held, typical (project row) | 5 % min | HELD_PAE | tt | extracted | met |
+| Peak PAE with the drive held, typical (project row) | 5 % min | 5.24 % | tt | extracted | met |
 | Gain step from L_m, typical | 1.5 dB min | 1.96 dB | tt | extracted | met |
 | L_m against the formula | 10 % max | 9.74 % | tt | extracted, L_m fitted to EM | met |
 | DC power, typical | 200 mW max | 125.4 mW | tt | extracted | met |
