@@ -934,8 +934,13 @@ sum of the extracted capacitors between the two nets.
    * - Attempt 3: a wider grounded Metal5 plate under the outp crossing
      - 6.29 fF
      - no, 0.16 fF gained for more Metal5 over the strips
-   * - Drawing in the tree (decaps returned to the ground plane)
+   * - Decaps returned to the ground plane
      - 6.49 fF
+     - yes
+   * - Drawing in the tree (ebp pad at its column's far end, cep bar over
+       both buses, 42 fF CE MIM, outer straps cut for the output
+       transformer)
+     - 6.58 fF
      -
 
 Extracted alone, one kit npn13G2 cell holds 0.14 fF between its emitter and
@@ -944,7 +949,7 @@ units a side carry about 2.9 fF before any bus is drawn. The rest sits
 between the CB emitter strips, which the current under drive makes 1.6 um
 wide on Metal3 to Metal5, and the collector plates beside them. The aim of
 3 fF is not met after three attempts. cep to outp is below the extraction's
-resolution (0 fF), where the aim was 0.5 fF. With the shield and the
+resolution (0 fF on the drawing in the tree, whose cep to ebp is 0.94 fF), where the aim was 0.5 fF. With the shield and the
 collector buses moved, the tied copy of the output stage is stable at every
 corner (row output_stage_k_tied, least K from the lm bench in the sign-off
 run), so the coupling that remains no longer turns the CB device around.

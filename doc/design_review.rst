@@ -296,7 +296,7 @@ unless a row names another run.
      - Collector buses on TopMetal1 2.8 um outside the emitter strips,
        landings no wider than their vias, a grounded shield between the CE
        and CB collector buses.
-     - Extraction: ebp to outp 6.49 fF after three attempts against an aim
+     - Extraction: ebp to outp 6.58 fF after three attempts against an aim
        of 3 fF, cep to outp 0 fF (design notes 35); row output_stage_k_tied
        met at every corner (least 7.62, fast_cold). Exists.
    * - E5

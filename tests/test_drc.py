@@ -3,17 +3,35 @@
 # Reading the kit deck's DRC reports
 # ------------------------------------------------------------------------------
 
-from pathlib import Path
-
 import pytest
 
 from karvo.drc import DrcError, violations
 
-CASES = Path(__file__).resolve().parent / "cases" / "drc"
+# the shape of a report that the kit's deck wrote for a 1 um TopMetal2 line
+NARROW = """<?xml version='1.0' encoding='utf-8'?>
+<report-database>
+ <categories><category><name>TM2.a</name></category></categories>
+ <cells><cell><name>toy</name></cell></cells>
+ <items>
+  <item>
+   <category>'TM2.a'</category>
+   <cell>toy</cell>
+   <values><value>edge-pair: (20,0;0,0)|(0,1;20,1)</value></values>
+  </item>
+ </items>
+</report-database>
+"""
 
 
-def test_violation_counted():
-    assert violations(f"{CASES}/narrow_topmetal2.lyrdb") == {"TM2.a": 1}
+@pytest.fixture
+def narrow(tmp_path):
+    report = tmp_path / "narrow.lyrdb"
+    report.write_text(NARROW)
+    return report
+
+
+def test_violation_counted(narrow):
+    assert violations(narrow) == {"TM2.a": 1}
 
 
 def test_clean_report(tmp_path):
@@ -29,9 +47,8 @@ def test_missing_report_fails(tmp_path):
 
 
 def test_truncated_report_fails(tmp_path):
-    text = open(f"{CASES}/narrow_topmetal2.lyrdb").read()
     report = tmp_path / "cut.lyrdb"
-    report.write_text(text[: len(text) // 2])
+    report.write_text(NARROW[: len(NARROW) // 2])
     with pytest.raises(DrcError):
         violations(report)
 
