@@ -47,8 +47,10 @@ layout:
 # signoff's lvs and pex need a device in a cell's schematic, which a drawn
 # coil has none of, so the structures are checked with the core by the kit's
 # DRC deck on one thread
+PASSIVES_DRC := $(PYTHON) -m karvo.drc build/layout/karvo_output_stage.gds karvo_output_stage --folder build/drc/output_stage
+
 passives-drc: venv layout
-	$(PYTHON) -m karvo.drc build/layout/karvo_output_stage.gds karvo_output_stage --folder build/drc/output_stage
+	$(PASSIVES_DRC)
 
 # the benches probe the core's arrays and MIMs by their schematic names
 # regroup.py needs no package, so a planted fault's copy rebuilds this
@@ -82,8 +84,9 @@ pending:
 	@echo "== signoff/pending: open items"
 	@cat signoff/pending
 
+# extracted has drawn the layout that the DRC reads
 test: pytest extracted
-	@status=0; $(MAKE) --no-print-directory passives-drc || status=1; \
+	@status=0; echo "== passives DRC"; $(PASSIVES_DRC) || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -1339,6 +1339,16 @@ recovers known lumped values from synthetic Touchstones and fails garbled
 or truncated ones. tests/test_em_values.py ties every fitted value in
 passives/ and karvo_pa.sp to its record.
 
+The records were checked against the drawing in the tree by one run of each
+structure at 170 GHz alone (em/lm_coil.py and em/out_xfmr.py with
+``--frequencies 170``, same mesh, 2 threads, 2026-12-21, not recorded in
+doc/records/). The L_m structure meshed to 65051 tetrahedra and gave
+12.09 pH and Q 8.5, the record's figures, with a DC resistance of 0.6153
+against the record's 0.6151 ohm. The output transformer meshed to the
+record's 37084 tetrahedra and gave lp 27.54 pH, ls 29.68 pH, k -0.365, Qp
+17.6 and Qs 13.7, again the record's figures; its fitted values lie within
+1.3 % of that EM impedance at 170 GHz. The full sweeps were not run again.
+
 46. Figures before and after the fitted passives
 ================================================
 

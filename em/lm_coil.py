@@ -3,8 +3,6 @@
 # L_m of the p half: middle-node buses, strips and drawn join
 # ------------------------------------------------------------------------------
 
-import argparse
-import glob
 import json
 import os
 import sys
@@ -15,7 +13,7 @@ import klayout.db as db
 
 import solve
 import stack
-from nets import Nets, polygons_um
+from nets import Nets
 from resistance import dc_resistance
 
 CORE       = "build/layout/karvo_core.gds"
@@ -162,57 +160,26 @@ def structure(coil_mesh_um=1.0, gnd_mesh_um=3.0, name="lm_coil"):
 # Run
 # ==============================================================================
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--name", default="lm_coil")
-    parser.add_argument("--coil-mesh", type=float, default=1.0, help="um on the coil's metal")
-    parser.add_argument("--gnd-mesh", type=float, default=3.0, help="um on the gnd metal")
-    parser.add_argument("--frequencies", type=float, nargs="*", default=solve.FREQUENCIES_GHZ)
-    parser.add_argument("--out", default="build/em")
-    options = parser.parse_args()
-
-    # a run that dies must not leave an older result to be fitted
-    for stale in glob.glob(os.path.join(options.out, options.name + ".[js]*")):
-        os.remove(stale)
-
+    options = solve.options("lm_coil", [("--coil-mesh", 1.0, "um on the coil's metal"),
+                                        ("--gnd-mesh", 3.0, "um on the gnd metal")])
     model_description, terminals, rdc = structure(options.coil_mesh, options.gnd_mesh, options.name)
     with open(JOIN_SIZES) as stream:
         dimensions = json.load(stream)["dimensions_um"]
 
-    # the mesh follows the full list, so that a run at a few points meshes
-    # exactly as the sweep does
-    model = solve.build(model_description, solve.FREQUENCIES_GHZ)
-    count = len(model_description.ports)
-    print(f"== {options.name}: {solve.tetrahedra(model)} tetrahedra, {count} ports, "
-          f"rdc {rdc * 1e3:.2f} mohm", flush=True)
-    results, failed = solve.sweep(model, options.frequencies, list(range(1, count + 1)))
-
-    touchstone = os.path.join(options.out, f"{options.name}.s{count}p")
-    solve.write_touchstone(touchstone, results, count,
-                           comments=[f"{options.name} from {DRAWING}, ports 1..{count}"])
-    record = {
-        "structure": options.name, "model": "coil",
-        "touchstone": touchstone, "drawing": DRAWING,
+    record, results = solve.run(model_description, options, DRAWING, f"rdc {rdc * 1e3:.2f} mohm",
+                                {"metal_um": options.coil_mesh})
+    record.update({
+        "model": "coil",
         "dimensions_um": dimensions,
         "terminals": terminals,
         "rdc_ohm": {"coil": round(rdc, 6)},
-        "mesh": {"metal_um": options.coil_mesh, "tetrahedra": solve.tetrahedra(model)},
-        "frequencies_ghz": list(options.frequencies), "failed_ghz": failed,
-        "threads": solve.THREADS,
-        "run_seconds": round(solve.time.time() - solve.START, 1),
-        "peak_memory_gb": round(solve.peak_memory_gb(), 2),
         "notes": NOTES + ([f"The gnd metal is meshed at {options.gnd_mesh} um."]
                           if options.gnd_mesh != options.coil_mesh else []),
-    }
-    solve.write_record(os.path.join(options.out, f"{options.name}.json"), record)
-
-    for frequency in (170.0,):
-        if frequency in results:
-            inductance, quality = solve.series_branch(results[frequency], [terminals["a"], terminals["b"]], frequency)
-            print(f"== {frequency:g} GHz: L {inductance * 1e12:.2f} pH, Q {quality:.1f}")
-    if failed:
-        print(f"== failed at {failed} GHz")
-        return 1
-    return 0
+    })
+    if 170.0 in results:
+        inductance, quality = solve.series_branch(results[170.0], [terminals["a"], terminals["b"]], 170.0)
+        print(f"== 170 GHz: L {inductance * 1e12:.2f} pH, Q {quality:.1f}")
+    return solve.finish(options, record)
 
 
 if __name__ == "__main__":

@@ -3,8 +3,6 @@
 # Output transformer, p half, with the CB collector bus
 # ------------------------------------------------------------------------------
 
-import argparse
-import glob
 import json
 import os
 import sys
@@ -15,10 +13,7 @@ import klayout.db as db
 
 import solve
 import stack
-
-# after solve, which sets the thread limits before numpy loads
-import numpy as np  # noqa: E402
-from nets import Nets, polygons_um
+from nets import Nets
 from resistance import dc_resistance
 
 CORE      = "build/layout/karvo_core.gds"
@@ -171,66 +166,23 @@ def structure(outp_mesh_um=1.0, gnd_mesh_um=2.0, name="out_xfmr"):
 # ==============================================================================
 # Run
 # ==============================================================================
-def uncoupled(matrix):
-    """True for an S with no coupling at all, which a failed solve leaves."""
-    return not np.any(np.abs(matrix - np.diag(np.diag(matrix))) > 0)
-
-
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--name", default="out_xfmr")
-    parser.add_argument("--outp-mesh", type=float, default=1.0, help="um on the bus and primary")
-    parser.add_argument("--gnd-mesh", type=float, default=2.0, help="um on the gnd metal and secondary")
-    parser.add_argument("--frequencies", type=float, nargs="*", default=solve.FREQUENCIES_GHZ)
-    parser.add_argument("--out", default="build/em")
-    options = parser.parse_args()
-
-    # a run that dies must not leave an older result to be fitted
-    for stale in glob.glob(os.path.join(options.out, options.name + ".[js]*")):
-        os.remove(stale)
-
+    options = solve.options("out_xfmr", [("--outp-mesh", 1.0, "um on the bus and primary"),
+                                         ("--gnd-mesh", 2.0, "um on the gnd metal and secondary")])
     description, terminals, rdc, drawing = structure(options.outp_mesh, options.gnd_mesh, options.name)
 
-    # the mesh follows the full list, so that a run at a few points meshes
-    # exactly as the sweep does
-    model = solve.build(description, solve.FREQUENCIES_GHZ)
-    count = len(description.ports)
-    print(f"== {options.name}: {solve.tetrahedra(model)} tetrahedra, {count} ports, "
-          f"rdc {rdc['primary'] * 1e3:.1f} / {rdc['secondary'] * 1e3:.1f} mohm", flush=True)
-    results, failed = solve.sweep(model, options.frequencies, list(range(1, count + 1)))
-
-    # some geometries make the solver return an empty field, which reads as
-    # every port shorted
-    for frequency in sorted(results):
-        if uncoupled(results[frequency]):
-            print(f"== {frequency:g} GHz failed: S has no coupling between any ports", flush=True)
-            del results[frequency]
-            failed.append(frequency)
-    failed.sort()
-
-    touchstone = os.path.join(options.out, f"{options.name}.s{count}p")
-    solve.write_touchstone(touchstone, results, count,
-                           comments=[f"{options.name} from {DRAWING}, ports 1..{count}"])
-    record = {
-        "structure": options.name, "model": "xfmr", "half": True,
-        "touchstone": touchstone, "drawing": DRAWING,
+    record, _ = solve.run(description, options, DRAWING,
+                          f"rdc {rdc['primary'] * 1e3:.1f} / {rdc['secondary'] * 1e3:.1f} mohm",
+                          {"metal_um": options.outp_mesh, "gnd_metal_um": options.gnd_mesh})
+    record.update({
+        "model": "xfmr", "half": True,
         "dimensions_um": drawing["dimensions_um"],
         "terminals": terminals,
         "rdc_ohm": {name: round(value, 6) for name, value in rdc.items()},
-        "mesh": {"metal_um": options.outp_mesh, "gnd_metal_um": options.gnd_mesh,
-                 "tetrahedra": solve.tetrahedra(model)},
-        "frequencies_ghz": list(options.frequencies), "failed_ghz": failed,
-        "threads": solve.THREADS,
-        "run_seconds": round(solve.time.time() - solve.START, 1),
-        "peak_memory_gb": round(solve.peak_memory_gb(), 2),
         "notes": NOTES + [f"The bus and primary are meshed at {options.outp_mesh} um, the gnd metal "
                           f"with the secondary at {options.gnd_mesh} um."],
-    }
-    solve.write_record(os.path.join(options.out, f"{options.name}.json"), record)
-    if failed:
-        print(f"== failed at {failed} GHz")
-        return 1
-    return 0
+    })
+    return solve.finish(options, record)
 
 
 if __name__ == "__main__":

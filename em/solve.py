@@ -3,6 +3,8 @@
 # EMerge model, sweep and outputs of an EM structure
 # ------------------------------------------------------------------------------
 
+import argparse
+import glob
 import json
 import os
 import resource
@@ -235,6 +237,11 @@ def peak_memory_gb():
     return max(own, children) / 1024 ** 2
 
 
+def uncoupled(matrix):
+    """True for an S with no coupling at all, which a failed solve leaves."""
+    return not np.any(np.abs(matrix - np.diag(np.diag(matrix))) > 0)
+
+
 def sweep(model, frequencies_ghz, ports):
     """S matrices by frequency; a point that raises or returns a non-finite
     matrix is failed, and the sweep goes on."""
@@ -250,6 +257,10 @@ def sweep(model, frequencies_ghz, ports):
             matrix = np.array([[entry.S(i, j) for j in ports] for i in ports])
             if not np.all(np.isfinite(matrix)):
                 raise RuntimeError(f"non-finite S at {frequency} GHz")
+            # some geometries make the solver return an empty field, which
+            # reads as every port shorted
+            if uncoupled(matrix):
+                raise RuntimeError("S has no coupling between any ports")
             results[frequency] = matrix
             print(f"== {frequency:g} GHz: {time.time() - started:.0f} s, "
                   f"peak {peak_memory_gb():.1f} GB", flush=True)
@@ -257,6 +268,55 @@ def sweep(model, frequencies_ghz, ports):
             failed.append(frequency)
             print(f"== {frequency:g} GHz failed: {error}", flush=True)
     return results, failed
+
+
+# ==============================================================================
+# Run of one structure
+# ==============================================================================
+def options(name, meshes):
+    """Command line of a structure's run, with meshes as (flag, default um,
+    help); a run that dies must not leave an older result to be fitted, so
+    the structure's files are cleared first."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--name", default=name)
+    for flag, default, text in meshes:
+        parser.add_argument(flag, type=float, default=default, help=text)
+    parser.add_argument("--frequencies", type=float, nargs="*", default=FREQUENCIES_GHZ)
+    parser.add_argument("--out", default="build/em")
+    chosen = parser.parse_args()
+    for stale in glob.glob(os.path.join(chosen.out, chosen.name + ".[js]*")):
+        os.remove(stale)
+    return chosen
+
+
+def run(description, chosen, drawing, summary, mesh):
+    """Mesh on the full list, so that a run at a few points meshes exactly as
+    the sweep does, sweep the chosen points and write the Touchstone file.
+    Returns the record's common fields and the S matrices by frequency."""
+    model = build(description, FREQUENCIES_GHZ)
+    count = len(description.ports)
+    print(f"== {chosen.name}: {tetrahedra(model)} tetrahedra, {count} ports, {summary}", flush=True)
+    results, failed = sweep(model, chosen.frequencies, list(range(1, count + 1)))
+    touchstone = os.path.join(chosen.out, f"{chosen.name}.s{count}p")
+    write_touchstone(touchstone, results, count,
+                     comments=[f"{chosen.name} from {drawing}, ports 1..{count}"])
+    common = {"structure": chosen.name, "touchstone": touchstone, "drawing": drawing,
+              "mesh": dict(mesh, tetrahedra=tetrahedra(model)),
+              "frequencies_ghz": list(chosen.frequencies), "failed_ghz": failed}
+    return common, results
+
+
+def finish(chosen, record):
+    """Write the record with the run's threads, time and memory; the exit
+    status fails a run with a failed point."""
+    record.update({"threads": THREADS,
+                   "run_seconds": round(time.time() - START, 1),
+                   "peak_memory_gb": round(peak_memory_gb(), 2)})
+    write_record(os.path.join(chosen.out, f"{chosen.name}.json"), record)
+    if record["failed_ghz"]:
+        print(f"== failed at {record['failed_ghz']} GHz")
+        return 1
+    return 0
 
 
 # ==============================================================================

@@ -96,17 +96,22 @@ def fit_and_read(tmp_path, json_path):
 # Recovery of known values
 # ------------------------------------------------------------------------------
 
-def test_coil_recovers_known_values(tmp_path):
-    json_path, _, shunts = synthetic(tmp_path, Coil, COIL, COIL_PORTS)
+def fitted(tmp_path, model, known, ports):
+    """Fit a synthetic run of model and check that every value comes back."""
+    json_path, _, shunts = synthetic(tmp_path, model, known, ports)
     status, text, picture = fit_and_read(tmp_path, json_path)
     assert status == 0, text.read_text()
     assert picture.exists()
 
     values = em_fit.read_record(text)
-    assert set(values) == set(Coil.NETLIST)
-    for name, known in COIL.items():
-        assert values[name] == pytest.approx(known, rel=0.01), name
+    assert set(values) == set(model.NETLIST)
+    for name, value in known.items():
+        assert values[name] == pytest.approx(value, rel=0.01), name
+    return json_path, values, shunts
 
+
+def test_coil_recovers_known_values(tmp_path):
+    json_path, _, shunts = fitted(tmp_path, Coil, COIL, COIL_PORTS)
     outcome = em_fit.run(json_path)
     for terminal, known in shunts.items():
         assert outcome.shunts[terminal] == pytest.approx(known, rel=0.01)
@@ -114,31 +119,14 @@ def test_coil_recovers_known_values(tmp_path):
 
 
 def test_transformer_recovers_known_values(tmp_path):
-    json_path, _, shunts = synthetic(tmp_path, Transformer, XFMR, XFMR_PORTS)
-    status, text, picture = fit_and_read(tmp_path, json_path)
-    assert status == 0, text.read_text()
-    assert picture.exists()
-
-    values = em_fit.read_record(text)
-    assert set(values) == set(Transformer.NETLIST)
-    for name, known in XFMR.items():
-        assert values[name] == pytest.approx(known, rel=0.01), name
-
+    json_path, _, shunts = fitted(tmp_path, Transformer, XFMR, XFMR_PORTS)
     outcome = em_fit.run(json_path)
     for terminal, known in shunts.items():
         assert outcome.shunts[terminal] == pytest.approx(known, rel=0.01)
 
 
 def test_half_transformer_recovers_known_values(tmp_path):
-    json_path, _, shunts = synthetic(tmp_path, HalfTransformer, HALF, HALF_PORTS)
-    status, text, picture = fit_and_read(tmp_path, json_path)
-    assert status == 0, text.read_text()
-    assert picture.exists()
-
-    values = em_fit.read_record(text)
-    assert set(values) == set(HalfTransformer.NETLIST)
-    for name, known in HALF.items():
-        assert values[name] == pytest.approx(known, rel=0.01), name
+    json_path, values, shunts = fitted(tmp_path, HalfTransformer, HALF, HALF_PORTS)
     for name in ("khp", "khs", "kx"):
         assert values[name] == 0.0
     assert values["cs"] == pytest.approx(shunts["s1"], rel=0.01)
@@ -181,14 +169,19 @@ def failing(tmp_path, json_path, reason):
         em_fit.read_record(text)
 
 
+def replace_word(touchstone, line, word, text):
+    """Put text in place of one word of the Touchstone's given data line."""
+    lines = touchstone.read_text().splitlines(keepends=True)
+    data = [index for index, entry in enumerate(lines) if entry.strip()[:1].isdigit()]
+    words = lines[data[line]].split()
+    words[word] = text
+    lines[data[line]] = " ".join(words) + "\n"
+    touchstone.write_text("".join(lines))
+
+
 def test_garbled_touchstone_fails(tmp_path):
     json_path, touchstone, _ = synthetic(tmp_path, Coil, COIL, COIL_PORTS)
-    lines = touchstone.read_text().splitlines(keepends=True)
-    data = [index for index, line in enumerate(lines) if line.strip()[:1].isdigit()]
-    words = lines[data[5]].split()
-    words[3] = "0.1x3"
-    lines[data[5]] = " ".join(words) + "\n"
-    touchstone.write_text("".join(lines))
+    replace_word(touchstone, 5, 3, "0.1x3")
     failing(tmp_path, json_path, "is not a number")
 
 
@@ -208,12 +201,7 @@ def test_touchstone_cut_at_a_record_fails(tmp_path):
 
 def test_non_finite_touchstone_fails(tmp_path):
     json_path, touchstone, _ = synthetic(tmp_path, Coil, COIL, COIL_PORTS)
-    lines = touchstone.read_text().splitlines(keepends=True)
-    data = [index for index, line in enumerate(lines) if line.strip()[:1].isdigit()]
-    words = lines[data[2]].split()
-    words[1] = "nan"
-    lines[data[2]] = " ".join(words) + "\n"
-    touchstone.write_text("".join(lines))
+    replace_word(touchstone, 2, 1, "nan")
     failing(tmp_path, json_path, "non-finite")
 
 

@@ -99,7 +99,7 @@ the plots use directly) and pytest, which `make` installs into `build/venv`.
 | Command | What it does |
 |---|---|
 | `make sim` | runs the typical benches (`signoff sim ... --corner tt`) side by side, one core each and no more at once than the machine has cores, and prints the results table in the order of `BENCHES` in the Makefile. It exits 1 while a row is missed at tt. A whole run took 5 min 22 s of wall time (12 min 49 s of CPU) on 2026-12-21 on a machine of 8 cores that other jobs shared, at commit 6261334 |
-| `make test` | pytest, then the core's layout and extraction, the kit's DRC deck on the drawn output stage (`make passives-drc`), then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | pytest, then the core's layout and extraction, the kit's DRC deck on the drawn output stage (the check of `make passives-drc`, on the layout just drawn), then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | draws the core into `build/layout/karvo_core.gds`, then the L_m joins and the output transformer from its pads, and the three together into `build/layout/karvo_output_stage.gds` |
 | `make passives-drc` | runs the kit's KLayout DRC deck on one thread on `karvo_output_stage` (core, L_m joins and output transformer) and fails on any violation |
 | `make extracted` | extracts the core and names its arrays as the schematic does (`build/layout/karvo_core.spice`), which `signoff/karvo.toml` simulates |
