@@ -222,7 +222,6 @@ em: em-lm em-out-xfmr
 # The fit runs after a failed sweep too, so that its record gives the reason,
 # and the target then fails.
 em-lm: em-venv venv layout
-	$(KLAYOUT) -r layout/karvo_lm_coil.py
 	@status=0; \
 	$(EM_LOCK) $(EM_PYTHON) em/lm_coil.py || status=1; \
 	$(PYTHON) -m karvo.em_fit build/em/lm_coil.json --record doc/records/em_lm_coil || status=1; \
@@ -230,7 +229,6 @@ em-lm: em-venv venv layout
 
 # the output transformer's p half with the outp bus it leaves from
 em-out-xfmr: em-venv venv layout
-	$(KLAYOUT) -r layout/karvo_out_xfmr.py
 	@status=0; \
 	$(EM_LOCK) $(EM_PYTHON) em/out_xfmr.py || status=1; \
 	$(PYTHON) -m karvo.em_fit build/em/out_xfmr.json --record doc/records/em_out_xfmr || status=1; \
@@ -238,5 +236,4 @@ em-out-xfmr: em-venv venv layout
 
 # the sweep's mesh against a finer one on the coil's metal at 60, 170 and 280 GHz
 em-mesh-check: em-venv layout
-	$(KLAYOUT) -r layout/karvo_lm_coil.py
 	$(EM_LOCK) $(EM_PYTHON) em/mesh_check.py

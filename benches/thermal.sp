@@ -53,8 +53,8 @@ XQ1b  cepb  inp  0 0 npn13G2 Nx=1 m=1 dtemp={rise}
 Vcer  cepa  cep  0
 Vce1  cepb  cep  0
 XQ2   cen   inn  0 0 npn13G2 Nx=1 m=12
-XC4   cep   0    cap_cmim w=3.6e-6 l=3.6e-6
-XC5   cen   0    cap_cmim w=3.6e-6 l=3.6e-6
+XC4   cep   0    cap_cmim w=7.8e-6 l=3.6e-6
+XC5   cen   0    cap_cmim w=7.8e-6 l=3.6e-6
 
 * middle-node inductance
 XLm1  cep   ebp  karvo_coil l={karvo_lm} rdc={karvo_lm_rdc} rsk={karvo_lm_rsk} lsk={karvo_lm_lsk} cpad={karvo_lm_cpad}

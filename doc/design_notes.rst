@@ -1235,6 +1235,15 @@ is the largest step below the bound, and with the eight TopVia2 it meets
 rows s21_mismatch and pae_peak by little. A longer join needs a larger
 opening between the CE stitches, which is a redraw of the core.
 
+The thermal bench restates the core's netlist with one unit of each array
+split off, and its copy kept the 19 fF CE MIM after the core went to 42 fF.
+Its rows settle at DC, so ``signoff sim signoff/karvo.toml thermal --corner
+tt`` gave the same figures to the last printed digit before and after the
+copy was mended (2026-12-21, schematic core). tests/test_bench_copies.py
+now holds every device that the bench shares by name with the core to the
+core's model and sizes, and every L_m instance in benches/ and cells/ to the
+join's fitted loss.
+
 43. One output transformer across 76 um
 =======================================
 

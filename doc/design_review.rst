@@ -355,7 +355,8 @@ unless a row names another run.
        the formula within 10 % of it (design notes 42). The fit takes the
        series part only.
      - lm_sizing (9.7 %) on the drawn value; the L_m record; the pytest of
-       fitted values (tests/test_em_values.py). Exists.
+       fitted values (tests/test_em_values.py) and of every L_m instance
+       carrying the join's fitted loss (tests/test_bench_copies.py). Exists.
    * - F2
      - The CE base and CB collector buses are in no model, in series with
        the interstage secondary and the output primary.
