@@ -117,8 +117,9 @@ user may drive the amplifier into saturation and hold it there.
      - 2.625 V, where the CB collector-base voltage peaks at 2.26 V under
        that input (fast_hot), against a BVCBO of 3.8 V minimum
    * - Ambient temperature
-     - 0 to 85 C, with the junctions up to about 31 K above ambient under
-       drive (driver CB arrays, ``make held``)
+     - 0 to 85 C. The driver CB junctions are about 31 K above ambient at
+       tt with the drive held at the peak-PAE level (``make held``). At rest
+       and at the rated input they run hotter, most at the fast corners.
    * - iref, en
      - within gnd and vcc
 
@@ -728,7 +729,9 @@ are locked rows.
      - 0.85 dB at slow_hot, 5.93 dB at slow_cold
      - The gain bound of two stages on the fitted design is below 11 dB at
        the slow corners (8.17 and 2.96 dB, ``doc/records/gmax_bound.csv``),
-       three attempts recorded.
+       three attempts recorded. S21 is also below 11 dB with typical
+       devices at 85 C, at both supply ends; no corner of the project holds
+       that case, and the gain bound was not made for it.
    * - OP1dB
      - 5 dBm min
      - 0.49 dBm at slow_hot, 3.39 dBm at slow_cold

@@ -524,3 +524,9 @@ finding is left to the EM work or to the release.
      - Row held_tj_drift (0.05 K/ns; 0.013 K/ns from the settled preset,
        -0.110 and +0.125 K/ns with every preset 3 K off on a scratch copy).
        Exists.
+   * - I1
+     - Read against the runs, the ambient rating bounded the junction rise
+       at every drive, and S21 read as met by typical devices when hot.
+     - minor
+     - Both statements narrowed.
+     - None; documents only.

@@ -38,7 +38,7 @@ met are listed in `signoff/pending` with their reasons, and
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| S21, 165 to 175 GHz | 11 dB min | 0.85 dB (12.36 dB at tt) | slow_hot | extracted | missed, out of reach by the gain bound |
+| S21, 165 to 175 GHz | 11 dB min | 0.85 dB (12.36 dB at tt) | slow_hot | extracted | missed, out of reach by the gain bound; also below 11 dB with typical devices at 85 C, at both supply ends |
 | S11, 165 to 175 GHz | -7 dB max | -12.84 dB | fast_hot | extracted | met |
 | Rollet K, 1 to 300 GHz | 1 min | 70.6 | fast_cold | extracted | met |
 | \|delta\|, 1 to 300 GHz | 1 max | 0.989 | every corner | extracted | met |
