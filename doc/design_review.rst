@@ -525,8 +525,9 @@ finding is left to the EM work or to the release.
        -0.110 and +0.125 K/ns with every preset 3 K off on a scratch copy).
        Exists.
    * - I1
-     - Read against the runs, the ambient rating bounded the junction rise
-       at every drive, and S21 read as met by typical devices when hot.
+     - The ambient rating bounded the junction rise at every drive; S21
+       read as met by typical devices when hot.
      - minor
      - Both statements narrowed.
-     - None; documents only.
+     - doc/records/held_pae.txt for the 31 K; no run holds typical devices
+       at 85 C.
