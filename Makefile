@@ -46,7 +46,8 @@ layout:
 
 # signoff's lvs and pex need a device in a cell's schematic, which a drawn
 # coil has none of, so the structures are checked with the core by the kit's
-# DRC deck on one thread
+# DRC deck on one thread; karvo/drc.py then reads rules M1.e and TV1.d in
+# full, which the deck passes in part
 PASSIVES_DRC := $(PYTHON) -m karvo.drc build/layout/karvo_output_stage.gds karvo_output_stage --folder build/drc/output_stage
 
 passives-drc: venv layout

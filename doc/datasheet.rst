@@ -100,7 +100,7 @@ sign-off corners combine them as listed in section 4.
 
 The absolute maximum ratings are given in the table below. The design is
 simulated up to them and not beyond. The rated input is the top of the
-compress ramp, where tt reaches its saturated output of 11.29 dBm, so a
+compress ramp, where tt reaches its saturated output of 10.70 dBm, so a
 user may drive the amplifier into saturation and hold it there.
 
 .. list-table::
@@ -114,7 +114,7 @@ user may drive the amplifier into saturation and hold it there.
        input takes the output stage's DC paths over the process
        specification's current density (section 9, section 11).
    * - Supply vcc
-     - 2.625 V, where the CB collector-base voltage peaks at 2.26 V under
+     - 2.625 V, where the CB collector-base voltage peaks at 2.25 V under
        that input (fast_hot), against a BVCBO of 3.8 V minimum
    * - Ambient temperature
      - 0 to 85 C. The driver CB junctions are about 31 K above ambient at
@@ -130,7 +130,7 @@ The corners are tt (typical devices, 2.5 V, 27 C), slow_cold (ss MOS, wcs
 HBT, resistors and MIMs, 2.375 V, 0 C), slow_hot (the same at 85 C),
 fast_cold (ff MOS, bcs HBT, resistors and MIMs, 2.625 V, 0 C) and fast_hot
 (the same at 85 C). The table below gives each figure at every corner from
-``signoff run signoff/karvo.toml`` in the CI run of 2026-12-21 (the timed
+``signoff run signoff/karvo.toml`` in the CI run of 2026-12-24 (the timed
 record of that run is in ``doc/records/ci_run.txt``). Every figure is on the
 schematic blocks with the extracted output stage. A dash marks a figure that
 a row holds at tt only. The limit column gives the specification's bound, or
@@ -149,25 +149,25 @@ a project row's where it says so, and a figure outside it is in bold.
      - fast_hot
    * - S21, least from 165 to 175 GHz (dB)
      - 11 min
-     - 12.36
-     - **5.93**
-     - **0.85**
-     - 18.62
-     - 14.60
+     - 12.33
+     - **5.81**
+     - **0.78**
+     - 18.88
+     - 14.88
    * - S11, greatest from 165 to 175 GHz (dB)
      - -7 max
-     - -17.19
-     - -20.41
-     - -15.16
-     - -14.71
-     - -12.84
+     - -17.18
+     - -18.23
+     - -15.44
+     - -18.59
+     - -14.35
    * - Rollet K, least from 1 to 300 GHz
      - 1 min
-     - 169.1
-     - 301.9
-     - 569.4
-     - 70.6
-     - 115.8
+     - 169.2
+     - 295.3
+     - 551.5
+     - 72.5
+     - 118.0
    * - \|delta\|, greatest from 1 to 300 GHz
      - 1 max
      - 0.989
@@ -177,32 +177,32 @@ a project row's where it says so, and a figure outside it is in bold.
      - 0.989
    * - Small-signal gain at 170 GHz, transient (dB)
      - 
-     - 12.83
-     - 7.12
+     - 12.92
+     - 7.08
      - 2.01
-     - 19.70
-     - 15.56
+     - 19.90
+     - 15.77
    * - OP1dB at 170 GHz (dBm)
      - 5 min
-     - 7.50
-     - **3.39**
-     - **0.49**
-     - 11.53
-     - 10.46
+     - 7.53
+     - **3.53**
+     - **0.66**
+     - 11.28
+     - 10.31
    * - Psat at 170 GHz (dBm)
      - 
-     - 10.71
-     - 6.16
-     - 3.87
-     - 13.57
-     - 13.11
+     - 10.70
+     - 6.38
+     - 4.05
+     - 13.19
+     - 12.78
    * - Peak PAE at 170 GHz, ramp (%)
      - 5 min at tt
-     - 5.09
-     - 1.59
+     - 5.11
+     - 1.66
      - 0.19
-     - 9.12
-     - 7.77
+     - 8.32
+     - 7.20
    * - Peak PAE at 170 GHz, drive held, at the chip vcc (%)
      - 5 min at tt (project)
      - 5.24
@@ -214,30 +214,30 @@ a project row's where it says so, and a figure outside it is in bold.
      - 1.5 max (project)
      - 1.29
      - 1.24
-     - 1.11
+     - 1.10
      - 1.44
-     - 1.33
+     - 1.34
    * - CE collector voltage, greatest with the rated input held (V)
      - 1.5 max (project)
      - 1.29
-     - 1.24
+     - 1.23
      - 1.09
      - 1.45
      - 1.34
    * - CE collector voltage, least over the ramp (V)
      - 0.4 min (project)
      - 0.65
-     - 0.80
-     - 0.74
+     - 0.81
+     - 0.75
      - 0.57
      - 0.53
    * - CB collector-base voltage, greatest over the ramp (V)
      - 3.0 max (project)
-     - 1.47
-     - 0.85
-     - 0.92
-     - 2.12
-     - 2.17
+     - 1.58
+     - 0.93
+     - 0.97
+     - 2.21
+     - 2.25
    * - Supply current, no drive (mA)
      - 
      - 50.2
@@ -275,19 +275,19 @@ a project row's where it says so, and a figure outside it is in bold.
      - 92.5
 
 At tt, 10 mismatch samples with fixed seeds give a least S21 in the band of
-11.01 dB and a greatest DC power of 135.6 mW. Psat, the small-signal gain of
+11.23 dB and a greatest DC power of 135.6 mW. Psat, the small-signal gain of
 the transient and PAE away from tt are printed by the compress bench and
 held by no row.
 
 The ramp reads PAE in 4 ns, faster than the junctions warm, and takes the
 supply power ahead of the bond wire. With the drive held at the ramp's
 peak-PAE level (1.29 dBm available) until the junctions settle, PAE at tt
-is 5.23 % at the chip's vcc pin and 5.20 % at the supply source, with
-10.34 dBm out and the output CE and CB arrays 22.9 and 28.5 K above ambient
+is 5.20 % at the chip's vcc pin and 5.17 % at the supply source, with
+10.36 dBm out and the output CE and CB arrays 23.4 and 28.8 K above ambient
 (``make held``, extracted core, ``doc/records/held_pae.txt``). 1 dB below
-and above that level it is 5.22 and 5.14 %. The CI bench held starts that
-level from the settled junction temperatures and reads 5.24 % in 12 ns,
-with the junctions drifting by 0.019 K/ns at most.
+and above that level it is 5.21 and 5.09 %. The CI bench held starts that
+level from the settled junction temperatures and reads 5.21 % in 12 ns,
+with the junctions drifting by 0.015 K/ns at most.
 
 The S-parameters are plotted below, one curve a corner, from the sp bench
 (``make plots``, extracted output stage). ``make touchstone`` writes them as
@@ -360,16 +360,17 @@ run made the values in the netlist.
      - doc/records/em_lm_coil.txt
    * - Output transformer, two mirrored halves beside the core, each from
        the outp bus to its own vcc tap
-     - primary 27.5 pH, secondary 29.7 pH differential; 42 fF MIM from each
-       output to the plane
+     - primary 27.5 pH, secondary 29.7 pH differential; 37.16 fF MIM from
+       each output to the plane
      - 17.6 and 13.7
      - -0.37
      - doc/records/em_out_xfmr.txt
 
 The halves of the output transformer are more than 110 um apart, so they
 do not couple (kh 0). The drawing of both structures with the core is
-checked by the kit's DRC deck (``make passives-drc``), because the sign-off
-tool's LVS and extraction need a device in a cell.
+checked by the kit's DRC deck and the project's reading of rules M1.e and
+TV1.d (``make passives-drc``, section 9), because the sign-off tool's LVS
+and extraction need a device in a cell.
 
 The lumped models below are not drawn yet. A coil's series resistance rises
 from a tenth of its 170 GHz value at DC through a skin branch, so its
@@ -389,12 +390,12 @@ secondary end above it.
      - k
      - kh
    * - Input balun
-     - primary 14.9 pH, secondary 25.7 pH, 28.9 fF MIM across rfin
+     - primary 14.9 pH, secondary 27.8 pH, 28.9 fF MIM across rfin
      - 12
      - 0.7
      - 0.4
    * - Interstage transformer
-     - primary 59.79 pH, secondary 4.877 pH
+     - primary 62.18 pH, secondary 5.275 pH
      - 12
      - 0.7
      - 0.4
@@ -427,16 +428,16 @@ the drawing.
 The CB emitter side carries 180 fF, which the tied node leaves to shunt the
 CE's current, and L_m resonates it with the CE collector side. Between the
 same interstage and output networks at tt (lm bench, extracted core, the
-CI configuration's run at commit 6b11db7), S21 at 170 GHz is -1.71 dB with
-L_m and -3.67 dB with the middle nodes tied, a step of 1.96 dB, which row
+CI configuration's run of 2026-12-24), S21 at 170 GHz is -1.18 dB with
+L_m and -2.83 dB with the middle nodes tied, a step of 1.65 dB, which row
 lm_gain_step holds to the specification's 1.5 dB. The step in each stage's
-Gmax between the networks is 1.13 dB. The networks are centred for the
+Gmax between the networks is 1.03 dB. The networks are centred for the
 stage with L_m, so part of the step is the tied stage's mismatch in them.
-The step falls at the fast corners (0.48 dB at fast_cold), where the
-specification does not hold it. The sweep of L_m at the stage's own
-terminals (``make lm-sweep``, doc/records/lm_sweep.csv) was made on the
-lumped L_m of 15.5 pH and the 19 fF MIM and has not been made again on the
-drawn one.
+The step falls at the fast corners (-0.31 dB at fast_cold, where the tied
+stage has the more S21), where the specification does not hold it. The
+sweep of L_m at the stage's own terminals (``make lm-sweep``,
+doc/records/lm_sweep.csv) was made on the lumped L_m of 15.5 pH and the
+19 fF MIM and has not been made again on the drawn one.
 
 8. Bias and enable
 ==================
@@ -489,19 +490,24 @@ TopMetal2, every unit's substrate ring is contacted, a TopMetal2 ground plane
 is stitched to every CE emitter, and the CB decap (249 fF a side, 12 pieces)
 lies along the CB base buses and returns to that plane beside each piece.
 The cascode carries the kit's no-fill layers. DRC is clean, LVS matches and
-the extraction adds 504 fF of wiring capacitance (``signoff run
-signoff/karvo_core.toml``). Every HBT is within 17.5 um of a substrate tie.
+the extraction adds 503 fF of wiring capacitance (``signoff run
+signoff/karvo_core.toml``). The kit's deck passes a space under 0.22 um
+between two Metal1 lines that are both wider than 0.3 um (rule M1.e) and a
+TopVia1 that crosses the edge of its TopMetal1 (rule TV1.d), so
+``make passives-drc`` also reads those two rules in full on the core with
+the drawn passives; it finds no violation. Every HBT is within 17.5 um of a
+substrate tie.
 
 The current density of every DC path is measured from the GDS against the
 process specification (section 2.15, 11 years at 105 C) at the rated input
 of 8 dBm, with the currents of the compress ramp's top and of the same input
 held for 10 ns (``python -m karvo.current_density`` on the CI
-configuration's run at commit 6b11db7, extracted core, 2026-12-21,
-``doc/records/core_current_density.txt``). The table below gives each
+configuration's run of 2026-12-24 with the networks of section 6, extracted
+core, ``doc/records/core_current_density.txt``). The table below gives each
 corner's least margin. The slow corners draw less under drive and keep wide
 margins. The 42 fF CE MIM draws about 0.4 mA more a side under drive at tt,
 which takes the CB emitter's Metal4 join at mid-row over its limit on the
-ramp and held, and at the fast corners a unit carries about 2.7 mA, over the
+ramp and held, and at the fast corners a unit carries about 2.8 mA, over the
 unit collector exits and the CB emitter paths. This is listed in
 section 11.
 
@@ -517,40 +523,40 @@ section 11.
      - Paths over
    * - tt
      - ramp top
-     - 2.04
+     - 2.08
      - ebp Metal4 join, 8 um
-     - -0.276
+     - -0.509
      - 2
    * - tt
      - held
-     - 2.08
+     - 2.11
      - ebp Metal4 join, 8 um
-     - -0.636
-     - 2
+     - -0.902
+     - 4
    * - slow_cold
      - held
-     - 1.61
+     - 1.63
      - gnd Via1
      - 0.392
      - 0
    * - slow_hot
      - held
      - 1.54
-     - gnd Via1
+     - gnd Via2
      - 0.393
      - 0
    * - fast_cold
      - held
-     - 2.76
+     - 2.81
      - ebp Metal4 join, 8 um
-     - -6.042
-     - 9
+     - -6.463
+     - 11
    * - fast_hot
      - held
-     - 2.64
+     - 2.69
      - ebp Metal4 join, 8 um
-     - -5.198
-     - 7
+     - -5.631
+     - 8
 
 The pins are given in the table below, in the core's own coordinates.
 
@@ -623,53 +629,53 @@ base voltage, the output stage's from there to the 100 ohm load.
      - fast_cold
      - fast_hot
    * - Driver gain (V/V)
-     - 1.772
-     - 1.286
-     - 0.919
-     - 2.510
-     - 1.960
+     - 1.809
+     - 1.262
+     - 0.908
+     - 2.696
+     - 2.098
    * - Driver saturated amplitude (V)
-     - 0.485
-     - 0.391
-     - 0.399
-     - 0.571
-     - 0.601
+     - 0.496
+     - 0.397
+     - 0.404
+     - 0.583
+     - 0.615
    * - Driver smoothness p
      - 1.96
-     - 2.06
-     - 1.54
-     - 1.87
-     - 1.64
+     - 2.05
+     - 1.53
+     - 1.93
+     - 1.69
    * - Driver AM-PM alpha (rad), beta
-     - -0.253, 0.195
-     - -0.179, 0.170
-     - -0.173, 0.163
-     - -0.332, 0.191
-     - -0.294, 0.165
+     - -0.226, 0.196
+     - -0.155, 0.157
+     - -0.157, 0.157
+     - -0.314, 0.205
+     - -0.281, 0.182
    * - Output stage gain (V/V)
-     - 3.464
-     - 2.478
-     - 1.928
-     - 5.387
-     - 4.294
+     - 3.429
+     - 2.509
+     - 1.953
+     - 5.129
+     - 4.109
    * - Output stage saturated amplitude (V)
-     - 2.074
-     - 1.995
-     - 1.725
-     - 2.275
-     - 2.217
+     - 1.927
+     - 1.830
+     - 1.727
+     - 2.141
+     - 2.095
    * - Output stage smoothness p
-     - 1.57
-     - 1.15
+     - 1.71
      - 1.25
-     - 1.92
-     - 2.29
+     - 1.25
+     - 2.00
+     - 2.37
    * - Output stage AM-PM alpha (rad), beta
-     - -0.142, 0.000
-     - -0.164, 0.000
-     - -0.180, 0.000
-     - -0.158, 0.000
-     - -0.161, 0.000
+     - -0.145, 0.000
+     - -0.149, 0.000
+     - -0.183, 0.000
+     - -0.175, 0.000
+     - -0.175, 0.000
    * - Quiescent supply current (mA)
      - 50.1
      - 49.0
@@ -677,23 +683,23 @@ base voltage, the output stage's from there to the 100 ohm load.
      - 50.8
      - 51.5
    * - Model OP1dB (dBm)
-     - 7.86
-     - 3.63
-     - 0.75
-     - 11.14
-     - 10.69
+     - 7.91
+     - 3.88
+     - 0.90
+     - 10.87
+     - 10.51
    * - Transistors' OP1dB (dBm)
-     - 7.50
-     - 3.39
-     - 0.49
-     - 11.53
-     - 10.46
+     - 7.53
+     - 3.53
+     - 0.66
+     - 11.28
+     - 10.31
    * - Difference (dB), 1 max
-     - 0.36
-     - 0.24
-     - 0.26
-     - 0.39
+     - 0.38
+     - 0.35
      - 0.23
+     - 0.41
+     - 0.19
 
 The model is used from Python as follows, with the folder of a model bench
 run.
@@ -704,10 +710,10 @@ run.
    model = Model.from_run("build/signoff/karvo/spec/model/tt")
    print(model.op1db_dbm(170e9), model.sweep([-20, 0], 165e9)["pout_dbm"])
 
-The AM-AM fits leave 0.07 dB rms or less and the AM-PM fits 2.2 deg rms or
+The AM-AM fits leave 0.09 dB rms or less and the AM-PM fits 2.3 deg rms or
 less. The model carries no memory beyond the networks, and its supply
-current is fitted only up to the drive of its block simulations (u of 1.2 to
-3.4) and held there above it.
+current is fitted only up to the drive of its block simulations (u of 1.0 to
+3.6) and held there above it.
 
 11. Figures not met
 ===================
@@ -726,15 +732,15 @@ are locked rows.
      - Reason
    * - S21 in band
      - 11 dB min
-     - 0.85 dB at slow_hot, 5.93 dB at slow_cold
+     - 0.78 dB at slow_hot, 5.81 dB at slow_cold
      - The gain bound of two stages on the fitted design is below 11 dB at
-       the slow corners (8.17 and 2.96 dB, ``doc/records/gmax_bound.csv``),
+       the slow corners (8.34 and 3.13 dB, ``doc/records/gmax_bound.csv``),
        three attempts recorded. S21 is also below 11 dB with typical
        devices at 85 C, at both supply ends; no corner of the project holds
        that case, and the gain bound was not made for it.
    * - OP1dB
      - 5 dBm min
-     - 0.49 dBm at slow_hot, 3.39 dBm at slow_cold
+     - 0.66 dBm at slow_hot, 3.53 dBm at slow_cold
      - With 2 to 7 dB of chain gain the driver saturates first.
    * - Common-mode K of each stage
      - 1 min
@@ -744,7 +750,7 @@ are locked rows.
        50.5 dB or more within 1 ns.
    * - Current density at the rated input
      - process specification, section 2.15
-     - 2.76 mA a unit held at fast_cold, 9 paths over; 16.6 of 16.0 mA on
+     - 2.81 mA a unit held at fast_cold, 11 paths over; 16.9 of 16.0 mA on
        the CB emitter's join at tt, held
      - At the fast corners the same input drives the output stage deeper
        into saturation, which draws twice its rest current, and the 42 fF
@@ -758,3 +764,11 @@ are locked rows.
      - The tool's LVS and extraction need a device in a cell, and a drawn
        coil or transformer has none, so ``make passives-drc`` runs the
        kit's KLayout deck on them with the core in CI (a 'tool:' row).
+   * - DRC rules M1.e and TV1.d
+     - sign-off tool
+     - no violation (the project's reading)
+     - The kit's deck that the tool runs passes a space under 0.22 um
+       between two Metal1 lines that are both wider than 0.3 um, and a
+       TopVia1 that crosses the edge of its TopMetal1, so ``make
+       passives-drc`` reads both rules in full on the core with the drawn
+       passives in CI (a 'tool:' row).

@@ -1510,3 +1510,85 @@ available), against 6.37 % before, and the CI bench reads 5.24 % with a
 drift of 0.019 K/ns (doc/records/held_pae.txt). The gain bound
 and the current-density record were made again on the same design
 (sections 22 and 39).
+
+47. Metal1 and TopVia1 rules that the kit's deck passes
+=======================================================
+
+The drawn core broke two of the kit's layout rules while its DRC was clean.
+Each CB unit's 2.2 um collector plate lay 0.18 um from the notched substrate
+rail between the CB rows, where rule M1.e asks 0.22 um beside a line wider
+than 0.3 um over a run of more than 1 um (24 places), and the end units'
+outer TopVia1 reached 0.27 um past the end of the outp bus (rule TV1.d,
+4 places). The kit's deck, which signoff's drc and ``make passives-drc``
+run, passes both: its M1.e separates Metal1 from its own wide part and so
+sees no space between two lines that are both wide, and its TV1.d measures
+the enclosure only where a via lies inside TopMetal1. karvo/drc.py now
+reads both rules in full in ``make passives-drc`` (24 and 4 violations on
+the old drawing, none on the new). The rail's notch is 0.04 um deeper, and
+the outp bus runs 1.9 um past the end units, which gives their TopVia1
+0.43 um of TopMetal1.
+
+The wider space takes 1.37 fF from each of outp and outn to gnd in the
+extraction (19.68 fF against 20.96 fF; the longer bus adds 0.1 fF back),
+which moved the response up in frequency, and row s21_mismatch fell from
+11.005 to 10.873 dB (sample 10, at 165 GHz). The balun, interstage and
+output MIM were searched again, one value at a time in steps of 4 % halved
+when no move helped, for the worst sample's least S21 from 165 to 175 GHz
+with S11 below -12 dB (sp bench at tt, extracted core). The search reached
+11.35 dB in 14 rounds with S11 at -15.7 dB; its eighth point was taken,
+which keeps S11 at -17.2 dB. The table gives the values and the figures at
+tt, before from the CI run of f8dadb3 and after from ``signoff run
+signoff/karvo.toml`` on the new values (extracted core), with the held
+preset and records made again (``make held``, ``make gmax-bound``,
+``python -m karvo.current_density``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Value or figure
+     - Before
+     - After
+   * - Balun secondary
+     - 25.7 pH
+     - 27.8 pH
+   * - Interstage, primary and secondary
+     - 59.79 and 4.877 pH
+     - 62.18 and 5.275 pH
+   * - Output MIM, each output
+     - 42 fF
+     - 37.16 fF
+   * - S21, least from 165 to 175 GHz
+     - 12.36 dB
+     - 12.33 dB
+   * - S21 over 10 mismatch samples
+     - 11.005 dB
+     - 11.228 dB
+   * - OP1dB
+     - 7.50 dBm
+     - 7.53 dBm
+   * - Peak PAE, ramp and held
+     - 5.09 and 5.24 %
+     - 5.11 and 5.21 %
+   * - Gain step from L_m
+     - 1.96 dB
+     - 1.65 dB
+   * - Gain bound at slow_cold and slow_hot
+     - 8.17 and 2.96 dB
+     - 8.34 and 3.13 dB
+   * - One side's current, rated input held
+     - 25.0 mA
+     - 25.4 mA
+   * - Paths over the current density, rated input held, tt and fast_cold
+     - 2 and 9
+     - 4 and 11
+
+The new networks drive the output stage a little harder at the rated input,
+so the miss of section 39 grows. The output transformer's EM structure takes
+the outp bus from the drawing, and its fit was made on the shorter bus; the
+0.7 um added at each end lies beyond the last collector tap. One run of the
+new drawing at 170 GHz alone (em/out_xfmr.py with ``--frequencies 170``,
+same mesh, 2026-12-24, not recorded in doc/records/) meshed to 36916
+tetrahedra and gave lp 27.55 pH, ls 29.72 pH, k -0.363, Qp 17.5 and Qs 13.9,
+against the record's 27.54 pH, 29.68 pH, -0.365, 17.6 and 13.7, with the
+p1 shunt of the record taken off; the full sweep and the fit were not run
+again.

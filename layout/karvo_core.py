@@ -374,10 +374,12 @@ for y, orientation in cb_rows:
     metal(half, M2, south, low, north, high)
 
 # both rows' collectors share one stack up to the bus: fifteen cuts a level
-# for the two units and four TopVia1
+# for the two units and four TopVia1; the bus runs 1.9 um past the end
+# units, so that their outer TopVia1 (1.47 um out) keep the kit's 0.42 um
+# TopMetal1 enclosure
 joint = CB_ROW_1 + CB_PAIR / 2
 outp_low, outp_high = joint - BUS / 2, joint + BUS / 2
-metal(half, TM1, FIRST - 1.2, outp_low, LAST + 1.2, outp_high)
+metal(half, TM1, FIRST - 1.9, outp_low, LAST + 1.9, outp_high)
 for x in UNIT_X:
     for level in (M3, M4, M5):
         for v in (joint - 0.505, joint - 0.095, joint + 0.315):
@@ -387,12 +389,13 @@ for x in UNIT_X:
     line_of_cuts(half, TM1, 4, x, joint - 0.21, joint + 0.21)
 
 # the substrate rings of both rows joined on Metal1, tied at the end bars;
-# the rail between the rows is notched at each collector plate
+# the rail between the rows is notched at each collector plate, 0.22 um
+# beyond the plate's 2.2 um edge for the kit's M1.e
 ring_low, ring_high = CB_ROW_1 - 3.13, CB_ROW_2 + 3.13
 for v1, v2 in ((CB_ROW_1 - 3.13, CB_ROW_1 - 2.63), (CB_ROW_2 + 2.63, CB_ROW_2 + 3.13)):
     metal(half, M1, FIRST - 3.15, v1, LAST + 3.15, v2)
 for x in UNIT_X:
-    metal(half, M1, x - 1.35, CB_ROW_1 + 3.48, x + 1.35, CB_ROW_2 - 3.48)
+    metal(half, M1, x - 1.35, CB_ROW_1 + 3.52, x + 1.35, CB_ROW_2 - 3.52)
 edges = [FIRST - 3.15] + [x + sign * 1.35 for x in UNIT_X for sign in (-1, 1)] + [LAST + 3.15]
 for x1, x2 in zip(edges[::2], edges[1::2]):
     metal(half, M1, x1, CB_ROW_1 + 3.08, x2, CB_ROW_2 - 3.08)

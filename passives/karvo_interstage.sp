@@ -3,7 +3,7 @@
 * Interstage transformer, driver to output stage
 * ------------------------------------------------------------------------------
 
-.subckt karvo_interstage p1 p2 pct s1 s2 sct gnd params: lp=59.79p ls=4.877p
+.subckt karvo_interstage p1 p2 pct s1 s2 sct gnd params: lp=62.18p ls=5.275p
 
 * transformer
 * about 8:1 in inductance, so the driver sees near 250 ohm differential (its

@@ -13,7 +13,7 @@
 .param out_rdcp=0.088124  out_rdcs=0.139151 out_rskp=0.7763291 out_rsks=1.043851
 .param out_lskp=2.281305p out_lsks=3.041056p out_cx=1.65636f out_cs=0 out_cpct=3.894895f
 
-.subckt karvo_outmatch p1 p2 pct outp outn gnd params: csh=42f cstrip=2.7f
+.subckt karvo_outmatch p1 p2 pct outp outn gnd params: csh=37.16f cstrip=2.7f
 
 * transformer
 * the bus's shunt at p1 stays with the extraction; cstrip is the primary
@@ -23,8 +23,8 @@ XT1 p1 p2 pct outp outn gnd gnd karvo_xfmr_fit lph={out_lph} lsh={out_lsh} khp=0
 + kd={out_kd} kx=0 rdcp={out_rdcp} rdcs={out_rdcs} rskp={out_rskp} rsks={out_rsks}
 + lskp={out_lskp} lsks={out_lsks} cx={out_cx} cp={cstrip} cs={out_cs} cpct={2*out_cpct} csct=0
 
-* output tuning, one MIM from each output to the plane; 42 fF keeps row
-* s21_mismatch at tt, which binds, while 36 to 40 fF gave more S21 at tt
+* output tuning, one MIM from each output to the plane; 37.16 fF came from
+* the same search as the interstage and balun, for row s21_mismatch at tt
 XC1 outp gnd cap_cmim w={sqrt(csh/1.5e-3)} l={sqrt(csh/1.5e-3)}
 XC2 outn gnd cap_cmim w={sqrt(csh/1.5e-3)} l={sqrt(csh/1.5e-3)}
 

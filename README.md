@@ -38,43 +38,43 @@ met are listed in `signoff/pending` with their reasons, and
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| S21, 165 to 175 GHz | 11 dB min | 0.85 dB (12.36 dB at tt) | slow_hot | extracted | missed, out of reach by the gain bound; also below 11 dB with typical devices at 85 C, at both supply ends |
-| S11, 165 to 175 GHz | -7 dB max | -12.84 dB | fast_hot | extracted | met |
-| Rollet K, 1 to 300 GHz | 1 min | 70.6 | fast_cold | extracted | met |
+| S21, 165 to 175 GHz | 11 dB min | 0.78 dB (12.33 dB at tt) | slow_hot | extracted | missed, out of reach by the gain bound; also below 11 dB with typical devices at 85 C, at both supply ends |
+| S11, 165 to 175 GHz | -7 dB max | -14.35 dB | fast_hot | extracted | met |
+| Rollet K, 1 to 300 GHz | 1 min | 72.5 | fast_cold | extracted | met |
 | \|delta\|, 1 to 300 GHz | 1 max | 0.989 | every corner | extracted | met |
-| S21 over 10 mismatch samples | 11 dB min | 11.01 dB | tt | extracted | met |
-| OP1dB at 170 GHz | 5 dBm min | 0.49 dBm (7.50 dBm at tt) | slow_hot | extracted | missed, out of reach by the gain bound |
-| OP1dB at 170 GHz, typical | 5 dBm min | 7.50 dBm | tt | extracted | met |
-| Peak PAE, typical | 5 % min | 5.09 % | tt | extracted | met |
-| Peak PAE with the drive held, typical (project row) | 5 % min | 5.24 % | tt | extracted | met |
-| Gain step from L_m, typical | 1.5 dB min | 1.96 dB | tt | extracted | met |
+| S21 over 10 mismatch samples | 11 dB min | 11.23 dB | tt | extracted | met |
+| OP1dB at 170 GHz | 5 dBm min | 0.66 dBm (7.53 dBm at tt) | slow_hot | extracted | missed, out of reach by the gain bound |
+| OP1dB at 170 GHz, typical | 5 dBm min | 7.53 dBm | tt | extracted | met |
+| Peak PAE, typical | 5 % min | 5.11 % | tt | extracted | met |
+| Peak PAE with the drive held, typical (project row) | 5 % min | 5.21 % | tt | extracted | met |
+| Gain step from L_m, typical | 1.5 dB min | 1.65 dB | tt | extracted | met |
 | L_m against the formula | 10 % max | 9.74 % | tt | extracted, L_m fitted to EM | met |
 | DC power, typical | 200 mW max | 125.4 mW | tt | extracted | met |
 | DC power over 10 mismatch samples | 200 mW max | 135.6 mW | tt | extracted | met |
 | Start-up settling | 1000 ns max | 288 ns | slow_cold | extracted | met |
 | vcb loop phase margin | 45 deg min | 72.8 deg | slow_hot | extracted | met |
-| Model against transistors on OP1dB | 1 dB max | 0.39 dB | fast_cold | model and extracted | met |
-| Stretch: OP1dB, typical | 9 dBm | 7.50 dBm | tt | extracted | missed (gates nothing) |
-| Stretch: Psat, typical | 11 dBm | 10.71 dBm | tt | extracted | missed (gates nothing) |
+| Model against transistors on OP1dB | 1 dB max | 0.41 dB | fast_cold | model and extracted | met |
+| Stretch: OP1dB, typical | 9 dBm | 7.53 dBm | tt | extracted | missed (gates nothing) |
+| Stretch: Psat, typical | 11 dBm | 10.70 dBm | tt | extracted | missed (gates nothing) |
 
 L_m and the output transformer are drawn and fitted to EM (`make em`,
 `doc/records/em_lm_coil.txt` and `em_out_xfmr.txt`); the balun and the
 interstage are still lumped models with an assumed Q of 12. The gain bound
 (`make gmax-bound`, `doc/records/gmax_bound.csv`) adds the driver's Gmax and
 the output stage's Gmax in its networks and subtracts the balun's least
-loss. On the fitted design it stays below 11 dB at slow_cold (8.17 dB) and
-slow_hot (2.96 dB), which is why S21 and OP1dB can't be met there with two
+loss. On the fitted design it stays below 11 dB at slow_cold (8.34 dB) and
+slow_hot (3.13 dB), which is why S21 and OP1dB can't be met there with two
 stages.
 
 The absolute maximum continuous input is 8 dBm available at rfin, where tt
 reaches its saturated output. At that input the fast corners draw about
-2.7 mA a unit in the output stage, and tt about 2.1 mA, over the process
+2.8 mA a unit in the output stage, and tt about 2.1 mA, over the process
 specification's current density in the drawn core's CB emitter join (and at
 the fast corners its collector exits). This is listed in `signoff/pending`
 with three recorded attempts, as is the common-mode K of each stage. The CE
 collector now peaks at 1.44 V (fast_cold), within the 1.5 V swing budget.
 
-In the same CI run the model's own OP1dB at 170 GHz is 7.86 dBm at tt
+In the same CI run the model's own OP1dB at 170 GHz is 7.91 dBm at tt
 (model), and its quiescent supply current 50.1 mA (model), which the
 project's row model_quiescent bands so that a halved output mirror fails it. A fitted
 model is used from Python with the run folder of the model bench:
@@ -99,9 +99,9 @@ the plots use directly) and pytest, which `make` installs into `build/venv`.
 | Command | What it does |
 |---|---|
 | `make sim` | runs the typical benches (`signoff sim ... --corner tt`) side by side, one core each and no more at once than the machine has cores, and prints the results table in the order of `BENCHES` in the Makefile. It exits 1 while a row is missed at tt. A whole run took 5 min 22 s of wall time (12 min 49 s of CPU) on 2026-12-21 on a machine of 8 cores that other jobs shared, at commit 6261334 |
-| `make test` | pytest, then the core's layout and extraction, the kit's DRC deck on the drawn output stage (the check of `make passives-drc`, on the layout just drawn), then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | pytest, then the core's layout and extraction, the kit's DRC deck and the project's reading of rules M1.e and TV1.d on the drawn output stage (the check of `make passives-drc`, on the layout just drawn), then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | draws the core into `build/layout/karvo_core.gds`, then the L_m joins and the output transformer from its pads, and the three together into `build/layout/karvo_output_stage.gds` |
-| `make passives-drc` | runs the kit's KLayout DRC deck on one thread on `karvo_output_stage` (core, L_m joins and output transformer) and fails on any violation |
+| `make passives-drc` | runs the kit's KLayout DRC deck on one thread on `karvo_output_stage` (core, L_m joins and output transformer), then reads rules M1.e and TV1.d in full on it (`karvo/drc.py`: the deck passes a space under 0.22 um between two Metal1 lines that are both wider than 0.3 um, and a TopVia1 that crosses the edge of its TopMetal1), and fails on any violation of either |
 | `make extracted` | extracts the core and names its arrays as the schematic does (`build/layout/karvo_core.spice`), which `signoff/karvo.toml` simulates |
 | `make layout-png` | redraws `doc/karvo_core_layout.png` from the GDS |
 | `make lm-sweep` | records the L_m sweep of the output stage at tt in `doc/records/`: S21 in its networks and the maximum available gain at its own terminals, with L_m and tied |
