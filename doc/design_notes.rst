@@ -1537,10 +1537,12 @@ when no move helped, for the worst sample's least S21 from 165 to 175 GHz
 with S11 below -12 dB (sp bench at tt, extracted core). The search reached
 11.35 dB in 14 rounds with S11 at -15.7 dB; its eighth point was taken,
 which keeps S11 at -17.2 dB. The table gives the values and the figures at
-tt, before from the CI run of f8dadb3 and after from ``signoff run
-signoff/karvo.toml`` on the new values (extracted core), with the held
-preset and records made again (``make held``, ``make gmax-bound``,
-``python -m karvo.current_density``).
+tt (extracted core). Before, they come from the CI run of f8dadb3 and the
+gain-bound and current-density records that tree carried. After, they come
+from ``signoff run signoff/karvo.toml`` on the new values, with the held
+preset, the gain bound and the current-density record made again on that
+run's tree (python -m karvo.held, karvo.gmax_bound and
+karvo.current_density, the commands of their make targets).
 
 .. list-table::
    :header-rows: 1

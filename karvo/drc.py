@@ -92,17 +92,16 @@ def own_rules(gds, topcell, need=()):
     def grid(value):
         return int(round(value / dbu))
 
-    def drawn(layer):
-        return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
-
+    drawn = {layer: db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
+             for layer in (METAL1, TOPVIA1, TOPMETAL1)}
     for layer in need:
-        if drawn(layer).is_empty():
+        if drawn[layer].is_empty():
             raise DrcError(f"{gds}: cell {topcell} holds no shape on layer {layer[0]}/{layer[1]}")
 
     found = []
     # M1.e: a space under 0.22 um over a run of more than 1.0 um, where one
     # of its two edges bounds a part of Metal1 wider than 0.3 um
-    metal1 = drawn(METAL1)
+    metal1 = drawn[METAL1]
     wide_edges = metal1.sized(-grid(M1_E_WIDTH / 2)).sized(grid(M1_E_WIDTH / 2)).edges()
     spaces = metal1.space_check(grid(M1_E_SPACE), False, db.Metrics.Projection, None,
                                 grid(M1_E_RUN) + 1, None)
@@ -111,8 +110,8 @@ def own_rules(gds, topcell, need=()):
             corner = pair.bbox().p1
             found.append(("M1.e", corner.x * dbu, corner.y * dbu))
     # TV1.d: every part of a TopVia1 at least 0.42 um inside TopMetal1
-    inside = drawn(TOPMETAL1).sized(-grid(TV1_D_ENCLOSURE))
-    for polygon in (drawn(TOPVIA1) - inside).each():
+    inside = drawn[TOPMETAL1].sized(-grid(TV1_D_ENCLOSURE))
+    for polygon in (drawn[TOPVIA1] - inside).each():
         corner = polygon.bbox().p1
         found.append(("TV1.d", corner.x * dbu, corner.y * dbu))
     return sorted(found)

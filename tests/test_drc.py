@@ -94,6 +94,10 @@ def test_wide_lines_at_the_space(tmp_path):
     assert rules(tmp_path, [PLATE, (METAL1, -1.35, 3.52, 1.35, 6.08)]) == []
 
 
+def test_narrow_line_beside_wide(tmp_path):
+    assert rules(tmp_path, [PLATE, (METAL1, -1.1, 3.48, 1.1, 3.68)]) == ["M1.e"]
+
+
 def test_narrow_lines_left_to_m1b(tmp_path):
     assert rules(tmp_path, [(METAL1, 0, 0, 5, 0.2), (METAL1, 0, 0.38, 5, 0.58)]) == []
 
